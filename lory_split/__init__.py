@@ -1,0 +1,1 @@
+# Lory-split Python tools

@@ -1,0 +1,270 @@
+# Offset trim search
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BITS = 5
+CODES = range(2**BITS)
+ZERO_CODE = 16
+END_CODES = (0, 31)
+NOISE_GAIN = 3.0
+REPEAT_TOLERANCE = 10e-6
+TOP_LEVEL = Path("spice/lory_split.spice")
+NETWORK = Path("benches/inc/gain2_network.spice")
+NGSPICE_MINUTES = 20
+
+# ngspice prints a vector as "name = -1.234560e-03", so nothing looser is accepted
+PRINTED_VALUE = re.compile(r"^\s*vout_c(\d+)\s*=(.*)$")
+SPICE_NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d+")
+ERROR_LINE = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (command|vector)|is not a valid .* line|undefined parameter|unable to open|"
+    r"could not find|cannot open|too (few|many) parameters for subcircuit|unknown (subckt|model)",
+    re.IGNORECASE,
+)
+
+
+class TrimError(Exception):
+    pass
+
+
+def note(text):
+    # Progress goes to stderr and never holds "=", because signoff reads every "name = number" line in the log as a figure.
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
+# Deck
+
+def trim_levels(code):
+    """High (True) or low for trim4 down to trim0."""
+    if code not in CODES:
+        raise TrimError(f"trim code {code} is outside 0 to {CODES[-1]}")
+    return [bool(code >> bit & 1) for bit in reversed(range(BITS))]
+
+
+def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK):
+    """One operating point for each code, in the order given. The netlist part is the same for every list of codes."""
+    lines = [
+        "* Lory-split trim search",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{top}"',
+        f'.include "{network}"',
+        "",
+        "vdd vdd 0 {vdd}",
+        "ibias vdd ibias 10u",
+        "vref vref 0 0.6",
+        "vsrcp srcp 0 0.9",
+        "vsrcn srcn 0 0.9",
+        "rsrcp srcp sigp 50",
+        "rsrcn srcn sign 50",
+    ]
+    for bit, high in zip(reversed(range(BITS)), trim_levels(ZERO_CODE)):
+        lines.append(f"vtrim{bit} trim{bit}_drive 0 " + ("{vdd}" if high else "0"))
+        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
+    lines += [
+        "",
+        "xdut vdd 0 sump sumn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split",
+        "xnet sigp sign sump sumn outp outn 0 gain2_network",
+        "",
+        ".control",
+        "set num_threads=1",
+        "let trim_high = @vdd[dc]",
+    ]
+    for code in codes:
+        for bit, high in zip(reversed(range(BITS)), trim_levels(code)):
+            lines.append(f"alter vtrim{bit} dc = " + ("trim_high" if high else "0"))
+        lines += ["op", f"let vout_c{code} = v(outp) - v(outn)", f"print vout_c{code}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Parsing
+
+def parse_outputs(codes, stdout, stderr="", returncode=0):
+    """The differential output at each code, in volts. Anything short of one clean value per code raises TrimError."""
+    if returncode != 0:
+        raise TrimError(f"ngspice exited with code {returncode}")
+    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise TrimError(f"ngspice reported: {errors[0]}")
+
+    found = {}
+    for line in stdout.splitlines():
+        match = PRINTED_VALUE.match(line)
+        if not match:
+            continue
+        code, text = int(match[1]), match[2].strip()
+        if not SPICE_NUMBER.fullmatch(text):
+            raise TrimError(f"no number in the line '{line.strip()}'")
+        if code in found:
+            raise TrimError(f"code {code} was printed twice")
+        found[code] = float(text)
+
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise TrimError("no value was printed for code " + ", ".join(map(str, missing)))
+    values = {code: found[code] for code in codes}
+    if not all(map(math.isfinite, values.values())):
+        raise TrimError("a printed value is not finite")
+    return values
+
+
+# Simulation
+
+@dataclass
+class Completed:
+    returncode: int
+    stdout: str
+    stderr: str
+
+
+def run_ngspice(deck):
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                              errors="replace", stdin=subprocess.DEVNULL, timeout=NGSPICE_MINUTES * 60)
+    except FileNotFoundError:
+        raise TrimError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise TrimError(f"ngspice had not finished after {NGSPICE_MINUTES} minutes") from None
+    return Completed(done.returncode, done.stdout, done.stderr)
+
+
+class NgspiceBench:
+    """Measures the input-referred offset at a list of codes, one ngspice run a call."""
+
+    def __init__(self, folder, header, netlist, root, runner=run_ngspice):
+        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.top = (Path(root) / TOP_LEVEL).resolve()
+        self.network = (Path(root) / NETWORK).resolve()
+        self.runner = runner
+
+    def __call__(self, name, codes):
+        for path in (self.header, self.netlist, self.top, self.network):
+            if not path.is_file():
+                raise TrimError(f"{path} does not exist")
+
+        # Write the deck and keep its output
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text(codes, self.header, self.netlist, self.top, self.network))
+        done = self.runner(deck)
+        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+
+        if "Transient op" in done.stdout + done.stderr:
+            note(f"{name} needed ngspice's transient fallback for an operating point")
+        outputs = parse_outputs(codes, done.stdout, done.stderr, done.returncode)
+        return {code: output / NOISE_GAIN for code, output in outputs.items()}
+
+
+# Search
+
+@dataclass
+class TrimResult:
+    code: int
+    predicted: float
+    lsb: float
+    offset_zero_code: float
+    end_offsets: tuple
+    best_offset: float
+    candidates: dict
+
+    @property
+    def residual_mv(self):
+        return abs(self.best_offset) * 1e3
+
+    @property
+    def inside_mv(self):
+        return inside_margin(*self.end_offsets) * 1e3
+
+
+def inside_margin(low_end, high_end):
+    """Distance from zero to the nearer end offset, negative when both ends lie on one side of zero."""
+    margin = min(abs(low_end), abs(high_end))
+    return margin if low_end * high_end <= 0 else -margin
+
+
+def predict_code(offset, lsb):
+    """(unrounded code, chosen code) that brings the code-16 offset nearest zero."""
+    if not math.isfinite(lsb) or lsb == 0:
+        raise TrimError("the trim DAC does not move the offset")
+    predicted = ZERO_CODE - offset / lsb
+    return predicted, min(max(math.floor(predicted + 0.5), CODES[0]), CODES[-1])
+
+
+def neighbours(code):
+    return [near for near in (code - 1, code, code + 1) if near in CODES]
+
+
+def pick_best(offsets, predicted):
+    """Smallest |offset|, then nearest the predicted code, then the lower code, whatever the order of offsets."""
+    return min(offsets, key=lambda code: (abs(offsets[code]), abs(code - predicted), code))
+
+
+def search(measure):
+    """measure(name, codes) returns {code: input-referred offset in volts} from one simulator run."""
+    first = measure("trim_run1", [ZERO_CODE, *END_CODES])
+    offset = first[ZERO_CODE]
+    low_end, high_end = (first[code] for code in END_CODES)
+    lsb = (high_end - low_end) / (END_CODES[1] - END_CODES[0])
+    predicted, code = predict_code(offset, lsb)
+    note(f"code 16 offset {offset * 1e3:+.4f} mV, LSB {lsb * 1e3:+.4f} mV, predicted code {predicted:.2f}")
+
+    # Repeat code 16 to prove that the second run holds the same mismatch sample
+    candidates = neighbours(code)
+    second = measure("trim_run2", [ZERO_CODE, *(near for near in candidates if near != ZERO_CODE)])
+    drift = second[ZERO_CODE] - offset
+    if abs(drift) > REPEAT_TOLERANCE:
+        raise TrimError(f"code 16 moved by {drift * 1e6:+.2f} uV between the two runs, more than "
+                        f"{REPEAT_TOLERANCE * 1e6:g} uV, so they did not simulate the same sample")
+
+    # Keep the best of the chosen code and its neighbours
+    tried = {near: second[near] for near in candidates}
+    best = pick_best(tried, predicted)
+    note("tried " + ", ".join(f"code {near} {tried[near] * 1e3:+.4f} mV" for near in candidates) + f"; code {best} kept")
+    return TrimResult(best, predicted, lsb, offset, (low_end, high_end), tried[best], tried)
+
+
+def figures(result):
+    return [
+        ("code", result.code),
+        ("lsb_mv", result.lsb * 1e3),
+        ("offset_mv", result.offset_zero_code * 1e3),
+        ("inside_mv", result.inside_mv),
+        ("residual_mv", result.residual_mv),
+    ]
+
+
+# Command
+
+def main(environ=None, runner=run_ngspice, root="."):
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+    if missing:
+        print("Error: trim search needs " + ", ".join(missing) + " (run it from a signoff command bench)", file=sys.stderr)
+        return 2
+
+    where = environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    if environ.get("SIGNOFF_SEED"):
+        where += f" sample {environ['SIGNOFF_SEED']}"
+    note(f"searching at {where}")
+    bench = NgspiceBench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root, runner)
+    try:
+        result = search(bench)
+    except TrimError as error:
+        print(f"Error: trim search at {where}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures(result):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+* bias: low-voltage cascode NMOS and PMOS bias, replica and DAC reference
+.subckt bias vdd vss ibias vbn vbp vbpc vrep vbdac
+* ibias enters vbnc; Rn lifts the cascode gate 0.2 V above vbn
+XRn ibias vbn vss rppd w=0.5u l=40u b=0 m=1
+XMNc vbn ibias nx vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMN0 nx vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+
+* 10 uA sink for the PMOS cascode bias
+XMN1c vbpc ibias n1 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMN1 n1 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XRp vbp vbpc vss rppd w=0.5u l=40u b=0 m=1
+XMPc vbp vbpc px vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+XMP0 px vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+
+* replica of one stage-2 device, 1/20 width at 1/20 current
+XMN2c vrep ibias n2 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMN2 n2 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMrep vrep vrep vdd vdd sg13_lv_pmos w=2u l=0.4u ng=1 m=1
+
+* DAC reference: copy of the input device with a fixed gate step
+XMPa ga_top vbpc pa vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+XMPa0 pa vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+XRd ga_top ga vss rppd w=0.5u l=4u b=0 m=1
+XMAc ga ibias xa vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMA xa ga vss vss sg13_lv_nmos w=5.7u l=0.5u ng=1 m=1
+XMBc vbdac ibias xb vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMB xb ga_top vss vss sg13_lv_nmos w=5.7u l=0.5u ng=1 m=1
+XMPb vbdac vbpc pb vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+XMPb0 pb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+XMPd vbdac vbdac vdd vdd sg13_lv_pmos w=7u l=4u ng=1 m=1
+.ends bias
