@@ -22,6 +22,9 @@ name=$(basename "$schematic" .sch)
 outdir=${2:-$root/build/netlist}
 output=$outdir/$name.spice
 
+# Drop the old netlist first, so that a run that stops early leaves nothing for a check to pass on
+rm -f "$output"
+
 # Check the tools and inputs
 command -v xschem >/dev/null || fail "xschem is not on PATH"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
@@ -31,7 +34,6 @@ rcfile=$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc
 schematic=$(cd "$(dirname "$schematic")" && pwd)/$(basename "$schematic")
 
 mkdir -p "$outdir"
-rm -f "$output"
 
 # Give every run its own HOME and folder, because make -j starts several at once and
 # xschem writes into $HOME/.xschem.

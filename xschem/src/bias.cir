@@ -1,14 +1,14 @@
 * bias: low-voltage cascode NMOS and PMOS bias, replica and DAC reference
 .subckt bias vdd vss ibias vbn vbp vbpc vrep vbdac
 * ibias enters vbnc; Rn lifts the cascode gate 0.2 V above vbn
-XRn ibias vbn vss rppd w=0.5u l=40u b=0 m=1
+XRn ibias vbn vss rppd w=0.5u l=44u b=0 m=1
 XMNc vbn ibias nx vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN0 nx vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * 10 uA sink for the PMOS cascode bias
 XMN1c vbpc ibias n1 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN1 n1 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-XRp vbp vbpc vss rppd w=0.5u l=40u b=0 m=1
+XRp vbp vbpc vss rppd w=0.5u l=58u b=0 m=1
 XMPc vbp vbpc px vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 XMP0 px vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 

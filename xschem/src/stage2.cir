@@ -9,9 +9,9 @@ XMFn outn vbn vss vss sg13_lv_nmos w=42.7u l=1u ng=8 m=1
 XMCn outn vcmfb2 vss vss sg13_lv_nmos w=20u l=0.5u ng=4 m=1
 
 XRzp out1n zp vss rppd w=2u l=6u b=0 m=1
-XCcp zp outp cap_cmim w=18.26u l=18.26u
+XCcp zp outp cap_cmim w=18.26u l=18.26u m=1
 XRzn out1p zn vss rppd w=2u l=6u b=0 m=1
-XCcn zn outn cap_cmim w=18.26u l=18.26u
+XCcn zn outn cap_cmim w=18.26u l=18.26u m=1
 
 XMSp1 out1p outp sp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMSp2 sp outn vss vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
