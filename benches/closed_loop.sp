@@ -3,6 +3,10 @@
 .include benches/inc/gain2_network.spice
 .include benches/inc/drive.spice
 
+* Amplifier in the gain-2 network
+xdut vdd 0 sump sumn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split
+xnet sigp sign sump sumn outp outn 0 gain2_network
+
 .control
 set num_threads=1
 

@@ -14,9 +14,11 @@ ZERO_CODE = 16
 END_CODES = (0, 31)
 NOISE_GAIN = 3.0
 REPEAT_TOLERANCE = 10e-6
+ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = Path("spice/lory_split.spice")
 NETWORK = Path("benches/inc/gain2_network.spice")
 NGSPICE_MINUTES = 20
+REQUIRED_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
 
 # ngspice prints a vector as "name = -1.234560e-03", so nothing looser is accepted
 PRINTED_VALUE = re.compile(r"^\s*vout_c(\d+)\s*=(.*)$")
@@ -24,7 +26,8 @@ SPICE_NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d+")
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
     r"no such (command|vector)|is not a valid .* line|undefined parameter|unable to open|"
-    r"could not find|cannot open|too (few|many) parameters for subcircuit|unknown (subckt|model)",
+    r"could not find|cannot open|unable to find definition|too (few|many) parameters for subcircuit|"
+    r"unknown (subckt|model)",
     re.IGNORECASE,
 )
 
@@ -33,16 +36,17 @@ class TrimError(Exception):
     pass
 
 
-def note(text):
-    # Progress goes to stderr and never holds "=", because signoff reads every "name = number" line in the log as a figure.
-    print(f"trim: {text}", file=sys.stderr, flush=True)
+def note(text, label="trim"):
+    # Progress and errors go to stderr without "=", because signoff reads every "name = number" line in
+    # the log as a figure. A quoted ngspice line can hold one, so it is spelled out.
+    print(f"{label}: " + re.sub(r"\s*=\s*", " is ", text), file=sys.stderr, flush=True)
 
 
 # Deck
 
 def trim_levels(code):
     """High (True) or low for trim4 down to trim0."""
-    if code not in CODES:
+    if not isinstance(code, int) or code not in CODES:
         raise TrimError(f"trim code {code} is outside 0 to {CODES[-1]}")
     return [bool(code >> bit & 1) for bit in reversed(range(BITS))]
 
@@ -59,18 +63,17 @@ def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK):
         "vdd vdd 0 {vdd}",
         "ibias vdd ibias 10u",
         "vref vref 0 0.6",
-        "vsrcp srcp 0 0.9",
-        "vsrcn srcn 0 0.9",
-        "rsrcp srcp sigp 50",
-        "rsrcn srcn sign 50",
+        "vsource source 0 0.9",
+        "rsourcep source sigp 50",
+        "rsourcen source sign 50",
     ]
     for bit, high in zip(reversed(range(BITS)), trim_levels(ZERO_CODE)):
         lines.append(f"vtrim{bit} trim{bit}_drive 0 " + ("{vdd}" if high else "0"))
         lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
     lines += [
         "",
-        "xdut vdd 0 sump sumn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split",
-        "xnet sigp sign sump sumn outp outn 0 gain2_network",
+        "xdut vdd 0 inp inn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split",
+        "xnet sigp sign inp inn outp outn 0 gain2_network",
         "",
         ".control",
         "set num_threads=1",
@@ -124,9 +127,9 @@ class Completed:
     stderr: str
 
 
-def run_ngspice(deck):
+def run_ngspice(deck, root, environment):
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=root, env=environment, capture_output=True, text=True,
                               errors="replace", stdin=subprocess.DEVNULL, timeout=NGSPICE_MINUTES * 60)
     except FileNotFoundError:
         raise TrimError("ngspice is not installed") from None
@@ -138,13 +141,21 @@ def run_ngspice(deck):
 class NgspiceBench:
     """Measures the input-referred offset at a list of codes, one ngspice run a call."""
 
-    def __init__(self, folder, header, netlist, root, runner=run_ngspice):
-        self.folder = Path(folder)
+    def __init__(self, folder, header, netlist, root=ROOT, runner=run_ngspice, environ=None):
+        self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
-        self.top = (Path(root) / TOP_LEVEL).resolve()
-        self.network = (Path(root) / NETWORK).resolve()
+        self.root = Path(root).resolve()
+        self.top = self.root / TOP_LEVEL
+        self.network = self.root / NETWORK
         self.runner = runner
+
+        # Run ngspice in the project root, because the circuit files include each other by paths relative to it.
+        # signoff names its own start-up file. Without one, take the .spiceinit beside the header, which
+        # ngspice would otherwise look for in the root and in HOME only.
+        self.environment = dict(os.environ if environ is None else environ)
+        if "SPICE_USERINIT_DIR" not in self.environment and (self.header.parent / ".spiceinit").is_file():
+            self.environment["SPICE_USERINIT_DIR"] = str(self.header.parent)
 
     def __call__(self, name, codes):
         for path in (self.header, self.netlist, self.top, self.network):
@@ -152,9 +163,10 @@ class NgspiceBench:
                 raise TrimError(f"{path} does not exist")
 
         # Write the deck and keep its output
+        self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{name}.sp"
         deck.write_text(deck_text(codes, self.header, self.netlist, self.top, self.network))
-        done = self.runner(deck)
+        done = self.runner(deck, self.root, self.environment)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
 
         if "Transient op" in done.stdout + done.stderr:
@@ -172,6 +184,7 @@ class TrimResult:
     lsb: float
     offset_zero_code: float
     end_offsets: tuple
+    drift: float
     best_offset: float
     candidates: dict
 
@@ -228,7 +241,7 @@ def search(measure):
     tried = {near: second[near] for near in candidates}
     best = pick_best(tried, predicted)
     note("tried " + ", ".join(f"code {near} {tried[near] * 1e3:+.4f} mV" for near in candidates) + f"; code {best} kept")
-    return TrimResult(best, predicted, lsb, offset, (low_end, high_end), tried[best], tried)
+    return TrimResult(best, predicted, lsb, offset, (low_end, high_end), drift, tried[best], tried)
 
 
 def figures(result):
@@ -236,6 +249,7 @@ def figures(result):
         ("code", result.code),
         ("lsb_mv", result.lsb * 1e3),
         ("offset_mv", result.offset_zero_code * 1e3),
+        ("drift_uv", result.drift * 1e6),
         ("inside_mv", result.inside_mv),
         ("residual_mv", result.residual_mv),
     ]
@@ -243,22 +257,25 @@ def figures(result):
 
 # Command
 
-def main(environ=None, runner=run_ngspice, root="."):
+def main(environ=None, runner=run_ngspice, root=ROOT):
     environ = os.environ if environ is None else environ
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+
+    # Check the signoff environment, where SIGNOFF_SEED is set but empty at a corner without mismatch
+    missing = [name for name in REQUIRED_ENVIRONMENT if not environ.get(name)]
+    missing += [] if "SIGNOFF_SEED" in environ else ["SIGNOFF_SEED"]
     if missing:
-        print("Error: trim search needs " + ", ".join(missing) + " (run it from a signoff command bench)", file=sys.stderr)
+        note("trim search needs " + ", ".join(missing) + " (run it from a signoff command bench)", "Error")
         return 2
 
-    where = environ.get("SIGNOFF_CORNER", "an unnamed corner")
-    if environ.get("SIGNOFF_SEED"):
+    where = environ["SIGNOFF_CORNER"]
+    if environ["SIGNOFF_SEED"]:
         where += f" sample {environ['SIGNOFF_SEED']}"
     note(f"searching at {where}")
-    bench = NgspiceBench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root, runner)
+    bench = NgspiceBench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root, runner, environ)
     try:
         result = search(bench)
-    except TrimError as error:
-        print(f"Error: trim search at {where}: {error}", file=sys.stderr)
+    except (TrimError, OSError) as error:
+        note(f"trim search at {where}: {error}", "Error")
         return 1
 
     for name, value in figures(result):

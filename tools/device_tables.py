@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -37,6 +38,15 @@ VTH_CURRENT_PER_SQUARE_A = 100e-9
 
 WORKERS = 2
 TIMEOUT_S = 120
+
+# Read the log as well as the exit code, because ngspice exits with 0 after a sweep
+# that aborted halfway or a wrdata that wrote nothing
+PROBLEM_LINE = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such (command|vector)|could not find|cannot open|unable to open|couldn't be loaded|"
+    r"unknown (subckt|model)",
+    re.IGNORECASE,
+)
 
 CSV_COLUMNS = (
     "vgs_v", "id_a", "id_per_w_ua_um", "gm_s", "gds_s", "cgg_f",
@@ -213,8 +223,7 @@ def read_wrdata(path, names):
 
 def check_log(log_text, log_path):
     for line in log_text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith(("error", "fatal")) or "could not find" in lowered:
+        if PROBLEM_LINE.search(line):
             raise DeviceTableError(f"ngspice reported a problem in {log_path}: {line.strip()}")
 
 

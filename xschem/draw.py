@@ -200,6 +200,15 @@ def parse_source(path):
         if device.name.lower() in seen:
             raise LeafError(f"{path}:{device.line}: {device.name} is used twice")
         seen.add(device.name.lower())
+
+    # Refuse nets that differ only in case, because xschem keeps them apart and SPICE joins them
+    spellings = {}
+    wired = [(str(path), ports)] + [(f"{path}:{device.line}", device.nets) for device in devices]
+    for where, nets in wired:
+        for net in nets:
+            first = spellings.setdefault(net.lower(), net)
+            if first != net:
+                raise LeafError(f"{where}: net {net} is also written {first}")
     return Leaf(name, ports, devices, notes)
 
 
@@ -483,11 +492,14 @@ def draw(source, out_dir):
 
 # Netlist check
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", text.lower())
     if not match:
         return None
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
@@ -581,19 +593,21 @@ def compare_device(device, other):
         if net.lower() != drawn_net.lower():
             differences.append(f"{name}: pin {pin} is on {drawn_net} in the netlist, {net} in the source")
 
-    given = {key.lower(): value for key, value in device.parameters.items()}
-    drawn = {key.lower(): value for key, value in other.parameters.items()}
-    for key in FORBIDDEN_PARAMETERS:
-        if key in drawn:
-            differences.append(f"{name}: {key}={drawn[key]} is given in the netlist")
-            drawn.pop(key)
-    for key, value in given.items():
-        if key not in drawn:
+    given = {key.lower(): (key, value) for key, value in device.parameters.items()}
+    drawn = {key.lower(): (key, value) for key, value in other.parameters.items()}
+    for forbidden in FORBIDDEN_PARAMETERS:
+        if forbidden in drawn:
+            key, value = drawn.pop(forbidden)
+            differences.append(f"{name}: {key}={value} is given in the netlist")
+    for lowered, (key, value) in given.items():
+        if lowered not in drawn:
             differences.append(f"{name}: {key}={value} is missing from the netlist")
-        elif not same_value(value, drawn[key]):
-            differences.append(f"{name}: {key}={drawn[key]} in the netlist, {value} in the source")
-    for key in drawn.keys() - given.keys():
-        differences.append(f"{name}: {key}={drawn[key]} in the netlist, not in the source")
+            continue
+        _, drawn_value = drawn.pop(lowered)
+        if not same_value(value, drawn_value):
+            differences.append(f"{name}: {key}={drawn_value} in the netlist, {value} in the source")
+    for key, value in drawn.values():
+        differences.append(f"{name}: {key}={value} in the netlist, not in the source")
     return differences
 
 
@@ -613,6 +627,13 @@ def check(name, source=None, netlist=None):
     return True
 
 
+def report(failed, count, what):
+    if failed:
+        progress(f"draw.py: {len(failed)} of {count} {what} failed: {' '.join(failed)}")
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw xschem leaves from SPICE sources and check their netlists.")
     parser.add_argument("sources", nargs="*", help="leaf sources (xschem/src/NAME.cir)")
@@ -629,8 +650,16 @@ def main(argv=None):
                 parser.error("--source and --netlist take a single --check NAME")
             if args.sources or args.all:
                 parser.error("--check does not draw")
-            results = [check(name, args.source, args.netlist) for name in args.check]
-            return 0 if all(results) else 1
+            failed = []
+            for name in args.check:
+                try:
+                    if not check(name, args.source, args.netlist):
+                        failed.append(name)
+                except LeafError as error:
+                    print(f"draw.py: {error}", file=sys.stderr, flush=True)
+                    progress(f"  {name}: FAIL, the check could not run")
+                    failed.append(name)
+            return report(failed, len(args.check), "checks")
 
         sources = [Path(source) for source in args.sources]
         if args.all:
@@ -639,9 +668,16 @@ def main(argv=None):
                 raise LeafError(f"no sources in {shown_path(SOURCE_DIR)}")
         if not sources:
             parser.error("give a source, --all or --check")
+
+        # Draw every source before failing, so that one broken leaf hides no other
+        failed = []
         for source in sources:
-            draw(source, args.out)
-        return 0
+            try:
+                draw(source, args.out)
+            except LeafError as error:
+                print(f"draw.py: {error}", file=sys.stderr, flush=True)
+                failed.append(source.stem)
+        return report(failed, len(sources), "sources")
     except LeafError as error:
         print(f"draw.py: {error}", file=sys.stderr, flush=True)
         return 1

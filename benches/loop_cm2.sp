@@ -1,0 +1,47 @@
+* Lory-split common-mode loop 2, Tian injection at vcmfb2
+.include spice/lory_split.spice
+.include benches/inc/loop_breaks.spice
+.include benches/inc/gain2_network.spice
+.include benches/inc/drive.spice
+
+* Break between the error amplifier output (x) and the controlled load gates (y)
+.param vinj=0 iinj=0
+xdut vdd 0 sump sumn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 x y lory_split_cm2
+xnet sigp sign sump sumn outp outn 0 gain2_network
+vinj x y dc 0 ac {vinj}
+iinj 0 x dc 0 ac {iinj}
+
+.control
+set num_threads=1
+
+* Voltage injection
+alterparam vinj = 1
+reset
+ac dec 40 1k 2g
+let tv = -v(x)/v(y)
+let admittance = i(vinj)/v(y)
+set plot_voltage = $curplot
+
+* Current injection at the same point
+alterparam vinj = 0
+alterparam iinj = 1
+reset
+ac dec 40 1k 2g
+let v2 = v(x)
+set plot_current = $curplot
+
+* Combine the two runs
+setplot $plot_voltage
+let zy = {$plot_current}.v2 * (1 + tv) * admittance
+let loop = (tv - zy)/(1 + zy)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+
+meas ac loop_dc find loop_db at=1k
+meas ac fc_hz when loop_db=0
+meas ac phase_fc find loop_ph when loop_db=0
+let fc_mhz = fc_hz/1e6
+let pm_deg = 180 + phase_fc
+print pm_deg fc_mhz loop_dc
+.endc
+.end

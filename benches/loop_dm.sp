@@ -1,0 +1,56 @@
+* Lory-split differential loop gain, Tian injection at the amplifier inputs
+.include spice/lory_split.spice
+.include benches/inc/gain2_network.spice
+.include benches/inc/drive.spice
+
+* Break between the network's summing nodes (x) and the amplifier inputs (y)
+.param vinj=0 iinj=0
+xdut vdd 0 yp yn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split
+xnet sigp sign xp xn outp outn 0 gain2_network
+vinjp xp yp dc 0 ac {vinj/2}
+vinjn xn yn dc 0 ac {-vinj/2}
+iinjp 0 xp dc 0 ac {iinj}
+iinjn 0 xn dc 0 ac {-iinj}
+
+.control
+set num_threads=1
+
+* Voltage injection, also gives the open-loop gain at the pins
+alterparam vinj = 1
+reset
+ac dec 40 1k 2g
+let vy = v(yp) - v(yn)
+let vx = v(xp) - v(xn)
+let iy = (i(vinjp) - i(vinjn))/2
+let tv = -vx/vy
+let admittance = iy/vy
+let gain = (v(outp) - v(outn))/vy
+set plot_voltage = $curplot
+
+* Current injection at the same point
+alterparam vinj = 0
+alterparam iinj = 1
+reset
+ac dec 40 1k 2g
+let v2 = v(xp) - v(xn)
+set plot_current = $curplot
+
+* Combine the two runs
+setplot $plot_voltage
+let zy = {$plot_current}.v2 * (1 + tv) * admittance
+let loop = (tv - zy)/(1 + zy)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+let gain_mag = db(gain)
+
+meas ac gain_db find gain_mag at=1k
+meas ac ugf_hz when gain_mag=0
+meas ac loop_dc find loop_db at=1k
+meas ac fc_hz when loop_db=0
+meas ac phase_fc find loop_ph when loop_db=0
+let ugf_mhz = ugf_hz/1e6
+let fc_mhz = fc_hz/1e6
+let pm_deg = 180 + phase_fc
+print gain_db ugf_mhz pm_deg fc_mhz loop_dc
+.endc
+.end

@@ -1,0 +1,39 @@
+* Lory-split 400 mV differential step in gain 2
+.include spice/lory_split.spice
+.include benches/inc/gain2_network.spice
+.include benches/inc/supply.spice
+.include benches/inc/trims.spice
+
+* Source steps -200 mV to +200 mV at 100 ns and back at 400 ns, 1 ns edges, 50 ohm
+vsigp srcp 0 pwl(0 0.8 100n 0.8 101n 1.0 400n 1.0 401n 0.8)
+vsign srcn 0 pwl(0 1.0 100n 1.0 101n 0.8 400n 0.8 401n 1.0)
+rsigp srcp sigp 50
+rsign srcn sign 50
+
+xdut vdd 0 sump sumn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split
+xnet sigp sign sump sumn outp outn 0 gain2_network
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 0.05n 700n
+let vod = v(outp) - v(outn)
+
+* Final values from the last 50 ns of each plateau
+meas tran final_rise avg vod from=350n to=400n
+meas tran final_fall avg vod from=650n to=700n
+let err_rise = abs(vod - final_rise)
+let err_fall = abs(vod - final_fall)
+
+* Last exit from 0.1 % of the 800 mV step, after each input edge
+meas tran exit_rise when err_rise=0.8m cross=last from=100n to=400n
+meas tran exit_fall when err_fall=0.8m cross=last from=400n to=700n
+let settle_rise_ns = (exit_rise - 100n)*1e9
+let settle_fall_ns = (exit_fall - 400n)*1e9
+let settle_ns = settle_rise_ns
+if settle_fall_ns > settle_ns
+  let settle_ns = settle_fall_ns
+end
+print settle_ns settle_rise_ns settle_fall_ns
+.endc
+.end
