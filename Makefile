@@ -1,4 +1,5 @@
 # Lory-split
+.DELETE_ON_ERROR:
 
 LEAVES := bias stage1 cmfb1 trimdac stage2 cmfb2
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
