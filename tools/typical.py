@@ -62,15 +62,27 @@ def limit_text(spec):
     return " and ".join(parts)
 
 
+def worst(rows, spec):
+    """The row that sits worst against its limit; a lone max picks the largest value."""
+    if "max" in spec:
+        return max(rows, key=lambda row: float(row["value"]))
+    return min(rows, key=lambda row: float(row["value"]))
+
+
 def table(results, specs):
     lines = ["| Row | Figure | Value | Limit | Unit | Run |", "|---|---|---|---|---|---|"]
     for bench, rows in results:
-        for row in rows:
-            spec = specs.get(row["row"], {})
-            value = float(row["value"])
-            run = f"{bench}, {row['where']}, {row['netlist']}"
-            lines.append(f"| {row['row']} | {spec.get('figure', '')} | {value:.4g} | "
-                         f"{limit_text(spec)} | {row['unit']} | {run} |")
+        names = list(dict.fromkeys(row["row"] for row in rows))
+        for name in names:
+            spec = specs.get(name, {})
+            group = [row for row in rows if row["row"] == name]
+            chosen = worst(group, spec)
+            where = chosen["where"]
+            if len(group) > 1:
+                where = f"{where}, worst of {len(group)} samples"
+            run = f"{bench}, {where}, {chosen['netlist']}"
+            lines.append(f"| {name} | {spec.get('figure', '')} | {float(chosen['value']):.4g} | "
+                         f"{limit_text(spec)} | {chosen['unit']} | {run} |")
     return "\n".join(lines) + "\n"
 
 
