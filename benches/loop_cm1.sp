@@ -42,6 +42,12 @@ meas ac fc_hz when loop_db=0
 meas ac phase_fc find loop_ph when loop_db=0
 let fc_mhz = fc_hz/1e6
 let pm_deg = 180 + phase_fc
+
+* A loop that starts near 180 degrees has positive feedback and no margin
+meas ac phase_dc find loop_ph at=1k
+if abs(phase_dc) > 90
+  let pm_deg = pm_deg - 360
+end
 print pm_deg fc_mhz loop_dc
 .endc
 .end

@@ -22,8 +22,14 @@ xdut vdd 0 inp inn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split
 
 .control
 set num_threads=1
+* Operating point first, so that a missing output node is an error
+op
+let out_dc = v(outp) - v(outn)
 noise v(outp,outn) vsig dec 10 100k 10meg
 setplot noise1
+
+* A dead amplifier has no gain to refer its noise through
+let gain_1meg = onoise_spectrum[10]/inoise_spectrum[10]
 let vin_nv = inoise_spectrum[10]*1e9
 let freq_check = frequency[10]
 print vin_nv freq_check

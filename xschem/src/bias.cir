@@ -1,5 +1,5 @@
 * bias: low-voltage cascode NMOS and PMOS bias, replica and DAC reference
-.subckt bias vdd vss ibias vbn vbp vbpc vrep vbdac
+.subckt bias vdd vss ibias vbn vbp vbpc vrep vbdac vbpt
 * ibias enters vbnc; Rn lifts the cascode gate 0.2 V above vbn
 XRn ibias vbn vss rppd w=0.5u l=44u b=0 m=1
 XMNc vbn ibias nx vss sg13_lv_nmos w=4u l=1u ng=1 m=1
@@ -15,7 +15,7 @@ XMP0 px vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 * replica of one stage-2 device, 1/20 width at 1/20 current
 XMN2c vrep ibias n2 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN2 n2 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMrep vrep vrep vdd vdd sg13_lv_pmos w=4u l=0.4u ng=1 m=1
+XMrep vrep vrep vdd vdd sg13_lv_pmos w=3u l=0.4u ng=1 m=1
 
 * DAC reference: copy of the input device with a fixed gate step
 XMPa ga_top vbpc pa vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
@@ -28,4 +28,9 @@ XMB xb ga_top vss vss sg13_lv_nmos w=5.7u l=0.5u ng=1 m=1
 XMPb vbdac vbpc pb vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 XMPb0 pb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 XMPd vbdac vbdac vdd vdd sg13_lv_pmos w=7u l=4u ng=1 m=1
+
+* weak-inversion PMOS diode for the cmfb1 tail, whose VSD is only VSG2 - VSG(split)
+XMN3c vbpt ibias n3 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMN3 n3 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMPt vbpt vbpt vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=1
 .ends bias

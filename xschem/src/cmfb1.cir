@@ -1,7 +1,7 @@
 * cmfb1: PMOS split-pair error amplifier for the first stage
-.subckt cmfb1 vdd vss out1p out1n vrep vbp vbpc vcmfb1
-* tail, 20 uA from the PMOS bias; only VSG2 - VSG(split) of headroom is left
-XMt t1 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=1
+.subckt cmfb1 vdd vss out1p out1n vrep vbpt vbpc vcmfb1
+* tail, 2 x the weak-inversion diode, saturated at 0.15 V
+XMt t1 vbpt vdd vdd sg13_lv_pmos w=64u l=1u ng=8 m=1
 
 * split halves in weak inversion, wide for a low VSG and tail headroom
 XMSa s out1p t1 t1 sg13_lv_pmos w=15u l=0.5u ng=3 m=1

@@ -1,8 +1,8 @@
 * stage1: NMOS input pair with split cascoded PMOS loads
 .subckt stage1 vdd vss inp inn out1p out1n vbn vbp vbpc vcmfb1 trimp trimn
 * input pair, gm/Id about 17 at 17 uA for gm1 near 290 uS; L = 0.5 um keeps Cin low
-XM1 out1n inp tail vss sg13_lv_nmos w=3.5u l=0.5u ng=2 m=1
-XM2 out1p inn tail vss sg13_lv_nmos w=3.5u l=0.5u ng=2 m=1
+XM1 out1n inp tail vss sg13_lv_nmos w=2.5u l=0.5u ng=2 m=1
+XM2 out1p inn tail vss sg13_lv_nmos w=2.5u l=0.5u ng=2 m=1
 * tail, 2.8 x the bias unit, about 34 uA at its VDS of 0.4 V
 XMt tail vbn vss vss sg13_lv_nmos w=13.2u l=1u ng=2 m=1
 

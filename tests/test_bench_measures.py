@@ -1,0 +1,431 @@
+# Bench deck measurement tests
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases" / "benches"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|no such vector|warning from checkvalid|simulation\(s\) aborted|"
+                   r"timestep too small|undefined parameter|unable to open|singular matrix", re.I)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+
+
+@dataclass
+class Run:
+    figures: dict
+    errors: list
+    log: str
+
+
+# Deck assembly
+
+def deck_parts(name):
+    """The title, the netlist lines and the .control block of a bench deck, exactly as in the file."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    lines = text.split("\n")
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    assert len(starts) == 1 and len(ends) == 1 and starts[0] < ends[0], f"{name}.sp needs one .control block"
+    return lines[0], lines[1:starts[0]], "\n".join(lines[starts[0]:ends[0] + 1])
+
+
+def deck(name, circuit, params=None, drop=()):
+    """The bench deck with its amplifier, network and included drive swapped for a test circuit."""
+    title, netlist, control = deck_parts(name)
+    kept = []
+    for line in netlist:
+        words = line.split()
+        if words and words[0].lower().startswith(".inc") and re.match(r"""['"]?(spice|benches/inc)/""", words[1]):
+            continue
+        if words and words[0].lower() in ("xdut", "xnet", *drop):
+            continue
+        kept.append(line)
+    header = [title, ".param vdd=1.2"]
+    if params:
+        header.append(".param " + " ".join(f"{key}={float(value):.12g}" for key, value in params.items()))
+    body = (CASES / f"{circuit}.cir").read_text()
+    return "\n".join([*header, *kept, body, control, ".end", ""])
+
+
+def simulate(folder, text):
+    """Run a deck with ngspice in its own folder and collect the printed figures and the error lines."""
+    path = folder / "bench.sp"
+    path.write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    (folder / "bench.log").write_text(log)
+    figures = {}
+    for line in done.stdout.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match[1].lower()] = float(match[2])
+            except ValueError:
+                pass
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode:
+        errors.append(f"exit code {done.returncode}")
+    print(f"{folder.name}: {figures} {errors[:3]}")
+    return Run(figures, errors, log)
+
+
+def run_bench(tmp_path, name, circuit, params=None, drop=()):
+    run = simulate(tmp_path, deck(name, circuit, params, drop))
+    assert not run.errors, f"ngspice reported: {run.errors[:4]}"
+    return run
+
+
+def assert_voided(run, figure):
+    assert run.errors, f"no ngspice error, and {figure} = {run.figures.get(figure)}"
+
+
+@pytest.mark.parametrize("name", ["closed_loop", "loop_dm", "loop_cm1", "loop_cm2", "step", "startup", "power",
+                                  "noise", "hd3"])
+def test_deck_assembly(name):
+    _, _, control = deck_parts(name)
+    text = deck(name, "step_stuck")
+    assert control in text
+    assert not re.search(r"(?im)^\s*(\.inc\w*|xdut|xnet)\b", text.split(".control")[0])
+
+
+# Step settling
+
+def settling_ns(tau, ramp=1e-9, band=1e-3):
+    """Last entry into the band after a ramp of the given length into a first-order response."""
+    return tau * math.log(tau / ramp * math.expm1(ramp / tau) / band) * 1e9
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(12e-9, 20e-9), (20e-9, 12e-9)])
+def test_step_settling(tmp_path, tau_rise, tau_fall):
+    figures = run_bench(tmp_path, "step", "step", {"tau_rise": tau_rise, "tau_fall": tau_fall}).figures
+
+    assert figures["settle_rise_ns"] == pytest.approx(settling_ns(tau_rise), rel=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx(settling_ns(tau_fall), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(settling_ns(max(tau_rise, tau_fall)), rel=0.01)
+
+
+def test_step_stuck_output(tmp_path):
+    run = simulate(tmp_path, deck("step", "step_stuck"))
+    assert_voided(run, "settle_ns")
+    assert "settle_ns" not in run.figures
+
+
+# Third harmonic
+
+@pytest.mark.parametrize("hd3_dbc, phase", [(-66.0, 0.7), (-50.0, 2.5)])
+def test_hd3(tmp_path, hd3_dbc, phase):
+    params = {"a3": 0.4 * 10 ** (hd3_dbc / 20), "phase3": phase, "a2": 0.4 * 10 ** (-45 / 20)}
+    figures = run_bench(tmp_path, "hd3", "hd3", params).figures
+
+    assert figures["hd3_dbc"] == pytest.approx(hd3_dbc, abs=0.5)
+    assert figures["fund_mv"] == pytest.approx(400, rel=0.005)
+
+
+def test_hd3_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("hd3", "hd3_no_outn"))
+    assert_voided(run, "hd3_dbc")
+
+
+# Input-referred noise
+
+@pytest.mark.parametrize("resistance", [10e3, 40e3])
+def test_noise_resistor(tmp_path, resistance):
+    capacitance = 1 / (2 * math.pi * 1e6 * resistance)
+
+    def density_nv(frequency):
+        thermal = math.sqrt(4 * BOLTZMANN * KELVIN * resistance)
+        return thermal / math.hypot(1, frequency / 1e6) * 1e9
+
+    # Check that the neighbouring points of the sweep would read differently
+    for neighbour in (1e6 / 10 ** 0.1, 1e6 * 10 ** 0.1):
+        assert abs(density_nv(neighbour) / density_nv(1e6) - 1) > 0.05
+
+    figures = run_bench(tmp_path, "noise", "noise", {"rnoise": resistance, "cnoise": capacitance}).figures
+
+    assert figures["freq_check"] == pytest.approx(1e6, rel=1e-6)
+    assert figures["vin_nv"] == pytest.approx(density_nv(1e6), rel=0.01)
+
+
+def test_noise_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("noise", "noise_no_outn"))
+    assert_voided(run, "vin_nv")
+
+
+def test_noise_dead_amplifier(tmp_path):
+    run = simulate(tmp_path, deck("noise", "noise_dead"))
+    assert_voided(run, "vin_nv")
+
+
+# Supply power
+
+@pytest.mark.parametrize("resistance", [2.4e3, 1.2e3])
+def test_power(tmp_path, resistance):
+    # Load current averaged over 1 us to 2 us: the tail of the 5 mA ramp and 0.2 mA for half the window
+    current = 1.2 / resistance + 5e-3 * 0.005 + 0.2e-3 * (0.5 - 0.0005)
+    figures = run_bench(tmp_path, "power", "power", {"rload": resistance}).figures
+
+    assert figures["total_mw"] == pytest.approx(1.2 * current * 1e3, rel=0.005)
+
+
+def test_power_missing_supply(tmp_path):
+    run = simulate(tmp_path, deck("power", "power_no_vdd"))
+    assert_voided(run, "total_mw")
+
+
+# Closed-loop transfer
+
+CLOSED_LOOP = [
+    # Errors in mV at -200, 0 and +200 mV (differential, common mode), and the expected worst
+    ((-5, 1, 3), (4, 2, -1), 5),
+    ((3, 1, -5), (-1, 2, 4), 5),
+    ((1, -4, 2), (1, 3, 2), 4),
+    ((2, 1, -3), (-2, -7, 5), 7),
+]
+
+
+@pytest.mark.parametrize("differential, common, worst", CLOSED_LOOP)
+def test_closed_loop_worst(tmp_path, differential, common, worst):
+    params = {name: value * 1e-3 for name, value in zip(("err_m", "err_z", "err_p", "cm_m", "cm_z", "cm_p"),
+                                                         (*differential, *common))}
+    figures = run_bench(tmp_path, "closed_loop", "closed_loop", params).figures
+
+    assert figures["out_err_mv"] == pytest.approx(worst, abs=1e-3)
+    assert figures["cm_zero_mv"] == pytest.approx(common[1], abs=1e-3)
+    assert figures["cm_m200_mv"] == pytest.approx(common[0], abs=1e-3)
+    assert figures["cm_p200_mv"] == pytest.approx(common[2], abs=1e-3)
+
+
+def test_closed_loop_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("closed_loop", "closed_loop_no_outn"))
+    assert_voided(run, "out_err_mv")
+
+
+# Start-up
+
+STARTUP_CASES = ("plain", "clamped", "late")
+
+
+@pytest.mark.parametrize("shift", [0, 1, 2])
+def test_startup_worst(tmp_path, shift):
+    # Rotate the errors so that each case is the worst once, and never the same case for both loops
+    first = np.roll([2.0, -5.0, 3.0], shift)
+    second = np.roll([-1.0, 4.0, -9.0], shift)
+    params = {f"err1_{case}": value * 1e-3 for case, value in zip(STARTUP_CASES, first)}
+    params |= {f"err2_{case}": value * 1e-3 for case, value in zip(STARTUP_CASES, second)}
+    figures = run_bench(tmp_path, "startup", "startup", params, drop=("xclampp", "xclampn")).figures
+
+    for case, value in zip(STARTUP_CASES, first):
+        assert figures[f"cm1_{case}_mv"] == pytest.approx(abs(value), abs=0.01)
+    for case, value in zip(STARTUP_CASES, second):
+        assert figures[f"cm2_{case}_mv"] == pytest.approx(abs(value), abs=0.01)
+    assert figures["cm1_err_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["cm2_err_mv"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_startup_missing_node(tmp_path):
+    run = simulate(tmp_path, deck("startup", "startup_no_out1", drop=("xclampp", "xclampn")))
+    assert_voided(run, "cm1_err_mv")
+
+
+# Loop gain from a nodal model of the same circuit
+
+def number(word, params):
+    if word.startswith("{"):
+        return params[word.strip("{}")]
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\w*", word.lower())
+    assert match, f"cannot read the value {word}"
+    return float(match[1]) * SUFFIX.get(match[2], 1)
+
+
+def elements(circuit, params):
+    """The R, C and G lines of a test circuit as (name, nodes, value)."""
+    found = []
+    for line in (CASES / f"{circuit}.cir").read_text().split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        assert words[0][0].lower() in "rcg", f"{circuit}.cir: the nodal model takes no {words[0]}"
+        found.append((words[0].lower(), words[1:-1], number(words[-1], params)))
+    return found
+
+
+def node_voltages(parts, frequency, fixed=None, inject=None, merge=None):
+    """Node voltages from nodal analysis, with some nodes held and currents injected into others."""
+    fixed, inject, merge = fixed or {}, inject or {}, merge or {}
+    parts = [(name, [merge.get(node, node) for node in nodes], value) for name, nodes, value in parts]
+    names = sorted({node for _, nodes, _ in parts for node in nodes} - {"0"})
+    index = {node: position for position, node in enumerate(names)}
+    s = 2j * np.pi * np.asarray(frequency)
+    matrix = np.zeros((len(s), len(names), len(names)), complex)
+
+    def add(row, column, value):
+        if row != "0" and column != "0":
+            matrix[:, index[row], index[column]] += value
+
+    for name, nodes, value in parts:
+        if name[0] == "g":
+            plus, minus, control_plus, control_minus = nodes
+            for row, sign in ((plus, 1), (minus, -1)):
+                add(row, control_plus, sign * value)
+                add(row, control_minus, -sign * value)
+        else:
+            admittance = 1 / value if name[0] == "r" else s * value
+            a, b = nodes
+            add(a, a, admittance)
+            add(b, b, admittance)
+            add(a, b, -admittance)
+            add(b, a, -admittance)
+
+    current = np.zeros((len(s), len(names)), complex)
+    for node, value in inject.items():
+        if merge.get(node, node) != "0":
+            current[:, index[merge.get(node, node)]] += value
+    held = [index[node] for node in fixed]
+    free = [position for position in range(len(names)) if position not in held]
+    if held:
+        current -= matrix[:, :, held] @ np.array(list(fixed.values()), complex)
+    voltages = np.zeros((len(s), len(names)), complex)
+    voltages[:, free] = np.linalg.solve(matrix[:, free][:, :, free], current[:, free, None])[..., 0]
+    voltages[:, held] = list(fixed.values())
+    voltages = {node: voltages[:, position] for node, position in index.items()}
+    voltages["0"] = np.zeros(len(s))
+    return voltages
+
+
+def return_ratio(parts, frequency, source, merge):
+    """Return ratio of one transconductor with the break closed, positive for negative feedback."""
+    name, (plus, minus, control_plus, control_minus), gm = next(part for part in parts if part[0] == source)
+    others = [part for part in parts if part[0] != source]
+    voltages = node_voltages(others, frequency, inject={plus: -1.0, minus: 1.0}, merge=merge)
+    return -gm * (voltages[merge.get(control_plus, control_plus)] - voltages[merge.get(control_minus, control_minus)])
+
+
+def voltage_ratio(parts, frequency, drive, merge):
+    """-v(x)/v(y) of a plain voltage injection, without the loading correction."""
+    s = 2j * np.pi * np.asarray(frequency)
+    loads = [part for part in parts if set(part[1]) <= {*drive, "0"}]
+    voltages = node_voltages(parts, frequency, fixed=drive)
+    inject = {}
+    for name, nodes, value in loads:
+        admittance = 1 / value if name[0] == "r" else s * value
+        a, b = nodes
+        flow = admittance * (voltages[a] - voltages[b])
+        for node, sign in ((a, 1), (b, -1)):
+            if node != "0":
+                inject[node] = inject.get(node, 0) + sign * flow
+    x_side = {y: x for x, y in merge.items()}
+    voltages = node_voltages(parts, frequency, fixed=drive, inject={x_side[node]: -flow for node, flow in inject.items()})
+    x_drive = sum(sign * voltages[x_side[node]] for node, sign in zip(drive, (1, -1)))
+    y_drive = sum(sign * value for value, sign in zip(drive.values(), (1, -1)))
+    return -x_drive / y_drive
+
+
+def crossing(frequency, response):
+    """Frequency where |response| falls through 1, and 180 degrees plus the phase there."""
+    magnitude = np.log(np.abs(response))
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    below = np.nonzero(magnitude < 0)[0]
+    assert below.size and below[0] > 0, "the response never falls through unity"
+    k = below[0]
+    fraction = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
+    log_frequency = np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1])
+    return math.exp(log_frequency), 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+
+
+FREQUENCY = np.logspace(3, math.log10(2e9), 20001)
+DM_BREAK = {"xp": "yp", "xn": "yn"}
+CM_BREAK = {"x": "y"}
+
+
+# Differential loop
+
+@pytest.mark.parametrize("c1", [8e-12, 3e-12])
+def test_loop_dm_margin(tmp_path, c1):
+    # Compute the loop gain and the pin gain by nodal analysis
+    params = {"c1": c1, "gm2": 2e-3}
+    parts = elements("loop_dm", params)
+    loop = return_ratio(parts, FREQUENCY, "g1", DM_BREAK)
+    fc, pm = crossing(FREQUENCY, loop)
+
+    # Check that the plain voltage injection would miss the margin, so the loading correction is exercised
+    naive_fc, naive_pm = crossing(FREQUENCY, voltage_ratio(parts, FREQUENCY, {"yp": 0.5, "yn": -0.5}, DM_BREAK))
+    assert abs(naive_pm - pm) > 5 or abs(naive_fc / fc - 1) > 0.05
+
+    # Open-loop gain at the pins, with the summing nodes loaded by a copy of the amplifier inputs
+    replica = [(name + "_x", [{"yp": "xp", "yn": "xn"}.get(node, node) for node in nodes], value)
+               for name, nodes, value in parts if set(nodes) <= {"yp", "yn", "0"}]
+    voltages = node_voltages(parts + replica, FREQUENCY, fixed={"yp": 0.5, "yn": -0.5})
+    gain = voltages["outp"] - voltages["outn"]
+    ugf, _ = crossing(FREQUENCY, gain)
+
+    figures = run_bench(tmp_path, "loop_dm", "loop_dm", params).figures
+
+    assert figures["pm_deg"] == pytest.approx(pm, abs=1.0)
+    assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
+    assert figures["loop_dc"] == pytest.approx(20 * math.log10(abs(loop[0])), abs=0.1)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(gain[0])), abs=0.2)
+    assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.03)
+
+
+def test_loop_dm_positive_feedback(tmp_path):
+    run = simulate(tmp_path, deck("loop_dm", "loop_dm", {"c1": 8e-12, "gm2": -2e-3}))
+    assert run.errors or run.figures.get("pm_deg", 0) < 0, f"pm_deg = {run.figures.get('pm_deg')}"
+
+
+def test_loop_dm_no_crossover(tmp_path):
+    run = simulate(tmp_path, deck("loop_dm", "loop_dm", {"c1": 8e-12, "gm2": 1e-6}))
+    assert_voided(run, "pm_deg")
+    assert "fc_mhz" not in run.figures
+
+
+def test_loop_dm_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("loop_dm", "loop_dm_no_outn"))
+    assert_voided(run, "gain_db")
+
+
+# Common-mode loops
+
+@pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
+@pytest.mark.parametrize("c_stage", [45e-12, 15e-12])
+def test_loop_cm_margin(tmp_path, bench, c_stage):
+    # Compute the loop gain by nodal analysis
+    params = {"gm_stage": 0.1e-3, "c_stage": c_stage}
+    parts = elements("loop_cm", params)
+    loop = return_ratio(parts, FREQUENCY, "gstage", CM_BREAK)
+    fc, pm = crossing(FREQUENCY, loop)
+
+    # Check that the plain voltage injection would miss the margin
+    naive_fc, naive_pm = crossing(FREQUENCY, voltage_ratio(parts, FREQUENCY, {"y": 1.0}, CM_BREAK))
+    assert abs(naive_pm - pm) > 5 or abs(naive_fc / fc - 1) > 0.05
+
+    figures = run_bench(tmp_path, bench, "loop_cm", params).figures
+
+    assert figures["pm_deg"] == pytest.approx(pm, abs=1.0)
+    assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
+    assert figures["loop_dc"] == pytest.approx(20 * math.log10(abs(loop[0])), abs=0.1)
+
+
+@pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
+def test_loop_cm_positive_feedback(tmp_path, bench):
+    run = simulate(tmp_path, deck(bench, "loop_cm", {"gm_stage": -0.1e-3, "c_stage": 45e-12}))
+    assert run.errors or run.figures.get("pm_deg", 0) < 0, f"pm_deg = {run.figures.get('pm_deg')}"
+
+
+@pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
+def test_loop_cm_no_crossover(tmp_path, bench):
+    run = simulate(tmp_path, deck(bench, "loop_cm", {"gm_stage": 0.2e-6, "c_stage": 45e-12}))
+    assert_voided(run, "pm_deg")
+    assert "pm_deg" not in run.figures
