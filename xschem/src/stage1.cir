@@ -17,6 +17,6 @@ XMLcn trimn vcmfb1 vdd vdd sg13_lv_pmos w=6.6u l=1u ng=1 m=1
 XMCn out1n vbpc trimn vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
 
 * cross-coupled pair, cancels part of the output conductance for gain
-XMXp out1p out1n vdd vdd sg13_lv_pmos w=0.72u l=1u ng=1 m=1
-XMXn out1n out1p vdd vdd sg13_lv_pmos w=0.72u l=1u ng=1 m=1
+XMXp out1p out1n vdd vdd sg13_lv_pmos w=0.55u l=1u ng=1 m=1
+XMXn out1n out1p vdd vdd sg13_lv_pmos w=0.55u l=1u ng=1 m=1
 .ends stage1
