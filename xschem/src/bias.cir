@@ -18,16 +18,24 @@ XMN2 n2 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMrep vrep vrep vdd vdd sg13_lv_pmos w=3u l=0.4u ng=1 m=1
 
 * DAC reference: copy of the input device with a fixed gate step
+* 10 uA into the diode side, a copy of the PMOS bias unit
 XMPa ga_top vbpc pa vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 XMPa0 pa vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
-XRd ga_top ga vss rppd w=0.5u l=4u b=0 m=1
-XMAc ga ibias xa vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMA xa ga vss vss sg13_lv_nmos w=5.7u l=0.5u ng=1 m=1
-XMBc vbdac ibias xb vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMB xb ga_top vss vss sg13_lv_nmos w=5.7u l=0.5u ng=1 m=1
-XMPb vbdac vbpc pb vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+* about 30 mV of gate step at 10 uA, and the LSB scales with it
+XRd ga_top ga vss rppd w=0.5u l=5.2u b=0 m=1
+* wide for a low VGS, so MA keeps VDS above VDSsat at ff_hot
+XMAc ga ibias xa vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
+* input-pair inversion level at 10 uA, with L = 2 um for area and low DIBL
+XMA xa ga vss vss sg13_lv_nmos w=6.7u l=2u ng=2 m=1
+* half of XMAc for about half its current, so xb follows xa
+XMBc vbdac ibias xb vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XMB xb ga_top vss vss sg13_lv_nmos w=6.7u l=2u ng=2 m=1
+* The 10 uA is taken out at xb, below the cascode, because the unit diode leaves
+* too little VSD at vbdac for a cascoded source at ff_hot.
+XMPb xb vbpc pb vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 XMPb0 pb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
-XMPd vbdac vbdac vdd vdd sg13_lv_pmos w=7u l=4u ng=1 m=1
+* 32 DAC units, so each unit carries 1/32 of the current step
+XMPd vbdac vbdac vdd vdd sg13_lv_pmos w=80u l=2.5u ng=32 m=1
 
 * weak-inversion PMOS diode for the cmfb1 tail, whose VSD is only VSG2 - VSG(split)
 XMN3c vbpt ibias n3 vss sg13_lv_nmos w=4u l=1u ng=1 m=1

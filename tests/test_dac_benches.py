@@ -1,0 +1,116 @@
+# Trim DAC bench measurement tests
+
+import os
+
+import pytest
+
+from test_bench_measures import assert_voided, deck, simulate
+
+
+def kit_startup(folder):
+    """Load the kit's PSP model, because the dac bench reads currents of kit switches."""
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
+    (folder / ".spiceinit").write_text(
+        f"set sourcepath = ( $sourcepath {kit}/models )\n"
+        f"osdi '{kit}/osdi/psp103.osdi'\n"
+    )
+
+
+# Switch currents in uA by bit, steered as at code 16 unless a test says otherwise
+CURRENTS = {0: 0.11, 1: 0.23, 2: 0.47, 3: 0.93, 4: 1.87}
+FIXED = 0.13
+
+
+def dac_params(lsb_down=1.1, lsb_up=1.1, code=16):
+    params = {"zero": 0.3e-3, "lsb_down": lsb_down * 1e-3, "lsb_up": lsb_up * 1e-3, "iset_fixed": FIXED * 1e-6}
+    for bit, current in CURRENTS.items():
+        params[f"steer{bit}"] = code >> bit & 1
+        params[f"iset{bit}"] = current * 1e-6
+    return params
+
+
+def run_dac(folder, circuit, params):
+    kit_startup(folder)
+    run = simulate(folder, deck("dac", circuit, params))
+    assert not run.errors, f"ngspice reported: {run.errors[:4]}"
+    return run.figures
+
+
+# Span and LSB of the dac bench
+
+SPANS = [
+    # Slopes below and above code 16 in mV per code, and the expected span, LSB and ranges
+    ((1.1, 1.1), 16.5, 1.1, 16.5, 17.6),
+    ((-1.1, -1.1), 16.5, 1.1, 16.5, 17.6),
+    ((0.8, 1.2), 12.8, 30.8 / 31, 18.0, 12.8),
+    ((1.2, 0.8), 12.0, 31.2 / 31, 12.0, 19.2),
+]
+
+
+@pytest.mark.parametrize("slopes, span, lsb, up, down", SPANS)
+def test_dac_span(tmp_path, slopes, span, lsb, up, down):
+    lsb_down, lsb_up = slopes
+    figures = run_dac(tmp_path, "dac", dac_params(lsb_down, lsb_up))
+
+    assert figures["span_mv"] == pytest.approx(span, rel=1e-6)
+    assert figures["lsb_mv"] == pytest.approx(lsb, rel=1e-6)
+    assert figures["range_up_mv"] == pytest.approx(up, rel=1e-6)
+    assert figures["range_down_mv"] == pytest.approx(down, rel=1e-6)
+    assert figures["zero_uv"] == pytest.approx(300, rel=1e-6)
+
+
+def test_dac_end_on_the_wrong_side(tmp_path):
+    # Code 0 lands 3.2 mV above code 16, so one range is negative and the span with it
+    figures = run_dac(tmp_path, "dac", dac_params(lsb_down=-0.2))
+
+    assert figures["range_down_mv"] == pytest.approx(-3.2, rel=1e-6)
+    assert figures["span_mv"] == pytest.approx(-3.2, rel=1e-6)
+
+
+def test_dac_missing_output(tmp_path):
+    kit_startup(tmp_path)
+    run = simulate(tmp_path, deck("dac", "dac_no_outn", dac_params()))
+    assert_voided(run, "span_mv")
+
+
+# Side currents of the dac bench
+
+@pytest.mark.parametrize("code", [16, 15])
+def test_dac_side_currents(tmp_path, code):
+    steering = {bit: code >> bit & 1 for bit in CURRENTS}
+    figures = run_dac(tmp_path, "dac", dac_params(code=code))
+
+    trimp = sum(current for bit, current in CURRENTS.items() if steering[bit])
+    trimn = sum(current for bit, current in CURRENTS.items() if not steering[bit]) + FIXED
+    assert figures["dac_p_ua"] == pytest.approx(trimp, rel=1e-3)
+    assert figures["dac_n_ua"] == pytest.approx(trimn, rel=1e-3)
+    assert figures["unit_na"] == pytest.approx((trimp + trimn) / 32 * 1e3, rel=1e-3)
+
+
+# Midscale step of the dac_step bench
+
+STEPS = [
+    # Slope and extra step at code 16, both in mV
+    (1.1, 0.33),
+    (-1.1, -0.33),
+    (1.1, -0.44),
+]
+
+
+@pytest.mark.parametrize("lsb, delta", STEPS)
+def test_dac_step(tmp_path, lsb, delta):
+    params = {"zero": 0.3e-3, "lsb": lsb * 1e-3, "delta": delta * 1e-3}
+    run = simulate(tmp_path, deck("dac_step", "dac_step", params))
+    assert not run.errors, f"ngspice reported: {run.errors[:4]}"
+
+    # Both figures in mV follow the DAC's direction, so they are positive for a working DAC
+    mean_lsb = (31 * lsb + delta) / 31
+    direction = 1 if mean_lsb > 0 else -1
+    assert run.figures["step_mv"] == pytest.approx(direction * (lsb + delta), rel=1e-6)
+    assert run.figures["lsb_mv"] == pytest.approx(abs(mean_lsb), rel=1e-6)
+    assert run.figures["step_lsb"] == pytest.approx((lsb + delta) / mean_lsb, rel=1e-6)
+
+
+def test_dac_step_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("dac_step", "dac_step_no_outn", {"zero": 0.3e-3, "lsb": 1.1e-3, "delta": 0.33e-3}))
+    assert_voided(run, "step_lsb")
