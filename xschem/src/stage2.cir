@@ -13,9 +13,9 @@ XMCn outn vcmfb2 vss vss sg13_lv_nmos w=32u l=1u ng=4 m=1
 
 * Miller network, Rz about 2.8 kohm puts the left-half-plane zero near p2
 XRzp out1n zp vss rppd w=1u l=10u b=0 m=1
-XCcp zp outp cap_cmim w=15.25u l=15.25u m=1
+XCcp zp outp cap_cmim w=18.26u l=18.26u m=1
 XRzn out1p zn vss rppd w=1u l=10u b=0 m=1
-XCcn zn outn cap_cmim w=15.25u l=15.25u m=1
+XCcn zn outn cap_cmim w=18.26u l=18.26u m=1
 
 * start-up, pulls out1 down only while both outputs are low
 XMSp1 out1p outp sp vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
