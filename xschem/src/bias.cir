@@ -15,7 +15,7 @@ XMP0 px vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 * replica of one stage-2 device, 1/20 width at 1/20 current
 XMN2c vrep ibias n2 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN2 n2 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMrep vrep vrep vdd vdd sg13_lv_pmos w=3u l=0.4u ng=1 m=1
+XMrep vrep vrep vdd vdd sg13_lv_pmos w=5u l=0.4u ng=1 m=1
 
 * DAC reference: copy of the input device with a fixed gate step
 * 10 uA into the diode side, a copy of the PMOS bias unit

@@ -4,10 +4,10 @@
 XMt t1 vbpt vdd vdd sg13_lv_pmos w=64u l=1u ng=8 m=1
 
 * split halves in weak inversion, wide for a low VSG and tail headroom
-XMSa s out1p t1 t1 sg13_lv_pmos w=15u l=0.5u ng=3 m=1
-XMSb s out1n t1 t1 sg13_lv_pmos w=15u l=0.5u ng=3 m=1
+XMSa s out1p t1 t1 sg13_lv_pmos w=30u l=0.5u ng=6 m=1
+XMSb s out1n t1 t1 sg13_lv_pmos w=30u l=0.5u ng=6 m=1
 * reference side, the sum of the two halves
-XMR r vrep t1 t1 sg13_lv_pmos w=30u l=0.5u ng=6 m=1
+XMR r vrep t1 t1 sg13_lv_pmos w=60u l=0.5u ng=12 m=1
 
 * equal diode loads, so the loop settles where out1 equals vrep
 XMDs s s vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1

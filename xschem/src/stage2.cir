@@ -1,8 +1,8 @@
 * stage2: PMOS common-source output stage with RC Miller compensation
 .subckt stage2 vdd vss out1p out1n outp outn vbn vcmfb2
 * driver, 20 x the replica, 200 uA for p2 above 140 MHz
-XMPp outp out1n vdd vdd sg13_lv_pmos w=60u l=0.4u ng=10 m=1
-XMPn outn out1p vdd vdd sg13_lv_pmos w=60u l=0.4u ng=10 m=1
+XMPp outp out1n vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10 m=1
+XMPn outn out1p vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10 m=1
 
 * fixed load, sized at VDS 0.6 V for about half the driver current less the network current
 XMFp outp vbn vss vss sg13_lv_nmos w=40.8u l=2u ng=8 m=1
