@@ -1,18 +1,18 @@
 * bias: low-voltage cascode NMOS and PMOS bias, replica and DAC reference
 .subckt bias vdd vss ibias vbn vbp vbpc vrep vbdac vbpt
-* ibias enters vbnc; Rn lifts the cascode gate 0.2 V above vbn
+* ibias enters the cascode gate; Rn (22 kohm) lifts it 0.22 V above vbn
 XRn ibias vbn vss rppd w=0.5u l=44u b=0 m=1
 XMNc vbn ibias nx vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN0 nx vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 
-* 10 uA sink for the PMOS cascode bias
+* 10 uA sink for the PMOS cascode bias; Rp (30 kohm) gives the PMOS gate step
 XMN1c vbpc ibias n1 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN1 n1 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XRp vbp vbpc vss rppd w=0.5u l=58u b=0 m=1
 XMPc vbp vbpc px vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 XMP0 px vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 
-* replica of one stage-2 device, 1/20 width at 1/20 current
+* replica of one stage-2 device, 1/20 width at 1/20 current, sets vrep for cmfb1
 XMN2c vrep ibias n2 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN2 n2 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMrep vrep vrep vdd vdd sg13_lv_pmos w=5u l=0.4u ng=1 m=1
@@ -41,4 +41,12 @@ XMPd vbdac vbdac vdd vdd sg13_lv_pmos w=80u l=2.5u ng=32 m=1
 XMN3c vbpt ibias n3 vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMN3 n3 vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMPt vbpt vbpt vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=1
+
+* wire loads, estimated
+XCvbn vbn vss cparasitic C=20f
+XCvbp vbp vss cparasitic C=15f
+XCvbpc vbpc vss cparasitic C=15f
+XCvrep vrep vss cparasitic C=10f
+XCvbdac vbdac vss cparasitic C=10f
+XCvbpt vbpt vss cparasitic C=10f
 .ends bias
