@@ -24,22 +24,25 @@ Differential gain of 46 dB
 --------------------------
 
 ``loop_dm`` gave 45.9 dB at tt (schematic) with the first sizes. The input pair sits at
-VDS = 0.25 V, where the NMOS intrinsic gain is only about 20, and each output is loaded by
-Rf (33 uS) as well as by its own devices. These attempts were made:
+VDS = 0.25 V to 0.5 V, where the sg13_lv NMOS has an intrinsic gain of only 20 to 35, and
+each output is loaded by Rf (33 uS) as well as by its own devices. These attempts were made:
 
 #. Longer channels (input pair 16u/1u, stage-2 loads at L = 2 um and 1 um): 49.3 dB at tt.
+   Longer NMOS channels barely raise gm/gds at this drain voltage.
 #. A cross-coupled PMOS pair on out1 (gates crossed, sources at vdd), whose negative
    differential conductance cancels part of the pair's gds. At 1 um/1 um it cancelled all
-   of it and the gain read 92.9 dB, close to latching. At 0.55 um/1 um with the headroom
-   changes below it gives 64.0 dB at tt, 62.7 dB at ff_hot, 61.8 dB at ss_cold and
-   50.2 dB at ss_hot.
-#. More drain voltage for the input pair at ss_hot (narrower pair for a larger VGS, wider
-   stage 2 for a lower VSG2): 49.8 dB to 54.3 dB at ss_hot, bounded by the ``cmfb1`` tail
-   headroom (next entries).
+   of it and the gain read 92.9 dB at tt, close to latching, while ss_hot stayed near
+   50 dB.
+#. More drain voltage for the input pair at ss_hot (a pair with a larger VGS, a wider
+   stage 2 for a lower VSG2, a wider ``cmfb1`` split pair to keep its tail saturated) and a
+   cross-coupled pair of 1.1 um/1 um, which cancels about 80 % of the out1 conductance at
+   tt, ss_cold and ff_hot. This gives 67.1 dB at tt, 66.4 dB at ss_cold, 61.5 dB at ff_hot
+   and 55.5 dB at ss_hot (``loop_dm``, schematic).
 
 The cross-coupled devices draw their current at the stage-2 density, so their gm tracks
-gm2, while the pair's gds follows its drain voltage. The cancellation is therefore
-strongest at tt and weakest at ss_hot. ``dc_gain`` stays open at ss_hot.
+gm2, while the pair's gds and gm follow mobility and drain voltage. At ss_hot the
+cancellation falls to about 60 %, and a larger pair would latch at the other corners, so
+``dc_gain`` stays open at ss_hot.
 
 Input pair in triode at ss_hot
 ------------------------------
@@ -47,9 +50,10 @@ Input pair in triode at ss_hot
 With an 8u/0.5u pair and a 40u stage 2, the pair's drain-source voltage at ss_hot was
 0.095 V (``closed_loop`` op, ss_hot, schematic) and the gain fell to 32 dB. At ss_hot the
 NMOS threshold is low, so the tail node rises (0.8 V - VGS1 = 0.39 V), while the low supply
-and slow PMOS pull out1 (vdd - VSG2 = 0.48 V) down. The pair is now 2.5u/0.5u, so VGS1 is
-about 0.1 V larger, and stage 2 is 60u/0.4u with a 3u replica, which gives 0.25 V of
-drain-source voltage at ss_hot.
+and slow PMOS pull out1 (vdd - VSG2 = 0.48 V) down. To first order the pair's margin is
+out1 - 0.8 V + Vth, whatever its size, so out1 has to rise at the slow corners. Stage 2 is
+now 100u/0.4u with a 5u replica, which lowers VSG2, and the pair is 4u/0.5u at 27 uA. The
+pair has 0.26 V of drain-source voltage at ss_hot against a saturation voltage of 0.21 V.
 
 cmfb1 tail in triode
 --------------------
@@ -58,7 +62,7 @@ The PMOS split pair of ``cmfb1`` has its gates at out1, so its tail has only
 VSG2 - VSG(split) of headroom. With the tail gate on vbp (VSG 0.52 V, saturation near
 0.18 V) the tail sat at 0.17 V to 0.10 V and lost up to 10 % of its current, which moved
 the balance point of the loop (out1 up to 25 mV off vrep at tt, ``closed_loop`` op,
-schematic). The split halves are now 15u/0.5u for a low VSG, and the tail mirrors a
+schematic). The split halves are now 30u/0.5u for a low VSG, and the tail mirrors a
 weak-inversion PMOS diode (``vbpt``, a new port of ``bias`` and ``cmfb1``) whose saturation
 voltage is near 0.1 V.
 
@@ -66,9 +70,39 @@ Out1 window
 -----------
 
 Out1 must stay above the tail node by the pair's saturation voltage and below
-vdd - VSG(split) - VSD(cmfb1 tail). Widening stage 2 to 120u raised out1 to 0.72 V at tt
-and left the ``cmfb1`` tail only 0.10 V, so stage 2 went back to 60u. The window is
-narrowest at ss_cold (about 0.40 V to 0.50 V).
+vdd - VSG(split) - VSD(cmfb1 tail). Widening stage 2 to 120u with 15u split halves raised out1
+to 0.72 V at tt and left the ``cmfb1`` tail only 0.10 V. The split halves were doubled
+before stage 2 was widened again. The window is
+narrowest at ss_cold (about 0.40 V to 0.50 V). The final sizes (stage 2 at 100u with a
+``cmfb1`` split pair of 30u halves) hold out1 at 0.71 V at tt and 0.51 V at ss_cold.
+
+Fixed stage-2 load at L = 4 um
+------------------------------
+
+A fixed load of 81.6u/4u was tried for a lower gds. Its threshold moves far more over the
+corners than that of the L = 1 um controlled load and its diode, so at ss_cold it carried
+152 uA against 117 uA at tt, and the output common mode fell 26 mV (``closed_loop``,
+ss_cold, schematic). The fixed load went back to 40.8u/2u.
+
+Trim DAC units in triode and an LSB twice the target
+----------------------------------------------------
+
+The first DAC had 0.5 um units at L = 4 um. They sat in triode (VSD 0.22 V against a
+saturation voltage of 0.23 V), the 16-unit source gave 4.8 uA where 16 x 0.38 uA was meant,
+and the trim search read an LSB of 2.08 mV at tt (``trim``, tt, schematic), so half an LSB
+already exceeded the 1 mV residual. The units are now 2.5u/2.5u with W/L = 1 for a low
+saturation voltage, each bit is one device with 2^k fingers, and the reference diode has
+32 unit fingers. The LSB is 1.07 mV to 1.23 mV over the corners (``dac``, schematic) and
+the 15-to-16 step has a sigma of 0.11 LSB at ss_cold (``dac_step``, 30 samples).
+
+Input offset of a small pair
+----------------------------
+
+A 2.5u/0.5u input pair gave an untrimmed offset sigma near 6.5 mV (``trim``, tt, 10
+samples), so the 16 mV trim range covered only about 2.5 sigma. The pair is now 4u/0.5u at
+27 uA, which keeps the headroom at ss_hot, and the worst untrimmed offset of the 10
+samples lies 5.4 mV inside the range (``trim``, tt, schematic).
+
 
 Low-voltage cascode bias at its edge
 ------------------------------------
@@ -82,6 +116,6 @@ Planted Rz fault not caught
 ---------------------------
 
 The ``rz_short`` patch removes Rz and returns each Cc straight to the stage-2 gate. The
-loop then keeps 78 to 81 degrees (``loop_dm`` under the fault, every corner, schematic),
-because p2 lies far above the 16 MHz to 28 MHz crossover and the right-half-plane zero
-(gm2/Cc) is near 1 GHz. No ``pm_dm`` item can fail, so the fault stays open.
+loop then keeps 75 to 78 degrees (``loop_dm`` under the fault, every corner, schematic),
+because p2 lies far above the 20 MHz to 30 MHz crossover and the right-half-plane zero
+(gm2/Cc) is near 750 MHz. No ``pm_dm`` item can fail, so the fault stays open.
