@@ -24,9 +24,12 @@ def load_benches(config=CONFIG):
     return [bench["name"] for bench in data.get("bench", [])]
 
 
-def load_rows(limits=LIMITS):
-    data = tomllib.loads((ROOT / limits).read_text())
-    return {row["name"]: row for row in data.get("spec", [])}
+def load_rows(files=(LIMITS, CONFIG)):
+    rows = {}
+    for path in files:
+        data = tomllib.loads((ROOT / path).read_text())
+        rows.update({row["name"]: row for row in data.get("spec", [])})
+    return rows
 
 
 def run_bench(bench, corner="tt"):

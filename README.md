@@ -1,0 +1,111 @@
+# Lory-split
+
+Lory-split is a fully differential two-stage OTA for IHP SG13G2 (sg13_lv devices, 1.2 V).
+It drives the 10 MS/s monitor ADC of an optical-link transceiver in gain 2, with 1 pF on
+each output. Each stage has its own common-mode loop, and each loop senses with a split
+input pair instead of a resistor divider: two half-width devices take the two outputs and a
+full-width device takes the reference. No divider loads the outputs, so no gain or swing is
+lost to it. A 5-bit current DAC trims the input offset over about +/-16 mV.
+
+## Block diagram
+
+```
+ inp,inn ──►┌────────┐ out1p,out1n ┌────────┐ outp,outn ──► 1 pF + gain-2 network
+            │ stage1 ├────────────►│ stage2 ├──────┬──────────────
+            └─▲────▲─┘             └──▲──▲──┘      │
+ trim4..0 ─►┌─┴─────┐│ vcmfb1   Cc,Rz │  │ vcmfb2  │ split-pair gates
+            │trimdac││          Miller │ ┌┴───────┐ │
+            └───────┘└┬───────┐        │ │ cmfb2  │◄┘◄── vref
+                      │ cmfb1 │◄─ out1p,out1n     └──▲─────┘
+                      └──▲────┘                      │ vbn
+ ibias ──►┌──────────────┴─────────────────────────────┴───┐
+          │ bias: cascoded NMOS mirror, LV-cascode PMOS bias,  │
+          │ stage-2 replica (vrep), DAC reference (vbdac)      │
+          └────────────────────────────────────────────────────┘
+```
+
+The first stage is an NMOS pair with cascoded PMOS loads and a small cross-coupled PMOS pair
+on out1 for gain. Each load is split into a fixed part from the bias and a part controlled by
+``cmfb1``, which holds out1 at vrep, a replica of the stage-2 gate voltage, so that the
+stage-2 current is set by the replica ratio. The second stage is a PMOS common-source pair
+with NMOS loads and RC Miller compensation, and ``cmfb2`` holds the output common mode at
+vref. The core that is drawn later holds ``stage1``, ``cmfb1`` and ``trimdac``.
+
+## Results
+
+Typical corner (tt, 1.2 V, 27 C) on the schematic netlists, from `make typical`. Each figure
+names its bench, corner and netlist. The same rows at every corner are judged by
+`signoff run signoff/lory_split.toml`, and the rows that are not met yet are listed in
+`signoff/pending` with their figures. The noise row is a stretch goal and is not met.
+
+| Row | Figure | Value | Limit | Unit | Run |
+|---|---|---|---|---|---|
+| function_typical | closed_loop.out_err_mv | 3.25 | at most 15 | mV | closed_loop, tt, schematic |
+| function | closed_loop.out_err_mv | 3.25 | at most 15 | mV | closed_loop, tt, schematic |
+| trim_span | dac.span_mv | 17.33 | at least 15 | mV | dac, tt, schematic |
+| trim_step | dac_step.step_lsb | 0.09445 | at most 0.2 | LSB | dac_step, tt, sigma of 30 samples, schematic |
+| dc_gain | loop_dm.gain_db | 67.08 | at least 60 | dB | loop_dm, tt, schematic |
+| ugf | loop_dm.ugf_mhz | 98.27 | at least 50 | MHz | loop_dm, tt, schematic |
+| pm_dm | loop_dm.pm_deg | 86.51 | at least 60 | deg | loop_dm, tt, schematic |
+| pm_cm1 | loop_cm1.pm_deg | 71.54 | at least 45 | deg | loop_cm1, tt, schematic |
+| pm_cm2 | loop_cm2.pm_deg | 90.68 | at least 45 | deg | loop_cm2, tt, schematic |
+| settling | step.settle_ns | 39.67 | at most 120 | ns | step, tt, schematic |
+| power | power.total_mw | 0.6938 | at most 1 | mW | power, tt, schematic |
+| trim_range | trim.inside_mv | 5.449 | at least 0 | mV | trim, tt sample 1, worst of 10 samples, schematic |
+| trim_residual | trim.residual_mv | 0.4852 | at most 1 | mV | trim, tt sample 1, worst of 10 samples, schematic |
+| startup_cm1 | startup.cm1_err_mv | 3.379 | at most 20 | mV | startup, tt, schematic |
+| startup_cm2 | startup.cm2_err_mv | 3.25 | at most 20 | mV | startup, tt, schematic |
+| noise | noise.vin_nv | 22.09 | at most 20 | nV/rtHz | noise, tt, schematic |
+| hd3 | hd3.hd3_dbc | -72.25 | at most -60 | dBc | hd3, tt, schematic |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 V to 1.32 V) |
+| inp, inn | input | differential input, common mode 0.8 V in the gain-2 bench |
+| outp, outn | output | differential output, common mode vref; outp - outn follows inp - inn |
+| vref | input | output common-mode reference, 0.6 V |
+| ibias | input | 10 uA bias current, sunk |
+| trim4 to trim0 | input | offset trim, offset binary, code 16 is zero trim |
+
+## Running it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, GNU make, Python 3.11 with
+the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every
+figure against the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF
+OPEN means that everything that fails is on the pending list.
+
+Run the typical-corner benches and print their table (`build/typical/results.md`):
+
+```
+make typical
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make netlist` netlists the xschem leaves into `build/netlist/`, and `make signoff` runs the
+whole sign-off. `.ci/run` does all of these from a clean tree.
+
+## Where things are
+
+| Path | Contents |
+|---|---|
+| `xschem/src/*.cir` | the six leaf cells as SPICE sources, with the reason for each size |
+| `xschem/*.sch`, `*.sym` | leaf schematics, generated from the sources by `xschem/draw.py` |
+| `spice/core.spice`, `spice/lory_split.spice` | the core and the top level |
+| `benches/` | ngspice decks of every bench, and the gain-2 network and drive |
+| `lory_split/trim.py` | the trim search, run by signoff as a command bench |
+| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `tools/` | device tables and the typical-corner table |
+| `doc/` | design review, design notes and device tables |
+
+The split-pair common-mode feedback and the loop-breaking method follow the course
+"Analog Circuits and Systems through SPICE Simulation" (Indian Institute of Technology
+Kharagpur), Lecture 14 (active common-mode feedback with a split input pair) and Lecture 27
+(DC biasing for open-loop analysis of the common-mode and differential loops).
