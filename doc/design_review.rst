@@ -28,7 +28,7 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
        down while both outputs are low and are off at full swing.
      - ``startup``, three cases (plain ramp, outputs clamped to 0 V for 2 us, source
        common mode 2 us late), every corner
-     - Both loops start in all three cases at every corner.
+     - Met. Every case settles within 9.8 mV of its reference at every corner.
    * - 2
      - A voltage injection at the amplifier inputs or an L-C break at vcmfb1 or vcmfb2
        misses the pole at the break point and reads the margin 10 to 17 degrees high.
@@ -44,7 +44,7 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - The unit current is the current step of a copy of the input device under a fixed
        rppd gate step, so it tracks gm1.
      - ``dac`` (``trim_span``), every corner
-     - See the trim rows.
+     - Met. The smaller range is 16.0 mV to 18.4 mV over the corners (``dac``).
    * - 4
      - The common-mode error at zero input was not budgeted: DAC current, network current,
        replica error, tail VDS and the gain of stage 2 on any stage-1 current error.
@@ -53,13 +53,13 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
        against the DAC and network currents, controlled parts near half, replica within
        a few percent.
      - ``closed_loop`` at every corner
-     - Open at some corners (``function`` in the pending list).
+     - Met. 2.5 mV to 9.3 mV over the corners (``closed_loop``).
    * - 5
      - The gain budget used 45 kohm as the load where each output sees Rf.
      - Blocks ``dc_gain``
      - Budget with Rf. A cross-coupled PMOS pair on out1 recovers stage-1 gain.
      - ``loop_dm`` at every corner
-     - Open at ss_hot (``dc_gain`` in the pending list).
+     - Open at ss_hot, 55.5 dB (61.5 dB to 67.1 dB elsewhere); in the pending list.
    * - 6
      - The differential margin is worst at ss_cold, where gm1 rises and Cc and Rin, Rf are
        at their worst case.
@@ -67,20 +67,20 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - Stage-2 current near 200 uA per side, a small input pair (Cin), margin checked at
        every corner.
      - ``loop_dm`` at every corner, then on the extracted core
-     - Met on the schematic. Extracted core not built yet.
+     - Met on the schematic, 84 to 90 degrees. Extracted core not built yet.
    * - 7
      - The UGF at ss_hot is near 50 MHz once p2 and the heavier wcs load are counted.
      - Blocks ``ugf``
-     - Cc of 0.35 pF, UGF checked with every pole in the loop.
+     - Cc of 0.5 pF with a 55 uA stage-1 tail, UGF checked with every pole in the loop.
      - ``loop_dm`` at every corner
-     - Met on the schematic.
+     - Met on the schematic, 66 MHz at ss_hot.
    * - 8
      - Dropping one Cc unit moves the margin by only about 8 degrees, so the planted fault
        may be caught nowhere.
      - Weak planted fault
      - Plant a shorted Rz instead.
      - ``[[fault]] rz_short`` on ``spec:pm_dm``
-     - Not caught. With p2 far above the crossover the loop keeps 78 to 81 degrees without
+     - Not caught. With p2 far above the crossover the loop keeps 75 to 78 degrees without
        Rz. Listed as pending.
    * - 9
      - A stacked PMOS diode bias needs about 1.6 V at ss_cold.
@@ -96,7 +96,7 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
        printed for the datasheet.
      - ``step`` and ``hd3`` at every corner; ``closed_loop`` prints the common mode at
        +/-200 mV (``cm_m200_mv``, ``cm_p200_mv``)
-     - Measured sag about 160 mV at tt.
+     - Sag of 141 mV to 163 mV over the corners; settling and HD3 met.
    * - R1
      - No bench runs on the extracted core, so the acceptance rows could pass on the
        schematic alone while the drawn input pair and its wiring cost about 5 degrees of
@@ -114,4 +114,5 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - Each unit source is sized for a sigma of 3.6 % or less, so the 15-to-16 step has a
        sigma of 0.2 LSB or less at the worst corner.
      - ``dac_step`` with mismatch samples (row ``trim_step``)
-     - See the trim rows.
+     - Met. Sigma of 0.11 LSB at ss_cold (30 samples); worst residual after trim 0.49 mV
+       (``trim``, tt, 10 samples).
