@@ -96,7 +96,7 @@ def main():
         results = list(zip(benches, pool.map(run_bench, benches)))
     # Keep benches that bound no row out of the table, but fail on any that gave nothing
     results = [(bench, [row for row in rows if row["row"] in specs]) for bench, rows in results]
-    OUT.parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / OUT).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / OUT).write_text(table(results, specs))
     print(f"typical: wrote {OUT}")
     print((ROOT / OUT).read_text())
