@@ -17,8 +17,8 @@ XMDr r r vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 * split-side current mirrored 1:1 (1.16 with its VDS) into the diode that sets vcmfb1
 XMNm vcmfb1 s vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 * cascode matches the stage-1 load stack, so the controlled copy holds its ratio
-XMPdc vcmfb1 vbpc pz vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
-XMPd pz vcmfb1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
+XMPdc vcmfb1 vbpc pz vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
+XMPd pz vcmfb1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
 
 * wire loads, estimated
 XCs s vss cparasitic C=5f

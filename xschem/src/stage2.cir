@@ -2,8 +2,8 @@
 .subckt stage2 vdd vss out1p out1n outp outn vbn vcmfb2
 * driver, 20 x the replica, 200 uA; wide for a low VSG2, which keeps out1 high
 * enough for the input pair at ss_hot
-XMPp outp out1n vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10 m=1
-XMPn outn out1p vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10 m=1
+XMPp outp out1n vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
+XMPn outn out1p vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
 
 * fixed load, 85 uA at VDS 0.6 V, sized at its own VDS against NMOS channel-length modulation
 XMFp outp vbn vss vss sg13_lv_nmos w=40.8u l=2u ng=8 m=1
