@@ -20,9 +20,4 @@ XMNm vcmfb1 s vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMPdc vcmfb1 vbpc pz vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
 XMPd pz vcmfb1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
 
-* wire loads, estimated
-XCs s vss cparasitic C=5f
-XCr r vss cparasitic C=3f
-XCt1 t1 vss cparasitic C=5f
-XCvcmfb1 vcmfb1 vss cparasitic C=10f
 .ends cmfb1

@@ -43,10 +43,4 @@ XMXn1 out1n out1p vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1
 XMXn2 out1n out1p vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1
 XMXn3 out1n out1p vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 m=1
 
-* wire loads, estimated
-XCout1p out1p vss cparasitic C=15f
-XCout1n out1n vss cparasitic C=15f
-XCtail tail vss cparasitic C=5f
-XCtrimp trimp vss cparasitic C=10f
-XCtrimn trimn vss cparasitic C=10f
 .ends stage1
