@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
-.PHONY: all netlist schematics typical test signoff tables clean
+.PHONY: all netlist schematics typical test signoff tables rules clean
 
 all: netlist
 
@@ -33,6 +33,10 @@ signoff: netlist
 
 tables:
 	$(PYTHON) tools/device_tables.py
+
+# LU.b and wide-metal spacing on the drawn core
+rules:
+	$(PYTHON) -m lory_split.layout_rules build/layout/core.gds --cell core
 
 clean:
 	rm -rf build
