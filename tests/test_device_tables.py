@@ -260,7 +260,7 @@ def test_check_log_refuses_an_ngspice_problem(case, line):
 
 def test_load_corners_from_the_limits_file():
     corners = {corner.name: corner for corner in tables.load_corners()}
-    assert set(corners) == {"tt", "ss_cold", "ss_hot", "ff_hot"}
+    assert set(corners) == {"tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"}
     assert corners["ss_cold"].vdd == pytest.approx(1.08)
     assert corners["ss_cold"].temp == pytest.approx(-40)
 
