@@ -10,12 +10,13 @@ XMSb s out1n t1 t1 sg13_lv_pmos w=30u l=0.5u ng=6 m=1
 * reference side, the sum of the two halves
 XMR r vrep t1 t1 sg13_lv_pmos w=60u l=0.5u ng=12 m=1
 
-* equal diode loads, so the loop settles where out1 equals vrep
-XMDs s s vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMDr r r vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+* equal diode loads, so the loop settles where out1 equals vrep; 18 um2 each for
+* matching, no larger because the s pole must stay far above the loop
+XMDs s s vss vss sg13_lv_nmos w=12u l=1.5u ng=3 m=1
+XMDr r r vss vss sg13_lv_nmos w=12u l=1.5u ng=3 m=1
 
-* split-side current mirrored 1:1 (1.16 with its VDS) into the diode that sets vcmfb1
-XMNm vcmfb1 s vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+* split-side current mirrored 1:1 into the diode that sets vcmfb1
+XMNm vcmfb1 s vss vss sg13_lv_nmos w=12u l=1.5u ng=3 m=1
 * cascode matches the stage-1 load stack, so the controlled copy holds its ratio
 XMPdc vcmfb1 vbpc pz vdd sg13_lv_pmos w=16u l=0.5u ng=4 m=1
 XMPd pz vcmfb1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1

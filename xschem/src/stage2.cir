@@ -1,16 +1,13 @@
 * stage2: PMOS common-source output stage with RC Miller compensation
-.subckt stage2 vdd vss out1p out1n outp outn vbn vcmfb2
-* driver, 20 x the replica, 200 uA; wide for a low VSG2, which keeps out1 high
-* enough for the input pair at ss_hot
+.subckt stage2 vdd vss out1p out1n outp outn vcmfb2
+* driver, 20 x the replica, 200 uA; VSG2 must leave the folding stack 0.45 V at ff_hot
 XMPp outp out1n vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
 XMPn outn out1p vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
 
-* fixed load, 85 uA at VDS 0.6 V, sized at its own VDS against NMOS channel-length modulation
-XMFp outp vbn vss vss sg13_lv_nmos w=40.8u l=2u ng=8 m=1
-* controlled load, 4 x the cmfb2 diode, 115 uA at balance
-XMCp outp vcmfb2 vss vss sg13_lv_nmos w=32u l=1u ng=4 m=1
-XMFn outn vbn vss vss sg13_lv_nmos w=40.8u l=2u ng=8 m=1
-XMCn outn vcmfb2 vss vss sg13_lv_nmos w=32u l=1u ng=4 m=1
+* whole load controlled, 3.5 x the cmfb2 diode, so the loop transconductance is
+* set by the full 200 uA; the ratio is trimmed to centre the output common mode
+XMCp outp vcmfb2 vss vss sg13_lv_nmos w=56.4u l=1u ng=8 m=1
+XMCn outn vcmfb2 vss vss sg13_lv_nmos w=56.4u l=1u ng=8 m=1
 
 * Miller network, 0.5 pF, and Rz about 2.8 kohm puts the left-half-plane zero near p2
 XRzp out1n zp vss rppd w=1u l=10u b=0 m=1

@@ -41,4 +41,11 @@ XMIN4 trimb4 trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMUF uf vbdac vdd vdd sg13_lv_pmos w=2.5u l=2.5u ng=1 m=1
 * always-on switch gives the fixed unit the same drop as the others
 XMSF trimn vss uf vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+
+* common part of the DAC (16 units into each side) copied and sunk again from
+* both fold nodes, so its gm1-tracking temperature drift does not move out1
+XMUQ q vbdac vdd vdd sg13_lv_pmos w=40u l=2.5u ng=16 m=1
+XMQd q q vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+XMQp trimp q vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
+XMQn trimn q vss vss sg13_lv_nmos w=2u l=4u ng=1 m=1
 .ends trimdac
