@@ -119,3 +119,117 @@ The ``rz_short`` patch removes Rz and returns each Cc straight to the stage-2 ga
 loop then keeps 75 to 78 degrees (``loop_dm`` under the fault, every corner, schematic),
 because p2 lies far above the 20 MHz to 30 MHz crossover and the right-half-plane zero
 (gm2/Cc) is near 750 MHz. No ``pm_dm`` item can fail, so the fault stays open.
+
+Gain at ss_hot: the fourth attempt, a folded first stage
+--------------------------------------------------------
+
+The first cut gave 55.5 dB at ss_hot with the cross-coupled load, which cancelled more than
+all of the out1 conductance at ff_cold (``loop_dm`` phase near 180 degrees at DC, pm_deg of
+-275 degrees). The levers of the first cut were weighed one at a time on the schematic
+(``loop_dm`` and ``closed_loop``, ss_hot, ss_cold and ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever on the first cut
+     - Gain at ss_hot
+     - Gain at ss_cold
+     - Output common mode, worst of the three
+   * - None (first cut)
+     - 55.5 dB
+     - 66.4 dB
+     - 9.3 mV (ss_hot)
+   * - Controlled stage-2 loads at L = 2 um
+     - 56.8 dB
+     - 67.7 dB
+     - -24.7 mV (ss_cold)
+   * - Stage-2 driver 1.4 times wider (lower density)
+     - 55.9 dB
+     - 63.8 dB
+     - 23.8 mV (ss_hot)
+   * - Stage-2 current 20 % higher
+     - 55.5 dB
+     - 66.4 dB
+     - 20.0 mV (ss_hot)
+   * - Input pair at L = 1 um, same W/L
+     - 52.8 dB
+     - 68.9 dB
+     - 17.4 mV (ss_hot)
+   * - Cross-coupled pair cut to a fifth
+     - 48.2 dB
+     - 52.4 dB
+     - 25.3 mV (ss_hot)
+
+None reaches 60 dB at ss_hot, because the input pair sits 50 mV above its saturation
+voltage there and its output conductance, not the loads, sets the out1 node. The first
+stage is now a folded cascode: the pair's drains go to the fold nodes (trimp, trimn) near
+vdd - 0.25 V, the PMOS folding cascodes carry the signal current into out1, and cascoded
+NMOS sinks hold out1 from below. The pair's drain voltage no longer depends on out1, and
+the cross-coupled load is gone. ``loop_dm`` reads 65.4 dB (ff_hot) to 69.8 dB (ff_cold) at
+the five corners (schematic).
+
+Folding stack at ff_hot
+-----------------------
+
+In the folded stage the PMOS load and its cascode share VSG2, about 0.40 V at ff_hot with
+the 100 um driver. The cascode sat in triode there (``closed_loop`` op, ff_hot, schematic)
+and the gain fell to 59 dB. The driver is now 60 um wide, which raises VSG2 to about
+0.47 V at ff_hot, and the PMOS bias unit, the stage-1 loads and the cascodes run at half
+the former current density, which lowers their saturation voltages.
+
+Common-mode loop 1 read as positive feedback
+--------------------------------------------
+
+With the folded stage, ``loop_cm1`` read a DC loop phase of -180 degrees at every corner.
+The first stage had become a high-impedance node in common mode, and a second loop closed
+around it through the gain-2 network: out1 down, outputs up, input common mode up, more
+current in the tail through its output conductance, and out1 down again. With cmfb1 open
+that loop has a gain above one, so the amplifier without cmfb1 latches and the return
+ratio at vcmfb1 has a right-half-plane pole. Two changes break it: a cascoded tail with a
+low-density reference (vbt, vbtc from ``bias``), and a common-mode load on out1 of four
+diode-connected and three cross-coupled PMOS units per side, all at VSG2. The units
+lower the out1 common-mode impedance about tenfold while the differential conductance
+rises by a quarter of the diode gm only, and their cancellation is three quarters of the
+diodes by geometry, whatever the corner. ``loop_cm1`` now reads 53 to 63 degrees
+(schematic, five corners).
+
+Common-mode loop 1 margin against its controlled share
+------------------------------------------------------
+
+Doubling the controlled part of the stage-1 loads halves the out1 offset against vrep but
+took ``loop_cm1`` to 24 degrees at ff_cold, because the larger load gates move the
+vcmfb1 pole towards the crossover. The controlled part is a quarter of the load
+(18 um against 59 um fixed), which keeps 53 degrees at ff_cold.
+
+Output common mode spread over corners
+--------------------------------------
+
+The output common-mode error follows the out1 offset from vrep almost one for one, since
+gm2 and the cmfb2 loop transconductance are both near 1.5 mS. Operating points over the
+corners traced the spread of that offset to four causes, fixed in this order:
+
+#. The bias reference cascode of the tail sat in triode at ff_hot, so the tail ran 7 %
+   above its ratio. The reference now carries 20 uA at the tail's density.
+#. The DAC injects 16 units into each fold node at code 16, and that current tracks gm1,
+   so it is a third larger at -40 C than at 105 C. A copy of 16 units is now sunk again
+   from both fold nodes (XMUQ, XMQd, XMQp, XMQn in ``trimdac``), which removed the
+   temperature pattern of the error.
+#. The fixed stage-2 load mirrored vbn at another length and drain voltage than the
+   controlled part. The whole stage-2 load is now controlled, which also raises the cmfb2
+   loop gain by about 6 dB.
+#. Mismatch: the replica, the vbn mirrors, the cmfb1 diodes and the cmfb2 pair set the
+   spread over samples. The replica is now 12 um at 40 uA, every vbn mirror is at
+   L = 2 um, and the cmfb2 halves are 20 um2 each.
+
+The fixed loads and the stage-2 load ratio were then centred. The nominal error is
+-5.4 mV to 3.0 mV at the five corners and -4.1 mV to 2.0 mV at the crossings
+(``closed_loop`` op, schematic). Over 30 mismatch samples at ss_hot its sigma is 3.3 mV
+(``closed_loop``, schematic), just above the 3 mV budget.
+
+Trim LSB with the wider pair
+----------------------------
+
+The 8 um input pair raised gm1 by about a quarter, and the trim span fell to 12.8 mV at
+ff_hot (``dac``, schematic), short of 15 mV. The DAC reference device (XMA, XMB) is now at
+the pair's inversion level, and the gate step is 7.2 um of rppd. The LSB is 1.02 mV to
+1.23 mV and the smaller range 15.3 mV to 18.4 mV over the corners (``dac``, schematic).
