@@ -190,7 +190,7 @@ low-density reference (vbt, vbtc from ``bias``), and a common-mode load on out1 
 diode-connected and three cross-coupled PMOS units per side, all at VSG2. The units
 lower the out1 common-mode impedance about tenfold while the differential conductance
 rises by a quarter of the diode gm only, and their cancellation is three quarters of the
-diodes by geometry, whatever the corner. ``loop_cm1`` now reads 53 to 63 degrees
+diodes by geometry, whatever the corner. ``loop_cm1`` now reads 52 to 67 degrees
 (schematic, five corners).
 
 Common-mode loop 1 margin against its controlled share
@@ -199,7 +199,7 @@ Common-mode loop 1 margin against its controlled share
 Doubling the controlled part of the stage-1 loads halves the out1 offset against vrep but
 took ``loop_cm1`` to 24 degrees at ff_cold, because the larger load gates move the
 vcmfb1 pole towards the crossover. The controlled part is a quarter of the load
-(18 um against 59 um fixed), which keeps 53 degrees at ff_cold.
+(18 um against 59 um fixed), which keeps 52 degrees at ff_cold.
 
 Output common mode spread over corners
 --------------------------------------
