@@ -45,18 +45,32 @@ let gain_mag = db(gain)
 
 meas ac gain_db find gain_mag at=1k
 meas ac ugf_hz when gain_mag=0
+let ugf_mhz = ugf_hz/1e6
+
+* Find the margin at the loop crossover
 meas ac loop_dc find loop_db at=1k
 meas ac fc_hz when loop_db=0
 meas ac phase_fc find loop_ph when loop_db=0
-let ugf_mhz = ugf_hz/1e6
 let fc_mhz = fc_hz/1e6
 let pm_deg = 180 + phase_fc
 
-* A loop that starts near 180 degrees has positive feedback and no margin
+* Find how far the phase rises above its 1 kHz value before the crossover
 meas ac phase_dc find loop_ph at=1k
+meas ac phase_peak max loop_ph from=1k to=$&fc_hz
+let rise_deg = phase_peak - phase_dc
+
+* A loop that starts near 180 degrees has positive feedback and no margin.
+* A phase that rises above its low-frequency value means right-half-plane poles and no margin
+* either, so the margin is reported as the negative of the rise. The 5 degrees pass the lead
+* of a pole-zero doublet whose pole lies less than 19 % above its zero, while a right-half-plane
+* pole lifts the phase by tens of degrees.
 if abs(phase_dc) > 90
   let pm_deg = pm_deg - 360
+else
+  if rise_deg > 5
+    let pm_deg = -rise_deg
+  end
 end
-print gain_db ugf_mhz pm_deg fc_mhz loop_dc
+print gain_db ugf_mhz pm_deg fc_mhz loop_dc rise_deg
 .endc
 .end

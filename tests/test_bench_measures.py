@@ -345,20 +345,45 @@ def crossing(frequency, response):
     return math.exp(log_frequency), 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
 
 
+def phase_rise(frequency, response, fc):
+    """Largest rise of the unwrapped phase above its first value, up to the crossover, in degrees."""
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    return phase[frequency <= fc].max() - phase[0]
+
+
 FREQUENCY = np.logspace(3, math.log10(2e9), 20001)
 DM_BREAK = {"xp": "yp", "xn": "yn"}
 CM_BREAK = {"x": "y"}
+RISE_TOLERANCE = 5.0
+
+
+def test_loop_margin_rules_identical():
+    blocks = []
+    for name in ("loop_dm", "loop_cm1", "loop_cm2"):
+        _, _, control = deck_parts(name)
+        start = control.index("* Find the margin at the loop crossover")
+        end = control.index("\nprint ", start)
+        blocks.append(control[start:end])
+    assert blocks[0] == blocks[1] == blocks[2]
+    assert f"rise_deg > {RISE_TOLERANCE:g}" in blocks[0]
 
 
 # Differential loop
 
-@pytest.mark.parametrize("c1", [8e-12, 3e-12])
-def test_loop_dm_margin(tmp_path, c1):
+DM_LOOPS = [
+    ("loop_dm", {"c1": 8e-12, "gm2": 2e-3}),
+    ("loop_dm", {"c1": 3e-12, "gm2": 2e-3}),
+    ("loop_dm_zero", {"c1": 8e-12, "rz": 1e3, "c2": 2e-12}),
+]
+
+
+@pytest.mark.parametrize("circuit, params", DM_LOOPS)
+def test_loop_dm_margin(tmp_path, circuit, params):
     # Compute the loop gain and the pin gain by nodal analysis
-    params = {"c1": c1, "gm2": 2e-3}
-    parts = elements("loop_dm", params)
+    parts = elements(circuit, params)
     loop = return_ratio(parts, FREQUENCY, "g1", DM_BREAK)
     fc, pm = crossing(FREQUENCY, loop)
+    assert phase_rise(FREQUENCY, loop, fc) < 0.01
 
     # Check that the plain voltage injection would miss the margin, so the loading correction is exercised
     naive_fc, naive_pm = crossing(FREQUENCY, voltage_ratio(parts, FREQUENCY, {"yp": 0.5, "yn": -0.5}, DM_BREAK))
@@ -371,13 +396,47 @@ def test_loop_dm_margin(tmp_path, c1):
     gain = voltages["outp"] - voltages["outn"]
     ugf, _ = crossing(FREQUENCY, gain)
 
-    figures = run_bench(tmp_path, "loop_dm", "loop_dm", params).figures
+    figures = run_bench(tmp_path, "loop_dm", circuit, params).figures
 
     assert figures["pm_deg"] == pytest.approx(pm, abs=1.0)
     assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
     assert figures["loop_dc"] == pytest.approx(20 * math.log10(abs(loop[0])), abs=0.1)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(abs(gain[0])), abs=0.2)
     assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.03)
+    assert figures["rise_deg"] == pytest.approx(0, abs=0.01)
+
+
+def test_loop_dm_zero_lifts_phase():
+    # The zero must add phase near the crossover, or the case above proves nothing
+    circuit, params = DM_LOOPS[2]
+    _, pm = crossing(FREQUENCY, return_ratio(elements(circuit, params), FREQUENCY, "g1", DM_BREAK))
+    _, pm_without = crossing(FREQUENCY, return_ratio(elements(circuit, params | {"rz": 1e-3}), FREQUENCY, "g1",
+                                                     DM_BREAK))
+    assert pm - pm_without > 10
+
+
+DM_RIGHT_HALF_PLANE = [
+    {"c1": 8e-12, "gneg": 13.33e-6, "c2": 0.2e-12},
+    {"c1": 3e-12, "gneg": 150e-6, "c2": 0.2e-12},
+]
+
+
+@pytest.mark.parametrize("params", DM_RIGHT_HALF_PLANE)
+def test_loop_dm_right_half_plane_pole(tmp_path, params):
+    # Compute the rise of the phase by nodal analysis
+    loop = return_ratio(elements("loop_dm_rhp", params), FREQUENCY, "g1", DM_BREAK)
+    fc, pm = crossing(FREQUENCY, loop)
+    rise = phase_rise(FREQUENCY, loop, fc)
+
+    # Check that the plain margin would pass, and that the phase peaks well below the crossover
+    assert pm > 180
+    assert rise - (pm - 180 - np.degrees(np.angle(loop[0]))) > 10
+
+    figures = run_bench(tmp_path, "loop_dm", "loop_dm_rhp", params).figures
+
+    assert figures["rise_deg"] == pytest.approx(rise, abs=0.5)
+    assert figures["pm_deg"] == pytest.approx(-rise, abs=0.5)
+    assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
 
 
 def test_loop_dm_positive_feedback(tmp_path):
@@ -398,24 +457,91 @@ def test_loop_dm_missing_output(tmp_path):
 
 # Common-mode loops
 
+CM_LOOPS = [
+    ("loop_cm", {"gm_stage": 0.1e-3, "c_stage": 45e-12}),
+    ("loop_cm", {"gm_stage": 0.1e-3, "c_stage": 15e-12}),
+    ("loop_cm_zero", {"gm_stage": 0.1e-3, "c_stage": 45e-12, "r_zero": 1e3, "c_error": 2e-12}),
+]
+
+
 @pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
-@pytest.mark.parametrize("c_stage", [45e-12, 15e-12])
-def test_loop_cm_margin(tmp_path, bench, c_stage):
+@pytest.mark.parametrize("circuit, params", CM_LOOPS)
+def test_loop_cm_margin(tmp_path, bench, circuit, params):
     # Compute the loop gain by nodal analysis
-    params = {"gm_stage": 0.1e-3, "c_stage": c_stage}
-    parts = elements("loop_cm", params)
+    parts = elements(circuit, params)
     loop = return_ratio(parts, FREQUENCY, "gstage", CM_BREAK)
     fc, pm = crossing(FREQUENCY, loop)
+    assert phase_rise(FREQUENCY, loop, fc) < 0.01
 
     # Check that the plain voltage injection would miss the margin
     naive_fc, naive_pm = crossing(FREQUENCY, voltage_ratio(parts, FREQUENCY, {"y": 1.0}, CM_BREAK))
     assert abs(naive_pm - pm) > 5 or abs(naive_fc / fc - 1) > 0.05
 
-    figures = run_bench(tmp_path, bench, "loop_cm", params).figures
+    figures = run_bench(tmp_path, bench, circuit, params).figures
 
     assert figures["pm_deg"] == pytest.approx(pm, abs=1.0)
     assert figures["fc_mhz"] == pytest.approx(fc / 1e6, rel=0.02)
     assert figures["loop_dc"] == pytest.approx(20 * math.log10(abs(loop[0])), abs=0.1)
+    assert figures["rise_deg"] == pytest.approx(0, abs=0.01)
+
+
+def test_loop_cm_zero_lifts_phase():
+    circuit, params = CM_LOOPS[2]
+    _, pm = crossing(FREQUENCY, return_ratio(elements(circuit, params), FREQUENCY, "gstage", CM_BREAK))
+    _, pm_without = crossing(FREQUENCY, return_ratio(elements(circuit, params | {"r_zero": 1e-3}), FREQUENCY,
+                                                     "gstage", CM_BREAK))
+    assert pm - pm_without > 10
+
+
+CM_RIGHT_HALF_PLANE = [
+    {"gm_stage": 0.1e-3, "c_stage": 45e-12, "gneg": 20e-6, "c_error": 0.5e-12},
+    {"gm_stage": 0.1e-3, "c_stage": 15e-12, "gneg": 60e-6, "c_error": 0.5e-12},
+]
+
+
+@pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
+@pytest.mark.parametrize("params", CM_RIGHT_HALF_PLANE)
+def test_loop_cm_right_half_plane_pole(tmp_path, bench, params):
+    # Compute the rise of the phase by nodal analysis
+    loop = return_ratio(elements("loop_cm_rhp", params), FREQUENCY, "gstage", CM_BREAK)
+    fc, pm = crossing(FREQUENCY, loop)
+    rise = phase_rise(FREQUENCY, loop, fc)
+
+    # Check that the plain margin would pass, and that the phase peaks well below the crossover
+    assert pm > 180
+    assert rise - (pm - 180 - np.degrees(np.angle(loop[0]))) > 10
+
+    figures = run_bench(tmp_path, bench, "loop_cm_rhp", params).figures
+
+    assert figures["rise_deg"] == pytest.approx(rise, abs=0.5)
+    assert figures["pm_deg"] == pytest.approx(-rise, abs=0.5)
+
+
+def lead_params(ratio, zero_hz=20e3):
+    """A lead doublet whose pole lies ratio times above its zero, ahead of a healthy loop."""
+    resistance = (ratio - 1) * 1e6
+    return {"gm_stage": 10e-6, "c_stage": 2e-12, "r_lead": resistance,
+            "c_lead": 1 / (2 * math.pi * resistance * zero_hz)}
+
+
+@pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
+@pytest.mark.parametrize("ratio, flagged", [(1.25, False), (1.5, True)])
+def test_loop_cm_lead_tolerance(tmp_path, bench, ratio, flagged):
+    # Compute the rise, which lies within a factor of 2 of the tolerance on its own side
+    params = lead_params(ratio)
+    loop = return_ratio(elements("loop_cm_lead", params), FREQUENCY, "gstage", CM_BREAK)
+    fc, pm = crossing(FREQUENCY, loop)
+    rise = phase_rise(FREQUENCY, loop, fc)
+    if flagged:
+        assert RISE_TOLERANCE < rise < 2 * RISE_TOLERANCE
+    else:
+        assert RISE_TOLERANCE / 2 < rise < RISE_TOLERANCE
+    assert 40 < pm < 90
+
+    figures = run_bench(tmp_path, bench, "loop_cm_lead", params).figures
+
+    assert figures["rise_deg"] == pytest.approx(rise, abs=0.3)
+    assert figures["pm_deg"] == pytest.approx(-rise if flagged else pm, abs=0.5)
 
 
 @pytest.mark.parametrize("bench", ["loop_cm1", "loop_cm2"])
