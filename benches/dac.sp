@@ -34,17 +34,6 @@ if range_down_mv < span_mv
 end
 let zero_uv = $offset_16*1e3
 
-* Current into each side at code 16, summed over the switches
-let dac_p_ua = 0
-foreach switch xmsp0 xmsp1 xmsp2 xmsp3 xmsp4
-  let dac_p_ua = dac_p_ua + @n.xdut.xcore.xtrimdac.{$switch}.nsg13_lv_pmos[ids]*1e6
-end
-let dac_n_ua = 0
-foreach switch xmsn0 xmsn1 xmsn2 xmsn3 xmsn4 xmsf
-  let dac_n_ua = dac_n_ua + @n.xdut.xcore.xtrimdac.{$switch}.nsg13_lv_pmos[ids]*1e6
-end
-let unit_na = (dac_p_ua + dac_n_ua)/32*1e3
-
-print span_mv lsb_mv range_up_mv range_down_mv zero_uv dac_p_ua dac_n_ua unit_na
+print span_mv lsb_mv range_up_mv range_down_mv zero_uv
 .endc
 .end

@@ -101,6 +101,27 @@ def test_deck_assembly(name):
     assert not re.search(r"(?im)^\s*(\.inc\w*|xdut|xnet)\b", text.split(".control")[0])
 
 
+# Core pins
+
+CORE_INSIDE = re.compile(r"\bxcore\.", re.I)
+
+
+def test_core_probe_pattern():
+    assert CORE_INSIDE.search("let i = @n.xdut.xcore.xtrimdac.xmsp0.nsg13_lv_pmos[ids]")
+    assert CORE_INSIDE.search("save v(xdut.xcore.trimp)")
+    assert not CORE_INSIDE.search("save v(xdut.out1p) v(xdut.vrep)")
+    assert not CORE_INSIDE.search("xcore vdd vss inp inn out1p out1n core")
+
+
+def test_benches_reach_core_by_pins_only():
+    # Extraction renumbers the core's devices and nets, so benches must read its pins only
+    sources = [*BENCHES.glob("*.sp"), *(BENCHES / "inc").glob("*.spice"), *(ROOT / "lory_split").glob("*.py")]
+    assert len(sources) > 10
+    found = [f"{path.relative_to(ROOT)}:{number}: {line.strip()}" for path in sources
+             for number, line in enumerate(path.read_text().split("\n"), 1) if CORE_INSIDE.search(line)]
+    assert not found, "\n".join(found)
+
+
 # Step settling
 
 def settling_ns(tau, ramp=1e-9, band=1e-3):

@@ -1,36 +1,15 @@
 # Trim DAC bench measurement tests
 
-import os
-
 import pytest
 
 from test_bench_measures import assert_voided, deck, simulate
 
 
-def kit_startup(folder):
-    """Load the kit's PSP model, because the dac bench reads currents of kit switches."""
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    (folder / ".spiceinit").write_text(
-        f"set sourcepath = ( $sourcepath {kit}/models )\n"
-        f"osdi '{kit}/osdi/psp103.osdi'\n"
-    )
-
-
-# Switch currents in uA by bit, steered as at code 16 unless a test says otherwise
-CURRENTS = {0: 0.11, 1: 0.23, 2: 0.47, 3: 0.93, 4: 1.87}
-FIXED = 0.13
-
-
-def dac_params(lsb_down=1.1, lsb_up=1.1, code=16):
-    params = {"zero": 0.3e-3, "lsb_down": lsb_down * 1e-3, "lsb_up": lsb_up * 1e-3, "iset_fixed": FIXED * 1e-6}
-    for bit, current in CURRENTS.items():
-        params[f"steer{bit}"] = code >> bit & 1
-        params[f"iset{bit}"] = current * 1e-6
-    return params
+def dac_params(lsb_down=1.1, lsb_up=1.1):
+    return {"zero": 0.3e-3, "lsb_down": lsb_down * 1e-3, "lsb_up": lsb_up * 1e-3}
 
 
 def run_dac(folder, circuit, params):
-    kit_startup(folder)
     run = simulate(folder, deck("dac", circuit, params))
     assert not run.errors, f"ngspice reported: {run.errors[:4]}"
     return run.figures
@@ -68,23 +47,8 @@ def test_dac_end_on_the_wrong_side(tmp_path):
 
 
 def test_dac_missing_output(tmp_path):
-    kit_startup(tmp_path)
     run = simulate(tmp_path, deck("dac", "dac_no_outn", dac_params()))
     assert_voided(run, "span_mv")
-
-
-# Side currents of the dac bench
-
-@pytest.mark.parametrize("code", [16, 15])
-def test_dac_side_currents(tmp_path, code):
-    steering = {bit: code >> bit & 1 for bit in CURRENTS}
-    figures = run_dac(tmp_path, "dac", dac_params(code=code))
-
-    trimp = sum(current for bit, current in CURRENTS.items() if steering[bit])
-    trimn = sum(current for bit, current in CURRENTS.items() if not steering[bit]) + FIXED
-    assert figures["dac_p_ua"] == pytest.approx(trimp, rel=1e-3)
-    assert figures["dac_n_ua"] == pytest.approx(trimn, rel=1e-3)
-    assert figures["unit_na"] == pytest.approx((trimp + trimn) / 32 * 1e3, rel=1e-3)
 
 
 # Midscale step of the dac_step bench
