@@ -30,11 +30,12 @@ if $err_0.2 > out_err_mv
   let out_err_mv = $err_0.2
 end
 let cm_zero_mv = $cm_0
+let cm_zero_abs_mv = abs(cm_zero_mv)
 if abs(cm_zero_mv) > out_err_mv
   let out_err_mv = abs(cm_zero_mv)
 end
 let cm_m200_mv = $cm_-0.2
 let cm_p200_mv = $cm_0.2
-print out_err_mv cm_zero_mv cm_m200_mv cm_p200_mv
+print out_err_mv cm_zero_mv cm_zero_abs_mv cm_m200_mv cm_p200_mv
 .endc
 .end
