@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
-.PHONY: all netlist schematics typical test signoff tables clean
+.PHONY: all netlist schematics typical crossings test signoff tables clean
 
 all: netlist
 
@@ -24,6 +24,11 @@ schematics:
 # Typical-corner benches and their table
 typical: netlist
 	$(PYTHON) tools/typical.py
+
+# Shortest benches at the crossings outside the locked corners, recorded in doc/crossings.rst
+JOBS ?= 8
+crossings: netlist
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests
