@@ -119,3 +119,16 @@ The ``rz_short`` patch removes Rz and returns each Cc straight to the stage-2 ga
 loop then keeps 75 to 78 degrees (``loop_dm`` under the fault, every corner, schematic),
 because p2 lies far above the 20 MHz to 30 MHz crossover and the right-half-plane zero
 (gm2/Cc) is near 750 MHz. No ``pm_dm`` item can fail, so the fault stays open.
+
+Miller network on the wrong side
+--------------------------------
+
+The ``cc_same_side`` patch returns each Miller network to the first-stage output on its own
+side, which is in phase with the output that it drives, so the Miller capacitance gives
+positive feedback. The loop phase then rises from about 1 degree at 1 kHz to about 125
+degrees at the crossover. The loop benches report a phase that rises more than 5 degrees
+above its 1 kHz value as no margin, with the negative of the rise as ``pm_deg``. Under the
+fault ``loop_dm`` reads -124.5, -127.3, -120.8 and -121.0 degrees at tt, ss_cold, ss_hot and
+ff_hot, and -51.1 degrees at ff_cold, where the loop starts near 180 degrees. ``step`` reads
+291, 167, 258 and 294 ns at tt, ss_cold, ss_hot and ff_cold and finds no settling at ff_hot
+(schematic).

@@ -88,6 +88,15 @@ Run the tests:
 make test
 ```
 
+Run the shortest bench of each block once at the crossings of the supply, temperature and
+process ranges that the locked corners leave out (`tools/crossings.toml`). The target writes
+the record to `doc/crossings.rst`, misses included, and exits non-zero when a run could not
+be made. `JOBS` sets how many runs go at a time (at most 8):
+
+```
+make crossings JOBS=3
+```
+
 `make netlist` netlists the xschem leaves into `build/netlist/`, and `make signoff` runs the
 whole sign-off. `.ci/run` does all of these from a clean tree.
 
@@ -102,8 +111,8 @@ whole sign-off. `.ci/run` does all of these from a clean tree.
 | `lory_split/trim.py` | the trim search, run by signoff as a command bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `tools/` | device tables and the typical-corner table |
-| `doc/` | design review, design notes and device tables |
+| `tools/` | device tables, the typical-corner table and the crossings runs |
+| `doc/` | design review, design notes, device tables and the crossings record |
 
 The split-pair common-mode feedback and the loop-breaking method follow the course
 "Analog Circuits and Systems through SPICE Simulation" (Indian Institute of Technology
