@@ -125,10 +125,9 @@ Miller network on the wrong side
 
 The ``cc_same_side`` patch returns each Miller network to the first-stage output on its own
 side, which is in phase with the output that it drives, so the Miller capacitance gives
-positive feedback. The loop phase then rises from about 1 degree at 1 kHz to about 125
+positive feedback. The loop phase then rises from about 1 degree at 1 kHz to about 120
 degrees at the crossover. The loop benches report a phase that rises more than 5 degrees
 above its 1 kHz value as no margin, with the negative of the rise as ``pm_deg``. Under the
-fault ``loop_dm`` reads -124.5, -127.3, -120.8 and -121.0 degrees at tt, ss_cold, ss_hot and
-ff_hot, and -51.1 degrees at ff_cold, where the loop starts near 180 degrees. ``step`` reads
-291, 167, 258 and 294 ns at tt, ss_cold, ss_hot and ff_cold and finds no settling at ff_hot
-(schematic).
+fault ``loop_dm`` reads -122.0, -125.7, -120.0, -118.0 and -122.8 degrees at tt, ss_cold,
+ss_hot, ff_hot and ff_cold. ``step`` reads 143, 298, 241 and 277 ns at tt, ss_cold, ss_hot
+and ff_cold and finds no settling at ff_hot (schematic).
