@@ -233,3 +233,15 @@ The 8 um input pair raised gm1 by about a quarter, and the trim span fell to 12.
 ff_hot (``dac``, schematic), short of 15 mV. The DAC reference device (XMA, XMB) is now at
 the pair's inversion level, and the gate step is 7.2 um of rppd. The LSB is 1.02 mV to
 1.23 mV and the smaller range 15.3 mV to 18.4 mV over the corners (``dac``, schematic).
+
+Miller network on the wrong side
+--------------------------------
+
+The ``cc_same_side`` patch returns each Miller network to the first-stage output on its own
+side, which is in phase with the output that it drives, so the Miller capacitance gives
+positive feedback. The loop phase then rises from about 1 degree at 1 kHz to about 120
+degrees at the crossover. The loop benches report a phase that rises more than 5 degrees
+above its 1 kHz value as no margin, with the negative of the rise as ``pm_deg``. Under the
+fault ``loop_dm`` reads -122.0, -125.7, -120.0, -118.0 and -122.8 degrees at tt, ss_cold,
+ss_hot, ff_hot and ff_cold. ``step`` reads 143, 298, 241 and 277 ns at tt, ss_cold, ss_hot
+and ff_cold and finds no settling at ff_hot (schematic).
