@@ -1,4 +1,5 @@
 * Lory-split cancellation of the first-stage common-mode load
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/loop_breaks.spice
 .include benches/inc/gain2_network.spice

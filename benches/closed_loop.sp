@@ -1,4 +1,5 @@
 * Lory-split closed-loop DC transfer
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/gain2_network.spice
 .include benches/inc/drive.spice

@@ -1,4 +1,5 @@
 * Lory-split HD3 at 800 mVpp differential output, 1 MHz
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/gain2_network.spice
 .include benches/inc/supply.spice

@@ -1,4 +1,5 @@
 * Lory-split common-mode loop 1, Tian injection at vcmfb1
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/loop_breaks.spice
 .include benches/inc/gain2_network.spice

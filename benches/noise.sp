@@ -1,4 +1,5 @@
 * Lory-split input-referred noise of the open-loop amplifier
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/gain2_network.spice
 .include benches/inc/supply.spice

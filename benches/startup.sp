@@ -1,4 +1,5 @@
 * Lory-split start-up of both common-mode loops
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/gain2_network.spice
 .include benches/inc/trims.spice

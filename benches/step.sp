@@ -1,4 +1,5 @@
 * Lory-split 400 mV differential step in gain 2
+.include spice/core.spice
 .include spice/lory_split.spice
 .include benches/inc/gain2_network.spice
 .include benches/inc/supply.spice

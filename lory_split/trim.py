@@ -16,9 +16,11 @@ NOISE_GAIN = 3.0
 REPEAT_TOLERANCE = 10e-6
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = Path("spice/lory_split.spice")
+CORE = Path("spice/core.spice")
 NETWORK = Path("benches/inc/gain2_network.spice")
 NGSPICE_MINUTES = 20
 REQUIRED_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+CORE_DEFINITION = re.compile(r"^\s*\.subckt\s+core\s", re.IGNORECASE | re.MULTILINE)
 
 # ngspice prints a vector as "name = -1.234560e-03", so nothing looser is accepted
 PRINTED_VALUE = re.compile(r"^\s*vout_c(\d+)\s*=(.*)$")
@@ -51,12 +53,13 @@ def trim_levels(code):
     return [bool(code >> bit & 1) for bit in reversed(range(BITS))]
 
 
-def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK):
-    """One operating point for each code, in the order given. The netlist part is the same for every list of codes."""
-    lines = [
-        "* Lory-split trim search",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
+def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK, core=None):
+    """One operating point for each code, in the order given. The netlist part is the same for every list of codes.
+    core is the core's schematic, included only when the netlist brings no core of its own."""
+    lines = ["* Lory-split trim search", f'.include "{header}"', f'.include "{netlist}"']
+    if core is not None:
+        lines.append(f'.include "{core}"')
+    lines += [
         f'.include "{top}"',
         f'.include "{network}"',
         "",
@@ -148,6 +151,7 @@ class NgspiceBench:
         self.root = Path(root).resolve()
         self.top = self.root / TOP_LEVEL
         self.network = self.root / NETWORK
+        self.core = self.root / CORE
         self.runner = runner
 
         # Run ngspice in the project root, because the circuit files include each other by paths relative to it.
@@ -162,10 +166,15 @@ class NgspiceBench:
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
 
+        # Take the drawn core from the netlist when it has one, so the schematic core never stands beside it
+        core = None if CORE_DEFINITION.search(self.netlist.read_text(errors="replace")) else self.core
+        if core is not None and not core.is_file():
+            raise TrimError(f"{core} does not exist")
+
         # Write the deck and keep its output
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{name}.sp"
-        deck.write_text(deck_text(codes, self.header, self.netlist, self.top, self.network))
+        deck.write_text(deck_text(codes, self.header, self.netlist, self.top, self.network, core))
         done = self.runner(deck, self.root, self.environment)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
 

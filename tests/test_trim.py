@@ -152,6 +152,31 @@ def test_deck_builds_the_bench():
     assert prints == ["print vout_c16", "print vout_c0", "print vout_c31"]
 
 
+def test_deck_includes_the_core_only_when_asked():
+    lines = trim.deck_text([16], "h", "n", "t", "w", core="/r/core.spice").splitlines()
+    assert lines[1:6] == ['.include "h"', '.include "n"', '.include "/r/core.spice"', '.include "t"', '.include "w"']
+    assert not any("core" in line for line in trim.deck_text([16], "h", "n", "t", "w").splitlines())
+
+
+@pytest.mark.parametrize("cells, schematic_core", [
+    ("* cells\n.subckt stage1 a b\n.ends\n", True),
+    ("* cells\n.SUBCKT core vdd vss inp inn\n.ends\n", False),
+    ("* cells\n.subckt core_trim a b\n.ends\n", True),
+])
+def test_bench_takes_the_core_from_the_netlist_when_it_has_one(environ, cells, schematic_core):
+    Path(environ["SIGNOFF_NETLIST"]).write_text(cells)
+    decks = []
+
+    def runner(deck, root, environment):
+        decks.append(Path(deck).read_text())
+        return trim.Completed(0, "vout_c16 = 1.000000e-03\n", "")
+
+    bench = trim.NgspiceBench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], ROOT,
+                              runner, environ)
+    bench("trim_run1", [16])
+    assert (f'.include "{ROOT / "spice" / "core.spice"}"' in decks[0].splitlines()) == schematic_core
+
+
 def test_deck_sets_each_code_before_its_op():
     lines = trim.deck_text([31, 0], "h", "n", "t", "w").splitlines()
     first = lines.index("op")
