@@ -115,10 +115,12 @@ saturation voltage rises with temperature while VGS falls.
 Planted Rz fault not caught
 ---------------------------
 
-The ``rz_short`` patch removes Rz and returns each Cc straight to the stage-2 gate. The
-loop then keeps 75 to 78 degrees (``loop_dm`` under the fault, every corner, schematic),
-because p2 lies far above the 20 MHz to 30 MHz crossover and the right-half-plane zero
-(gm2/Cc) is near 750 MHz. No ``pm_dm`` item can fail, so the fault stays open.
+The ``rz_short`` patch removes Rz and returns each Cc straight to the stage-2 gate. On the
+first cut the loop kept 75 to 78 degrees under the fault (``loop_dm``, every corner,
+schematic), because p2 lay far above the 20 MHz to 30 MHz crossover. The folded first stage
+crosses higher and its out1 node carries more capacitance, so the shorted Rz now leaves
+56.9 degrees at ff_cold and 60.5 to 65.2 degrees elsewhere (``loop_dm`` under the fault,
+schematic), and ``pm_dm`` fails at ff_cold. The fault is caught.
 
 Gain at ss_hot: the fourth attempt, a folded first stage
 --------------------------------------------------------
@@ -242,6 +244,6 @@ side, which is in phase with the output that it drives, so the Miller capacitanc
 positive feedback. The loop phase then rises from about 1 degree at 1 kHz to about 120
 degrees at the crossover. The loop benches report a phase that rises more than 5 degrees
 above its 1 kHz value as no margin, with the negative of the rise as ``pm_deg``. Under the
-fault ``loop_dm`` reads -122.0, -125.7, -120.0, -118.0 and -122.8 degrees at tt, ss_cold,
-ss_hot, ff_hot and ff_cold. ``step`` reads 143, 298, 241 and 277 ns at tt, ss_cold, ss_hot
-and ff_cold and finds no settling at ff_hot (schematic).
+fault ``loop_dm`` reads -122.8, -127.4, -120.8, -119.6 and -124.5 degrees at tt, ss_cold,
+ss_hot, ff_hot and ff_cold, and ``step`` reads 296, 221, 259, 253 and 158 ns at the same
+corners (schematic, the folded first stage with its final sizes).
