@@ -117,8 +117,8 @@ Planted Rz fault not caught
 
 The ``rz_short`` patch removes Rz and returns each Cc straight to the stage-2 gate. On the
 first cut the loop kept 75 to 78 degrees under the fault (``loop_dm``, every corner,
-schematic), because p2 lay far above the 20 MHz to 30 MHz crossover. The folded first stage
-crosses higher and its out1 node carries more capacitance, so the shorted Rz now leaves
+schematic), because p2 lay far above the 20 MHz to 39 MHz crossover. The folded first stage
+crosses higher (24 MHz to 44 MHz), and with Rz shorted the right-half-plane zero leaves
 56.9 degrees at ff_cold and 60.5 to 65.2 degrees elsewhere (``loop_dm`` under the fault,
 schematic), and ``pm_dm`` fails at ff_cold. The fault is caught.
 
