@@ -24,8 +24,9 @@ XMrep vrep vrep vdd vdd sg13_lv_pmos w=12u l=0.4u ng=2 m=1
 * 10 uA into the diode side, a copy of the PMOS bias unit
 XMPa ga_top vbpc pa vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
 XMPa0 pa vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
-* about 30 mV of gate step at 10 uA, and the LSB scales with it
-XRd ga_top ga vss rppd w=0.5u l=7.2u b=0 m=1
+* about 33 mV of gate step at 10 uA, and the LSB scales with it; sized so the LSB
+* stays above 1 mV with bcs resistors on slow transistors
+XRd ga_top ga vss rppd w=0.5u l=7.8u b=0 m=1
 * wide for a low VGS, so MA keeps VDS above VDSsat at ff_hot
 XMAc ga ibias xa vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 * input-pair inversion level at 10 uA, with L = 2 um for area and low DIBL
