@@ -1,0 +1,530 @@
+# Lory-split core layout
+
+# Device table: leaf, schematic name, total width and length (um), fingers, drain, gate, source
+set devices {
+    stage1  XM1    8     0.5  4   trimn   inp     tail
+    stage1  XM2    8     0.5  4   trimp   inn     tail
+    stage1  XMtc   60.5  0.5  11  tail    vbtc    tx
+    stage1  XMt    121   2    22  tx      vbt     vss
+    stage1  XMLfp  44    1    4   trimp   vbp     vdd
+    stage1  XMLcp  22    1    2   trimp   vload1  vdd
+    stage1  XMCp   20    0.5  4   out1p   vbpc    trimp
+    stage1  XMLfn  44    1    4   trimn   vbp     vdd
+    stage1  XMLcn  22    1    2   trimn   vload1  vdd
+    stage1  XMCn   20    0.5  4   out1n   vbpc    trimn
+    stage1  XMNcp  8     1    2   out1p   vbnc    np
+    stage1  XMNp   8     1    2   np      vbn     vss
+    stage1  XMNcn  8     1    2   out1n   vbnc    nn
+    stage1  XMNn   8     1    2   nn      vbn     vss
+    stage1  XMDp1  0.5   8    1   out1p   out1p   vdd
+    stage1  XMDp2  0.5   8    1   out1p   out1p   vdd
+    stage1  XMDp3  0.5   8    1   out1p   out1p   vdd
+    stage1  XMDp4  0.5   8    1   out1p   out1p   vdd
+    stage1  XMXp1  0.5   8    1   out1p   out1n   vdd
+    stage1  XMXp2  0.5   8    1   out1p   out1n   vdd
+    stage1  XMXp3  0.5   8    1   out1p   out1n   vdd
+    stage1  XMDn1  0.5   8    1   out1n   out1n   vdd
+    stage1  XMDn2  0.5   8    1   out1n   out1n   vdd
+    stage1  XMDn3  0.5   8    1   out1n   out1n   vdd
+    stage1  XMDn4  0.5   8    1   out1n   out1n   vdd
+    stage1  XMXn1  0.5   8    1   out1n   out1p   vdd
+    stage1  XMXn2  0.5   8    1   out1n   out1p   vdd
+    stage1  XMXn3  0.5   8    1   out1n   out1p   vdd
+    cmfb1   XMt    64    1    8   t1      vbpt    vdd
+    cmfb1   XMSa   30    0.5  6   s       out1p   t1
+    cmfb1   XMSb   30    0.5  6   s       out1n   t1
+    cmfb1   XMR    60    0.5  12  r       vrep    t1
+    cmfb1   XMDs   4     1    1   s       s       vss
+    cmfb1   XMDr   4     1    1   r       r       vss
+    cmfb1   XMNm   4     1    1   vcmfb1  s       vss
+    cmfb1   XMPdc  16    0.5  4   vcmfb1  vbpc    pz
+    cmfb1   XMPd   16    1    4   pz      vcmfb1  vdd
+    trimdac XMU0   2.5   2.5  1   u0      vbdac   vdd
+    trimdac XMSP0  0.5   0.13 1   trimp   trimb0  u0
+    trimdac XMSN0  0.5   0.13 1   trimn   trim0   u0
+    trimdac XMIP0  1     0.13 1   trimb0  trim0   vdd
+    trimdac XMIN0  0.5   0.13 1   trimb0  trim0   vss
+    trimdac XMU1   5     2.5  2   u1      vbdac   vdd
+    trimdac XMSP1  1     0.13 2   trimp   trimb1  u1
+    trimdac XMSN1  1     0.13 2   trimn   trim1   u1
+    trimdac XMIP1  1     0.13 1   trimb1  trim1   vdd
+    trimdac XMIN1  0.5   0.13 1   trimb1  trim1   vss
+    trimdac XMU2   10    2.5  4   u2      vbdac   vdd
+    trimdac XMSP2  2     0.13 4   trimp   trimb2  u2
+    trimdac XMSN2  2     0.13 4   trimn   trim2   u2
+    trimdac XMIP2  1     0.13 1   trimb2  trim2   vdd
+    trimdac XMIN2  0.5   0.13 1   trimb2  trim2   vss
+    trimdac XMU3   20    2.5  8   u3      vbdac   vdd
+    trimdac XMSP3  4     0.13 8   trimp   trimb3  u3
+    trimdac XMSN3  4     0.13 8   trimn   trim3   u3
+    trimdac XMIP3  1     0.13 1   trimb3  trim3   vdd
+    trimdac XMIN3  0.5   0.13 1   trimb3  trim3   vss
+    trimdac XMU4   40    2.5  16  u4      vbdac   vdd
+    trimdac XMSP4  8     0.13 16  trimp   trimb4  u4
+    trimdac XMSN4  8     0.13 16  trimn   trim4   u4
+    trimdac XMIP4  1     0.13 1   trimb4  trim4   vdd
+    trimdac XMIN4  0.5   0.13 1   trimb4  trim4   vss
+    trimdac XMUF   2.5   2.5  1   uf      vbdac   vdd
+    trimdac XMSF   0.5   0.13 1   trimn   vss     uf
+}
+
+set ports {vdd vss inp inn out1p out1n vbn vbnc vbt vbtc vbp vbpc vrep vbdac vbpt vcmfb1 vload1
+    trim4 trim3 trim2 trim1 trim0}
+
+# Wire widths and spaces (um)
+set track_width 0.3
+set wide_width 0.6
+set wide_nets {inp inn out1p out1n}
+set power_width 1.0
+set metal_space 0.36
+set unit_gap 0.9
+set channel_margin 0.45
+set tie_width 0.6
+
+# Stop on the first error, since Magic would go on with the next command
+if {[catch {
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "core.tcl: $message"
+    exit 1
+}
+
+proc um {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc net_width {net} {
+    global track_width wide_width wide_nets power_width
+    if {$net in {vdd vss}} {return $power_width}
+    if {$net in $wide_nets} {return $wide_width}
+    return $track_width
+}
+
+# Read the device table
+foreach {leaf name width length fingers drain gate source} $devices {
+    set key $leaf.$name
+    if {$width <= 0 || $length <= 0 || $fingers < 1} {fail "bad size for $key"}
+    set device($key) [list [expr {$width / double($fingers)}] $length $fingers $drain $gate $source]
+}
+
+proc model {key} {
+    global device
+    lassign $device($key) finger length fingers drain gate source
+    if {[string match *XMN* $key] || [string match *XMIN* $key] || $key in {stage1.XM1 stage1.XM2
+            stage1.XMtc stage1.XMt cmfb1.XMDs cmfb1.XMDr}} {
+        return sg13_lv_nmos
+    }
+    return sg13_lv_pmos
+}
+
+# Split a device into units of nearly equal finger counts
+proc split_units {key count} {
+    global device
+    lassign $device($key) finger length fingers drain gate source
+    if {$fingers < $count} {fail "$key has $fingers fingers, fewer than its $count units"}
+    set specs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set share [expr {$fingers / $count + ($index < $fingers % $count ? 1 : 0)}]
+        lappend specs [list [model $key] $finger $length $share $source $drain $gate]
+    }
+    return $specs
+}
+
+proc unit {key} {
+    return [lindex [split_units $key 1] 0]
+}
+
+# Dummy copy of a unit with every terminal on one rail
+proc dummy {spec rail} {
+    lassign $spec model finger length fingers
+    return [list $model $finger $length $fingers $rail $rail $rail]
+}
+
+# Generate each device cell once
+proc cell_for {model finger length fingers} {
+    global cells
+    set key "$model $finger $length $fingers"
+    if {![info exists cells($key)]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::$model generated w $finger l $length nf $fingers \
+            guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
+        set cells($key) [instance list celldef generated]
+        select cell generated
+        delete
+    }
+    return $cells($key)
+}
+
+proc pitch {length} {
+    return [expr {$length + 0.38}]
+}
+
+# Place a row of units with their source and drain channel below and gate channel above
+proc row {name y specs} {
+    global channel_margin unit_gap metal_space right
+    set x 0.0
+    set strips {}
+    set gates {}
+    set placed {}
+    set height 0.0
+
+    # Measure the units
+    foreach spec $specs {
+        lassign $spec model finger length fingers outer inner gate
+        set half [expr {$fingers * [pitch $length] / 2.0 + 0.15}]
+        set centre [expr {$x + $half}]
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set net [expr {$index % 2 ? $inner : $outer}]
+            lappend strips [list [expr {$centre + ($index - $fingers / 2.0) * [pitch $length]}] $net]
+        }
+        for {set index 0} {$index < $fingers} {incr index} {
+            lappend gates [list [expr {$centre + ($index + 0.5 - $fingers / 2.0) * [pitch $length]}] \
+                $gate $finger]
+        }
+        lappend placed [list $centre $spec]
+        set height [expr {max($height, $finger)}]
+        set x [expr {$x + 2 * $half + $unit_gap}]
+    }
+    set right [expr {max($right, $x - $unit_gap)}]
+
+    # Source and drain channel
+    set sd_nets {}
+    foreach strip $strips {
+        set net [lindex $strip 1]
+        if {$net ni $sd_nets} {lappend sd_nets $net}
+    }
+    set track_y [channel $name.sd $y $sd_nets]
+    set base [expr {$y + [channel_height $sd_nets] + $channel_margin}]
+
+    # Devices, with the diffusion bottom on the base line
+    foreach item $placed {
+        lassign $item centre spec
+        lassign $spec model finger length fingers
+        set cell [cell_for $model $finger $length $fingers]
+        box position [um $centre] [um [expr {$base + $finger / 2.0 + 0.095}]]
+        getcell $cell child 0 0
+    }
+
+    # Strip stubs down to their tracks
+    foreach strip $strips {
+        lassign $strip x net
+        set target [dict get $track_y $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$target - 0.15}] [expr {$x + 0.13}] [expr {$base + 0.2}]
+        via1_at $x $target
+        extend $name.sd $net $x
+    }
+
+    # Gate stubs up to the gate channel
+    set gate_nets {}
+    foreach gate $gates {
+        set net [lindex $gate 1]
+        if {$net ni $gate_nets} {lappend gate_nets $net}
+    }
+    set pads [expr {$base + $height + 0.30}]
+    set gate_y [channel $name.gate [expr {$pads + $channel_margin - 0.45}] $gate_nets]
+    foreach gate $gates {
+        lassign $gate x net finger
+        set target [dict get $gate_y $net]
+        rect metal1 [expr {$x - 0.13}] [expr {$base + $finger + 0.16}] [expr {$x + 0.13}] \
+            [expr {$target + 0.15}]
+        via1_at $x $target
+        extend $name.gate $net $x
+    }
+    return [expr {$pads + $channel_margin - 0.45 + [channel_height $gate_nets]}]
+}
+
+# Stack tracks from y upwards, returning the centre of each net's track
+proc channel_height {nets} {
+    global metal_space channel_margin
+    set height [expr {2 * $channel_margin - $metal_space}]
+    foreach net $nets {
+        set height [expr {$height + [net_width $net] + $metal_space}]
+    }
+    return $height
+}
+
+proc channel {name y nets} {
+    global metal_space channel_margin tracks
+    set centres {}
+    set edge [expr {$y + $channel_margin - $metal_space}]
+    foreach net $nets {
+        set width [net_width $net]
+        set centre [expr {$edge + $metal_space + $width / 2.0}]
+        dict set centres $net $centre
+        dict set tracks $name.$net [list $net $centre $width $centre 1e9 -1e9]
+        set edge [expr {$centre + $width / 2.0}]
+    }
+    return $centres
+}
+
+proc extend {channel net x} {
+    global tracks
+    lassign [dict get $tracks $channel.$net] net centre width y low high
+    dict set tracks $channel.$net [list $net $centre $width $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+proc via1_at {x y} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc via2_at {x y} {
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Horizontal tie strip whose metal reaches the spine of its net
+proc tie {kind net x1 x2 y} {
+    global tie_width jumpers
+    set half [expr {$tie_width / 2.0}]
+    if {$kind eq "ntap"} {
+        rect nsd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        rect nsc [expr {$x1 + 0.15}] [expr {$y - 0.16}] [expr {$x2 - 0.15}] [expr {$y + 0.16}]
+    } else {
+        rect psd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        rect psc [expr {$x1 + 0.15}] [expr {$y - 0.16}] [expr {$x2 - 0.15}] [expr {$y + 0.16}]
+    }
+    lappend jumpers [list $net $x1 $y]
+}
+
+# Substrate-tie ring around a box
+proc ptap_ring {x1 y1 x2 y2} {
+    global tie_width
+    set half [expr {$tie_width / 2.0}]
+    tie ptap vss [expr {$x1 - $half}] [expr {$x2 + $half}] $y1
+    tie ptap vss [expr {$x1 - $half}] [expr {$x2 + $half}] $y2
+    rect psd [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    rect psc [expr {$x1 - 0.16}] [expr {$y1 + 0.15}] [expr {$x1 + 0.16}] [expr {$y2 - 0.15}]
+    rect psd [expr {$x2 - $half}] $y1 [expr {$x2 + $half}] $y2
+    rect psc [expr {$x2 - 0.16}] [expr {$y1 + 0.15}] [expr {$x2 + 0.16}] [expr {$y2 - 0.15}]
+}
+
+# Start the cell
+drc off
+snap internal
+load core
+set tracks {}
+set jumpers {}
+set right 0.0
+
+# NMOS rows: tail, input pair in a cross-quad with the sinks, the cmfb1 diodes and the DAC inverters
+set in1 [split_units stage1.XM1 4]
+set in2 [split_units stage1.XM2 4]
+set edge [dummy [lindex $in1 0] vss]
+set tail [split_units stage1.XMt 2]
+
+set y 1.5
+set y [row tail $y [list [lindex $tail 0] [unit stage1.XMtc] [lindex $tail 1]]]
+set y [row pair_a $y [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge \
+    [unit stage1.XMNcp] [unit stage1.XMNp] [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr]]]
+set y [row pair_b $y [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge \
+    [unit stage1.XMNcn] [unit stage1.XMNn] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
+    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]]
+set nmos_top [expr {$y + 1.0}]
+
+# Substrate ties
+set nmos_right $right
+ptap_ring -1.5 0.9 [expr {$nmos_right + 1.5}] $nmos_top
+
+# PMOS rows: loads and cascodes interdigitated by side, common-mode load, mirrors and switches
+proc interleave {first second} {
+    set result {}
+    foreach a $first b $second {
+        lappend result {*}[expr {$a eq "" ? "" : [list $a]}] {*}[expr {$b eq "" ? "" : [list $b]}]
+    }
+    return $result
+}
+
+set rows {}
+lappend rows loads [concat \
+    [interleave [split_units stage1.XMLfp 4] [split_units stage1.XMLfn 4]] \
+    [interleave [split_units stage1.XMLcp 2] [split_units stage1.XMLcn 2]] \
+    [interleave [split_units stage1.XMCp 4] [split_units stage1.XMCn 4]]]
+foreach side {p n} {
+    lappend rows cm_$side [list [unit stage1.XMD${side}1] [unit stage1.XMX${side}1] [unit stage1.XMD${side}2] \
+        [unit stage1.XMX${side}2] [unit stage1.XMD${side}3] [unit stage1.XMX${side}3] [unit stage1.XMD${side}4]]
+}
+set mirror [list [unit cmfb1.XMt] [unit cmfb1.XMPd] [unit cmfb1.XMPdc] [unit trimdac.XMSF]]
+foreach bit {0 1 2 3 4} {
+    lappend mirror [unit trimdac.XMIP$bit]
+}
+lappend rows mirror $mirror
+set switches {}
+foreach bit {4 3 2 1 0} {
+    lappend switches [unit trimdac.XMSP$bit] [unit trimdac.XMSN$bit]
+}
+lappend rows switches $switches
+
+# DAC array: bits by digit, F the fixed unit, D a dummy
+set dac_map {
+    DDDDDDDDDD
+    D43422434D
+    D34144043D
+    D34F44143D
+    D43422434D
+    DDDDDDDDDD
+}
+foreach bit {0 1 2 3 4} {
+    set fingers [lindex $device(trimdac.XMU$bit) 2]
+    set pool($bit) [split_units trimdac.XMU$bit $fingers]
+}
+set pool(F) [split_units trimdac.XMUF [lindex $device(trimdac.XMUF) 2]]
+set spare [dummy [lindex $pool(0) 0] vdd]
+set index 0
+foreach line $dac_map {
+    set specs {}
+    foreach code [split $line ""] {
+        if {$code eq "D"} {
+            lappend specs $spare
+            continue
+        }
+        if {[llength $pool($code)] == 0} {fail "DAC map holds more units of $code than the device has"}
+        lappend specs [lindex $pool($code) 0]
+        set pool($code) [lrange $pool($code) 1 end]
+    }
+    lappend rows dac$index $specs
+    incr index
+}
+foreach code [array names pool] {
+    if {[llength $pool($code)] > 0} {fail "DAC map leaves [llength $pool($code)] units of $code out"}
+}
+
+# Draw the main n-well rows with a tie strip below each
+set well_bottom [expr {$nmos_top + 1.8}]
+set y [expr {$well_bottom + 0.8}]
+set right 0.0
+foreach {name specs} $rows {
+    lappend strips $y
+    set y [row $name [expr {$y + 0.3}] $specs]
+    set y [expr {$y + 0.3}]
+}
+lappend strips $y
+set well_top [expr {$y + 0.8}]
+set pmos_right $right
+foreach strip $strips {
+    tie ntap vdd -1.2 [expr {$pmos_right + 1.2}] $strip
+}
+rect nwell -2.1 $well_bottom [expr {$pmos_right + 2.1}] $well_top
+
+# cmfb1 split pair and reference in their own n-well on t1
+set split_a [split_units cmfb1.XMSa 3]
+set split_b [split_units cmfb1.XMSb 3]
+set reference [split_units cmfb1.XMR 6]
+set order {R A R B R A B R B R A R}
+set specs {}
+foreach code $order {
+    switch $code {
+        A {set list split_a}
+        B {set list split_b}
+        R {set list reference}
+    }
+    lappend specs [lindex [set $list] 0]
+    set $list [lrange [set $list] 1 end]
+}
+set right 0.0
+set split_bottom [expr {$well_top + 3.0}]
+set y [expr {$split_bottom + 0.8}]
+set lower $y
+set y [expr {[row split [expr {$y + 0.3}] $specs] + 0.3}]
+tie ntap t1 -1.2 [expr {$right + 1.2}] $lower
+tie ntap t1 -1.2 [expr {$right + 1.2}] $y
+set split_top [expr {$y + 0.8}]
+rect nwell -2.1 $split_bottom [expr {$right + 2.1}] $split_top
+
+# Collect the points that each net must join
+set points {}
+dict for {name track} $tracks {
+    dict lappend points [lindex $track 0] [lindex $track 1]
+}
+foreach jumper $jumpers {
+    dict lappend points [lindex $jumper 0] [lindex $jumper 2]
+}
+
+# Spines for nets on more than one track, the wide nets nearest the devices
+set spine_nets {}
+foreach net [concat $wide_nets [lsort [dict keys $points]] {vdd vss}] {
+    if {$net in $spine_nets || ![dict exists $points $net]} continue
+    if {[llength [dict get $points $net]] > 1 || $net in {vdd vss}} {
+        lappend spine_nets $net
+    }
+}
+set edge -3.0
+foreach net $spine_nets {
+    set width [net_width $net]
+    set spine($net) [expr {$edge - $width / 2.0}]
+    set edge [expr {$edge - $width - $metal_space - 0.1}]
+}
+set left $edge
+
+# Draw the tracks
+dict for {name track} $tracks {
+    lassign $track net centre width y low high
+    if {[info exists spine($net)]} {
+        set low [expr {$spine($net) - [net_width $net] / 2.0 + 0.15}]
+        via2_at $spine($net) $centre
+    }
+    set low [expr {$low - 0.15}]
+    set high [expr {max($high + 0.15, $low + 1.0)}]
+    rect metal2 $low [expr {$centre - $width / 2.0}] $high [expr {$centre + $width / 2.0}]
+}
+
+# Join the tie strips to their spines
+foreach jumper $jumpers {
+    lassign $jumper net x y
+    rect metal1 [expr {$spine($net) - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.6}] [expr {$y + 0.16}]
+    rect metal2 [expr {$spine($net) - 0.2}] [expr {$y - 0.2}] [expr {$spine($net) + 0.2}] [expr {$y + 0.2}]
+    via1_at $spine($net) $y
+    via2_at $spine($net) $y
+}
+
+# Draw the spines
+foreach net $spine_nets {
+    set ys [lsort -real [dict get $points $net]]
+    set half [expr {[net_width $net] / 2.0}]
+    rect metal3 [expr {$spine($net) - $half}] [expr {[lindex $ys 0] - 0.3}] \
+        [expr {$spine($net) + $half}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# Label every port on its spine or else on its track
+set number 0
+foreach net $ports {
+    incr number
+    if {[info exists spine($net)]} {
+        set ys [lsort -real [dict get $points $net]]
+        set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+        box values [um [expr {$spine($net) - 0.1}]] [um [expr {$y - 0.1}]] \
+            [um [expr {$spine($net) + 0.1}]] [um [expr {$y + 0.1}]]
+        label $net center metal3
+    } else {
+        set found 0
+        dict for {name track} $tracks {
+            lassign $track track_net centre width y low high
+            if {$track_net eq $net && !$found} {
+                box values [um [expr {$low - 0.1}]] [um [expr {$centre - 0.1}]] \
+                    [um [expr {$low + 0.1}]] [um [expr {$centre + 0.1}]]
+                label $net center metal2
+                set found 1
+            }
+        }
+        if {!$found} {fail "port $net has no wire"}
+    }
+    port make $number
+}
+
+# Write the layout
+puts "core: [format %.1f [expr {$pmos_right - $left}]] um wide, spines [llength $spine_nets]"
+file mkdir $root/build/layout
+select top cell
+gds write $root/build/layout/core.gds
+puts "core: wrote build/layout/core.gds"
+
+} message]} {
+    puts stderr "core.tcl: $::errorInfo"
+    exit 1
+}
+quit -noprompt
