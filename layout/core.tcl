@@ -292,12 +292,15 @@ proc tie {kind net x1 x2 y} {
     lappend jumpers [list $net $x1 $y]
 }
 
-# Substrate-tie ring around a box
-proc ptap_ring {x1 y1 x2 y2} {
+# Substrate-tie ring around the NMOS rows, with a bar between each two rows
+proc ptap_ring {x1 x2 bars} {
     global tie_width
     set half [expr {$tie_width / 2.0}]
-    tie ptap vss [expr {$x1 - $half}] [expr {$x2 + $half}] $y1
-    tie ptap vss [expr {$x1 - $half}] [expr {$x2 + $half}] $y2
+    foreach y $bars {
+        tie ptap vss [expr {$x1 - $half}] [expr {$x2 + $half}] $y
+    }
+    set y1 [lindex $bars 0]
+    set y2 [lindex $bars end]
     rect psd [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
     rect psc [expr {$x1 - 0.16}] [expr {$y1 + 0.15}] [expr {$x1 + 0.16}] [expr {$y2 - 0.15}]
     rect psd [expr {$x2 - $half}] $y1 [expr {$x2 + $half}] $y2
@@ -318,18 +321,25 @@ set in2 [split_units stage1.XM2 4]
 set edge [dummy [lindex $in1 0] vss]
 set tail [split_units stage1.XMt 2]
 
-set y 1.5
-set y [row tail $y [list [lindex $tail 0] [unit stage1.XMtc] [lindex $tail 1]]]
-set y [row pair_a $y [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge \
-    [unit stage1.XMNcp] [unit stage1.XMNp] [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr]]]
-set y [row pair_b $y [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge \
+set rows {}
+lappend rows tail [list [lindex $tail 0] [unit stage1.XMtc] [lindex $tail 1]]
+lappend rows pair_a [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge \
+    [unit stage1.XMNcp] [unit stage1.XMNp] [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr]]
+lappend rows pair_b [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge \
     [unit stage1.XMNcn] [unit stage1.XMNn] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
-    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]]
-set nmos_top [expr {$y + 1.0}]
+    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]
+set y 0.9
+set bars {}
+foreach {name specs} $rows {
+    lappend bars $y
+    set y [expr {[row $name [expr {$y + 0.3}] $specs] + 0.3}]
+}
+lappend bars $y
+set nmos_top $y
 
 # Substrate ties
 set nmos_right $right
-ptap_ring -1.5 0.9 [expr {$nmos_right + 1.5}] $nmos_top
+ptap_ring -1.5 [expr {$nmos_right + 1.5}] $bars
 
 # PMOS rows: loads and cascodes interdigitated by side, common-mode load, mirrors and switches
 proc interleave {first second} {
