@@ -1,0 +1,50 @@
+# Core trim bench measurement tests
+
+import pytest
+
+from test_bench_measures import assert_voided, deck, run_bench, simulate
+
+
+def core_params(lsb_down=1.1, lsb_up=1.1, gain=50):
+    return {"zero": 0.3e-3, "lsb_down": lsb_down * 1e-3, "lsb_up": lsb_up * 1e-3, "gain": gain}
+
+
+SPANS = [
+    # Slopes below and above code 16 in mV per code, and the expected span, LSB and ranges
+    ((1.1, 1.1), 16.5, 1.1, 16.5, 17.6),
+    ((-1.1, -1.1), 16.5, 1.1, 16.5, 17.6),
+    ((0.8, 1.2), 12.8, 30.8 / 31, 18.0, 12.8),
+    ((1.2, 0.8), 12.0, 31.2 / 31, 12.0, 19.2),
+]
+
+
+@pytest.mark.parametrize("slopes, span, lsb, up, down", SPANS)
+def test_core_trim_span(tmp_path, slopes, span, lsb, up, down):
+    lsb_down, lsb_up = slopes
+    figures = run_bench(tmp_path, "core_trim", "core_trim", core_params(lsb_down, lsb_up)).figures
+
+    assert figures["span_mv"] == pytest.approx(span, rel=1e-3)
+    assert figures["lsb_mv"] == pytest.approx(lsb, rel=1e-3)
+    assert figures["range_up_mv"] == pytest.approx(up, rel=1e-3)
+    assert figures["range_down_mv"] == pytest.approx(down, rel=1e-3)
+    assert figures["zero_uv"] == pytest.approx(300, rel=1e-3)
+
+
+def test_core_trim_low_gain(tmp_path):
+    # The servo's gain of 1000 leaves 1/(1 + 1000 x 2) of the offset at a stage gain of 2
+    figures = run_bench(tmp_path, "core_trim", "core_trim", core_params(gain=2)).figures
+
+    assert figures["span_mv"] == pytest.approx(16.5 * 2000 / 2001, rel=1e-4)
+
+
+def test_core_trim_end_on_the_wrong_side(tmp_path):
+    # Code 0 lands 3.2 mV above code 16, so one range is negative and the span with it
+    figures = run_bench(tmp_path, "core_trim", "core_trim", core_params(lsb_down=-0.2)).figures
+
+    assert figures["range_down_mv"] == pytest.approx(-3.2, rel=1e-3)
+    assert figures["span_mv"] == pytest.approx(-3.2, rel=1e-3)
+
+
+def test_core_trim_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("core_trim", "core_trim_no_out1n", core_params()))
+    assert_voided(run, "span_mv")
