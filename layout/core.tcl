@@ -75,10 +75,11 @@ set ports {vdd vss inp inn out1p out1n vbn vbnc vbt vbtc vbp vbpc vrep vbdac vbp
 set track_width 0.3
 set wide_width 0.6
 set wide_nets {inp inn out1p out1n}
-set power_width 1.0
-set metal_space 0.36
-set unit_gap 0.9
-set channel_margin 0.45
+set power_width 0.5
+set spine_power_width 1.0
+set metal_space 0.3
+set unit_gap 0.7
+set channel_margin 0.35
 set tie_width 0.6
 
 # Stop on the first error, since Magic would go on with the next command
@@ -98,6 +99,12 @@ proc um {value} {
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+}
+
+proc spine_width {net} {
+    global spine_power_width
+    if {$net in {vdd vss}} {return $spine_power_width}
+    return [net_width $net]
 }
 
 proc net_width {net} {
@@ -237,7 +244,10 @@ proc row {name y specs} {
         via1_at $x $target
         extend $name.gate $net $x
     }
-    return [expr {$pads + $channel_margin - 0.45 + [channel_height $gate_nets]}]
+    set top [expr {$pads + $channel_margin - 0.45 + [channel_height $gate_nets]}]
+    puts [format "core: row %-8s %2d units, %2d + %2d tracks, y %6.2f to %6.2f um" $name [llength $specs] \
+        [llength $sd_nets] [llength $gate_nets] $y $top]
+    return $top
 }
 
 # Stack tracks from y upwards, returning the centre of each net's track
@@ -341,7 +351,7 @@ set nmos_top $y
 set nmos_right $right
 ptap_ring -1.5 [expr {$nmos_right + 1.5}] $bars
 
-# PMOS rows: loads and cascodes interdigitated by side, common-mode load, mirrors and switches
+# PMOS rows: loads and cascodes interdigitated by side with the cmfb1 mirror, common-mode load, switches
 proc interleave {first second} {
     set result {}
     foreach a $first b $second {
@@ -354,30 +364,24 @@ set rows {}
 lappend rows loads [concat \
     [interleave [split_units stage1.XMLfp 4] [split_units stage1.XMLfn 4]] \
     [interleave [split_units stage1.XMLcp 2] [split_units stage1.XMLcn 2]] \
-    [interleave [split_units stage1.XMCp 4] [split_units stage1.XMCn 4]]]
+    [interleave [split_units stage1.XMCp 4] [split_units stage1.XMCn 4]] \
+    [list [unit cmfb1.XMt] [unit cmfb1.XMPd] [unit cmfb1.XMPdc] [unit trimdac.XMSF]]]
 foreach side {p n} {
     lappend rows cm_$side [list [unit stage1.XMD${side}1] [unit stage1.XMX${side}1] [unit stage1.XMD${side}2] \
         [unit stage1.XMX${side}2] [unit stage1.XMD${side}3] [unit stage1.XMX${side}3] [unit stage1.XMD${side}4]]
 }
-set mirror [list [unit cmfb1.XMt] [unit cmfb1.XMPd] [unit cmfb1.XMPdc] [unit trimdac.XMSF]]
-foreach bit {0 1 2 3 4} {
-    lappend mirror [unit trimdac.XMIP$bit]
-}
-lappend rows mirror $mirror
 set switches {}
 foreach bit {4 3 2 1 0} {
-    lappend switches [unit trimdac.XMSP$bit] [unit trimdac.XMSN$bit]
+    lappend switches [unit trimdac.XMSP$bit] [unit trimdac.XMSN$bit] [unit trimdac.XMIP$bit]
 }
 lappend rows switches $switches
 
 # DAC array: bits by digit, F the fixed unit, D a dummy
 set dac_map {
-    DDDDDDDDDD
-    D43422434D
-    D34144043D
-    D34F44143D
-    D43422434D
-    DDDDDDDDDD
+    DDDDDDDDDDDDDDDDDD
+    D4342434104342434D
+    D4342434F14342434D
+    DDDDDDDDDDDDDDDDDD
 }
 foreach bit {0 1 2 3 4} {
     set fingers [lindex $device(trimdac.XMU$bit) 2]
@@ -463,19 +467,43 @@ foreach net [concat $wide_nets [lsort [dict keys $points]] {vdd vss}] {
         lappend spine_nets $net
     }
 }
+
+# Give the wide and power spines a column each, then share columns among the
+# others wherever their spans leave a gap
 set edge -3.0
-foreach net $spine_nets {
-    set width [net_width $net]
+set columns {}
+foreach net [concat $wide_nets vdd vss] {
+    set width [spine_width $net]
     set spine($net) [expr {$edge - $width / 2.0}]
     set edge [expr {$edge - $width - $metal_space - 0.1}]
 }
-set left $edge
+set shared {}
+foreach net $spine_nets {
+    if {$net in $wide_nets || $net in {vdd vss}} continue
+    set ys [lsort -real [dict get $points $net]]
+    lappend shared [list $net [lindex $ys 0] [lindex $ys end]]
+}
+set ends {}
+foreach item [lsort -real -index 1 $shared] {
+    lassign $item net low high
+    set column 0
+    while {$column < [llength $ends] && [lindex $ends $column] > $low - 1.0} {
+        incr column
+    }
+    if {$column == [llength $ends]} {
+        lappend ends $high
+    } else {
+        lset ends $column $high
+    }
+    set spine($net) [expr {$edge - $track_width / 2.0 - $column * ($track_width + $metal_space)}]
+}
+set left [expr {$edge - [llength $ends] * ($track_width + $metal_space)}]
 
 # Draw the tracks
 dict for {name track} $tracks {
     lassign $track net centre width y low high
     if {[info exists spine($net)]} {
-        set low [expr {$spine($net) - [net_width $net] / 2.0 + 0.15}]
+        set low [expr {$spine($net) - [spine_width $net] / 2.0 + 0.15}]
         via2_at $spine($net) $centre
     }
     set low [expr {$low - 0.15}]
@@ -495,7 +523,7 @@ foreach jumper $jumpers {
 # Draw the spines
 foreach net $spine_nets {
     set ys [lsort -real [dict get $points $net]]
-    set half [expr {[net_width $net] / 2.0}]
+    set half [expr {[spine_width $net] / 2.0}]
     rect metal3 [expr {$spine($net) - $half}] [expr {[lindex $ys 0] - 0.3}] \
         [expr {$spine($net) + $half}] [expr {[lindex $ys end] + 0.3}]
 }
