@@ -1,71 +1,71 @@
 # Lory-split core layout
 
-# Device table: leaf, schematic name, total width and length (um), fingers, drain, gate, source
+# Device table: leaf, schematic name, type, total width and length (um), fingers, drain, gate, source
 set devices {
-    stage1  XM1    8     0.5  4   trimn   inp     tail
-    stage1  XM2    8     0.5  4   trimp   inn     tail
-    stage1  XMtc   60.5  0.5  11  tail    vbtc    tx
-    stage1  XMt    121   2    22  tx      vbt     vss
-    stage1  XMLfp  44    1    4   trimp   vbp     vdd
-    stage1  XMLcp  22    1    2   trimp   vload1  vdd
-    stage1  XMCp   20    0.5  4   out1p   vbpc    trimp
-    stage1  XMLfn  44    1    4   trimn   vbp     vdd
-    stage1  XMLcn  22    1    2   trimn   vload1  vdd
-    stage1  XMCn   20    0.5  4   out1n   vbpc    trimn
-    stage1  XMNcp  8     1    2   out1p   vbnc    np
-    stage1  XMNp   8     1    2   np      vbn     vss
-    stage1  XMNcn  8     1    2   out1n   vbnc    nn
-    stage1  XMNn   8     1    2   nn      vbn     vss
-    stage1  XMDp1  0.5   8    1   out1p   out1p   vdd
-    stage1  XMDp2  0.5   8    1   out1p   out1p   vdd
-    stage1  XMDp3  0.5   8    1   out1p   out1p   vdd
-    stage1  XMDp4  0.5   8    1   out1p   out1p   vdd
-    stage1  XMXp1  0.5   8    1   out1p   out1n   vdd
-    stage1  XMXp2  0.5   8    1   out1p   out1n   vdd
-    stage1  XMXp3  0.5   8    1   out1p   out1n   vdd
-    stage1  XMDn1  0.5   8    1   out1n   out1n   vdd
-    stage1  XMDn2  0.5   8    1   out1n   out1n   vdd
-    stage1  XMDn3  0.5   8    1   out1n   out1n   vdd
-    stage1  XMDn4  0.5   8    1   out1n   out1n   vdd
-    stage1  XMXn1  0.5   8    1   out1n   out1p   vdd
-    stage1  XMXn2  0.5   8    1   out1n   out1p   vdd
-    stage1  XMXn3  0.5   8    1   out1n   out1p   vdd
-    cmfb1   XMt    64    1    8   t1      vbpt    vdd
-    cmfb1   XMSa   30    0.5  6   s       out1p   t1
-    cmfb1   XMSb   30    0.5  6   s       out1n   t1
-    cmfb1   XMR    60    0.5  12  r       vrep    t1
-    cmfb1   XMDs   4     1    1   s       s       vss
-    cmfb1   XMDr   4     1    1   r       r       vss
-    cmfb1   XMNm   4     1    1   vcmfb1  s       vss
-    cmfb1   XMPdc  16    0.5  4   vcmfb1  vbpc    pz
-    cmfb1   XMPd   16    1    4   pz      vcmfb1  vdd
-    trimdac XMU0   2.5   2.5  1   u0      vbdac   vdd
-    trimdac XMSP0  0.5   0.13 1   trimp   trimb0  u0
-    trimdac XMSN0  0.5   0.13 1   trimn   trim0   u0
-    trimdac XMIP0  1     0.13 1   trimb0  trim0   vdd
-    trimdac XMIN0  0.5   0.13 1   trimb0  trim0   vss
-    trimdac XMU1   5     2.5  2   u1      vbdac   vdd
-    trimdac XMSP1  1     0.13 2   trimp   trimb1  u1
-    trimdac XMSN1  1     0.13 2   trimn   trim1   u1
-    trimdac XMIP1  1     0.13 1   trimb1  trim1   vdd
-    trimdac XMIN1  0.5   0.13 1   trimb1  trim1   vss
-    trimdac XMU2   10    2.5  4   u2      vbdac   vdd
-    trimdac XMSP2  2     0.13 4   trimp   trimb2  u2
-    trimdac XMSN2  2     0.13 4   trimn   trim2   u2
-    trimdac XMIP2  1     0.13 1   trimb2  trim2   vdd
-    trimdac XMIN2  0.5   0.13 1   trimb2  trim2   vss
-    trimdac XMU3   20    2.5  8   u3      vbdac   vdd
-    trimdac XMSP3  4     0.13 8   trimp   trimb3  u3
-    trimdac XMSN3  4     0.13 8   trimn   trim3   u3
-    trimdac XMIP3  1     0.13 1   trimb3  trim3   vdd
-    trimdac XMIN3  0.5   0.13 1   trimb3  trim3   vss
-    trimdac XMU4   40    2.5  16  u4      vbdac   vdd
-    trimdac XMSP4  8     0.13 16  trimp   trimb4  u4
-    trimdac XMSN4  8     0.13 16  trimn   trim4   u4
-    trimdac XMIP4  1     0.13 1   trimb4  trim4   vdd
-    trimdac XMIN4  0.5   0.13 1   trimb4  trim4   vss
-    trimdac XMUF   2.5   2.5  1   uf      vbdac   vdd
-    trimdac XMSF   0.5   0.13 1   trimn   vss     uf
+    stage1  XM1    nmos  8     0.5  4   trimn   inp     tail
+    stage1  XM2    nmos  8     0.5  4   trimp   inn     tail
+    stage1  XMtc   nmos  60.5  0.5  11  tail    vbtc    tx
+    stage1  XMt    nmos  121   2    22  tx      vbt     vss
+    stage1  XMLfp  pmos  44    1    4   trimp   vbp     vdd
+    stage1  XMLcp  pmos  22    1    2   trimp   vload1  vdd
+    stage1  XMCp   pmos  20    0.5  4   out1p   vbpc    trimp
+    stage1  XMLfn  pmos  44    1    4   trimn   vbp     vdd
+    stage1  XMLcn  pmos  22    1    2   trimn   vload1  vdd
+    stage1  XMCn   pmos  20    0.5  4   out1n   vbpc    trimn
+    stage1  XMNcp  nmos  8     1    2   out1p   vbnc    np
+    stage1  XMNp   nmos  8     1    2   np      vbn     vss
+    stage1  XMNcn  nmos  8     1    2   out1n   vbnc    nn
+    stage1  XMNn   nmos  8     1    2   nn      vbn     vss
+    stage1  XMDp1  pmos  0.5   8    1   out1p   out1p   vdd
+    stage1  XMDp2  pmos  0.5   8    1   out1p   out1p   vdd
+    stage1  XMDp3  pmos  0.5   8    1   out1p   out1p   vdd
+    stage1  XMDp4  pmos  0.5   8    1   out1p   out1p   vdd
+    stage1  XMXp1  pmos  0.5   8    1   out1p   out1n   vdd
+    stage1  XMXp2  pmos  0.5   8    1   out1p   out1n   vdd
+    stage1  XMXp3  pmos  0.5   8    1   out1p   out1n   vdd
+    stage1  XMDn1  pmos  0.5   8    1   out1n   out1n   vdd
+    stage1  XMDn2  pmos  0.5   8    1   out1n   out1n   vdd
+    stage1  XMDn3  pmos  0.5   8    1   out1n   out1n   vdd
+    stage1  XMDn4  pmos  0.5   8    1   out1n   out1n   vdd
+    stage1  XMXn1  pmos  0.5   8    1   out1n   out1p   vdd
+    stage1  XMXn2  pmos  0.5   8    1   out1n   out1p   vdd
+    stage1  XMXn3  pmos  0.5   8    1   out1n   out1p   vdd
+    cmfb1   XMt    pmos  64    1    8   t1      vbpt    vdd
+    cmfb1   XMSa   pmos  30    0.5  6   s       out1p   t1
+    cmfb1   XMSb   pmos  30    0.5  6   s       out1n   t1
+    cmfb1   XMR    pmos  60    0.5  12  r       vrep    t1
+    cmfb1   XMDs   nmos  4     1    1   s       s       vss
+    cmfb1   XMDr   nmos  4     1    1   r       r       vss
+    cmfb1   XMNm   nmos  4     1    1   vcmfb1  s       vss
+    cmfb1   XMPdc  pmos  16    0.5  4   vcmfb1  vbpc    pz
+    cmfb1   XMPd   pmos  16    1    4   pz      vcmfb1  vdd
+    trimdac XMU0   pmos  2.5   2.5  1   u0      vbdac   vdd
+    trimdac XMSP0  pmos  0.5   0.13 1   trimp   trimb0  u0
+    trimdac XMSN0  pmos  0.5   0.13 1   trimn   trim0   u0
+    trimdac XMIP0  pmos  1     0.13 1   trimb0  trim0   vdd
+    trimdac XMIN0  nmos  0.5   0.13 1   trimb0  trim0   vss
+    trimdac XMU1   pmos  5     2.5  2   u1      vbdac   vdd
+    trimdac XMSP1  pmos  1     0.13 2   trimp   trimb1  u1
+    trimdac XMSN1  pmos  1     0.13 2   trimn   trim1   u1
+    trimdac XMIP1  pmos  1     0.13 1   trimb1  trim1   vdd
+    trimdac XMIN1  nmos  0.5   0.13 1   trimb1  trim1   vss
+    trimdac XMU2   pmos  10    2.5  4   u2      vbdac   vdd
+    trimdac XMSP2  pmos  2     0.13 4   trimp   trimb2  u2
+    trimdac XMSN2  pmos  2     0.13 4   trimn   trim2   u2
+    trimdac XMIP2  pmos  1     0.13 1   trimb2  trim2   vdd
+    trimdac XMIN2  nmos  0.5   0.13 1   trimb2  trim2   vss
+    trimdac XMU3   pmos  20    2.5  8   u3      vbdac   vdd
+    trimdac XMSP3  pmos  4     0.13 8   trimp   trimb3  u3
+    trimdac XMSN3  pmos  4     0.13 8   trimn   trim3   u3
+    trimdac XMIP3  pmos  1     0.13 1   trimb3  trim3   vdd
+    trimdac XMIN3  nmos  0.5   0.13 1   trimb3  trim3   vss
+    trimdac XMU4   pmos  40    2.5  16  u4      vbdac   vdd
+    trimdac XMSP4  pmos  8     0.13 16  trimp   trimb4  u4
+    trimdac XMSN4  pmos  8     0.13 16  trimn   trim4   u4
+    trimdac XMIP4  pmos  1     0.13 1   trimb4  trim4   vdd
+    trimdac XMIN4  nmos  0.5   0.13 1   trimb4  trim4   vss
+    trimdac XMUF   pmos  2.5   2.5  1   uf      vbdac   vdd
+    trimdac XMSF   pmos  0.5   0.13 1   trimn   vss     uf
 }
 
 set ports {vdd vss inp inn out1p out1n vbn vbnc vbt vbtc vbp vbpc vrep vbdac vbpt vcmfb1 vload1
@@ -115,20 +115,16 @@ proc net_width {net} {
 }
 
 # Read the device table
-foreach {leaf name width length fingers drain gate source} $devices {
+foreach {leaf name type width length fingers drain gate source} $devices {
     set key $leaf.$name
+    if {$type ni {nmos pmos}} {fail "$key is of no known type $type"}
     if {$width <= 0 || $length <= 0 || $fingers < 1} {fail "bad size for $key"}
-    set device($key) [list [expr {$width / double($fingers)}] $length $fingers $drain $gate $source]
+    set device($key) [list [expr {$width / double($fingers)}] $length $fingers $drain $gate $source $type]
 }
 
 proc model {key} {
     global device
-    lassign $device($key) finger length fingers drain gate source
-    if {[string match *XMN* $key] || [string match *XMIN* $key] || $key in {stage1.XM1 stage1.XM2
-            stage1.XMtc stage1.XMt cmfb1.XMDs cmfb1.XMDr}} {
-        return sg13_lv_nmos
-    }
-    return sg13_lv_pmos
+    return sg13_lv_[lindex $device($key) 6]
 }
 
 # Split a device into units of nearly equal finger counts

@@ -1,0 +1,122 @@
+# Core layout device table against the leaf sources
+
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "core.tcl"
+LEAVES = ("stage1", "cmfb1", "trimdac")
+SPLIT_WELL = {"cmfb1.XMSa", "cmfb1.XMSb", "cmfb1.XMR"}
+
+
+class TableError(Exception):
+    pass
+
+
+def layout_table(text):
+    """Rows of the device table in the layout script, keyed by leaf.name."""
+    match = re.search(r"^set devices \{\n(.*?)^\}", text, re.M | re.S)
+    if not match:
+        raise TableError("no device table in the layout script")
+    rows = {}
+    for line in match[1].splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 9:
+            raise TableError(f"device table line with {len(words)} fields: {line.strip()}")
+        leaf, name, kind, width, length, fingers, drain, gate, source = words
+        rows[f"{leaf}.{name}"] = (kind, float(width), float(length), int(fingers), drain, gate, source)
+    return rows
+
+
+def size(value):
+    match = re.fullmatch(r"([\d.]+)u", value)
+    if not match:
+        raise TableError(f"size {value} is not in um")
+    return float(match[1])
+
+
+def core_pins():
+    """For each leaf, its pin names mapped to the core nets that its instance connects."""
+    text = (ROOT / "spice" / "core.spice").read_text()
+    pins = {}
+    for leaf in LEAVES:
+        ports = (ROOT / "xschem" / "src" / f"{leaf}.cir").read_text()
+        ports = re.search(rf"^\.subckt {leaf} (.*)$", ports, re.M)[1].split()
+        nets = re.search(rf"^x{leaf} (.*) {leaf}$", text, re.M)[1].split()
+        assert len(ports) == len(nets), f"{leaf}: {len(ports)} ports against {len(nets)} nets in the core"
+        pins[leaf] = dict(zip(ports, nets))
+    return pins
+
+
+def source_table():
+    """Every device of the three leaves, in core net names, keyed by leaf.name, with its bulk."""
+    pins = core_pins()
+    rows = {}
+    for leaf in LEAVES:
+        for line in (ROOT / "xschem" / "src" / f"{leaf}.cir").read_text().splitlines():
+            words = line.split()
+            if not words or not words[0].startswith("XM"):
+                continue
+            name, drain, gate, source, bulk, model = words[:6]
+            fields = dict(word.split("=") for word in words[6:])
+            net = lambda pin: pins[leaf].get(pin, pin)
+            rows[f"{leaf}.{name}"] = ((model.replace("sg13_lv_", ""), size(fields["w"]), size(fields["l"]),
+                                       int(fields["ng"]), net(drain), net(gate), net(source)), net(bulk))
+    return rows
+
+
+def differences(table, sources):
+    found = []
+    for key in sorted(set(table) | set(sources)):
+        if key not in table:
+            found.append(f"{key}: in the sources, not in the layout table")
+        elif key not in sources:
+            found.append(f"{key}: in the layout table, not in the sources")
+        elif table[key] != sources[key][0]:
+            found.append(f"{key}: layout {table[key]}, source {sources[key][0]}")
+    return found
+
+
+def test_table_matches_sources():
+    table = layout_table(SCRIPT.read_text())
+    sources = source_table()
+    print(f"core table: {len(table)} devices against {len(sources)} in the sources")
+    assert not differences(table, sources)
+
+
+def test_split_pair_bulks():
+    # The layout puts exactly these devices in the n-well on t1
+    sources = source_table()
+    off_rail = {key for key, (_, bulk) in sources.items() if bulk not in ("vdd", "vss")}
+    assert off_rail == SPLIT_WELL
+    assert {sources[key][1] for key in SPLIT_WELL} == {"t1"}
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("stage1  XM1    nmos  8     0.5  4 ", "stage1  XM1    nmos  16    0.5  4 ", "stage1.XM1"),
+    ("cmfb1   XMR    pmos  60    0.5  12", "cmfb1   XMR    pmos  60    0.5  6 ", "cmfb1.XMR"),
+    ("trimdac XMSN4  pmos  8     0.13 16  trimn   trim4 ", "trimdac XMSN4  pmos  8     0.13 16  trimp   trim4 ",
+     "trimdac.XMSN4"),
+])
+def test_changed_row_is_found(old, new, key):
+    text = SCRIPT.read_text()
+    assert old in text
+    found = differences(layout_table(text.replace(old, new)), source_table())
+    assert len(found) == 1 and found[0].startswith(key)
+
+
+def test_dropped_row_is_found():
+    text = re.sub(r"^ +stage1 +XMNn .*\n", "", SCRIPT.read_text(), flags=re.M)
+    assert differences(layout_table(text), source_table()) == ["stage1.XMNn: in the sources, not in the layout table"]
+
+
+def test_garbled_table_fails():
+    text = SCRIPT.read_text().replace("stage1  XMtc   nmos  60.5  0.5  11  tail", "stage1  XMtc   nmos  60.5  0.5  11")
+    with pytest.raises(TableError):
+        layout_table(text)
+    with pytest.raises(TableError):
+        layout_table("set other {\n}\n")
