@@ -171,7 +171,7 @@ proc pitch {length} {
 
 # Place a row of units with their source and drain channel below and gate channel above
 proc row {name y specs} {
-    global channel_margin unit_gap metal_space right
+    global channel_margin unit_gap metal_space right widest
     set x 0.0
     set strips {}
     set gates {}
@@ -196,6 +196,7 @@ proc row {name y specs} {
         set x [expr {$x + 2 * $half + $unit_gap}]
     }
     set right [expr {max($right, $x - $unit_gap)}]
+    set widest [expr {max($widest, $right)}]
 
     # Source and drain channel
     set sd_nets {}
@@ -295,7 +296,7 @@ proc tie {kind net x1 x2 y} {
         rect psd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         rect psc [expr {$x1 + 0.15}] [expr {$y - 0.16}] [expr {$x2 - 0.15}] [expr {$y + 0.16}]
     }
-    lappend jumpers [list $net $x1 $y]
+    lappend jumpers [list $net $x1 $x2 $y]
 }
 
 # Substrate-tie ring around the NMOS rows, with a bar between each two rows
@@ -320,6 +321,7 @@ load core
 set tracks {}
 set jumpers {}
 set right 0.0
+set widest 0.0
 
 # NMOS rows: tail, input pair in a cross-quad with the sinks, the cmfb1 diodes and the DAC inverters
 set in1 [split_units stage1.XM1 4]
@@ -452,54 +454,66 @@ dict for {name track} $tracks {
     dict lappend points [lindex $track 0] [lindex $track 1]
 }
 foreach jumper $jumpers {
-    dict lappend points [lindex $jumper 0] [lindex $jumper 2]
+    dict lappend points [lindex $jumper 0] [lindex $jumper 3]
 }
 
-# Spines for nets on more than one track, the wide nets nearest the devices
+# Spines for nets on more than one track
 set spine_nets {}
-foreach net [concat $wide_nets [lsort [dict keys $points]] {vdd vss}] {
+foreach net [concat $wide_nets {vdd vss} [lsort [dict keys $points]]] {
     if {$net in $spine_nets || ![dict exists $points $net]} continue
     if {[llength [dict get $points $net]] > 1 || $net in {vdd vss}} {
         lappend spine_nets $net
     }
 }
 
-# Give the wide and power spines a column each, then share columns among the
-# others wherever their spans leave a gap
-set edge -3.0
-set columns {}
-foreach net [concat $wide_nets vdd vss] {
-    set width [spine_width $net]
-    set spine($net) [expr {$edge - $width / 2.0}]
-    set edge [expr {$edge - $width - $metal_space - 0.1}]
-}
-set shared {}
+# Place each spine over the rows, as near the middle of its tracks as the spines
+# already placed allow; wide and power spines go first, then the longest
+set order {}
 foreach net $spine_nets {
-    if {$net in $wide_nets || $net in {vdd vss}} continue
     set ys [lsort -real [dict get $points $net]]
-    lappend shared [list $net [lindex $ys 0] [lindex $ys end]]
-}
-set ends {}
-foreach item [lsort -real -index 1 $shared] {
-    lassign $item net low high
-    set column 0
-    while {$column < [llength $ends] && [lindex $ends $column] > $low - 1.0} {
-        incr column
+    set sum 0.0
+    set count 0
+    dict for {name track} $tracks {
+        lassign $track track_net centre width y low high
+        if {$track_net eq $net} {
+            set sum [expr {$sum + ($low + $high) / 2.0}]
+            incr count
+        }
     }
-    if {$column == [llength $ends]} {
-        lappend ends $high
-    } else {
-        lset ends $column $high
-    }
-    set spine($net) [expr {$edge - $track_width / 2.0 - $column * ($track_width + $metal_space)}]
+    set preferred [expr {$count ? $sum / $count : $widest / 2.0}]
+    set rank [expr {$net in $wide_nets || $net in {vdd vss} ? 1e6 : [lindex $ys end] - [lindex $ys 0]}]
+    lappend order [list $net $preferred [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] $rank]
 }
-set left [expr {$edge - [llength $ends] * ($track_width + $metal_space)}]
+set placed {}
+foreach item [lsort -real -decreasing -index 4 $order] {
+    lassign $item net preferred bottom top
+    set half [expr {[spine_width $net] / 2.0}]
+    set best {}
+    for {set x [expr {0.2 + $half}]} {$x <= $widest - 0.2 - $half} {set x [expr {$x + 0.1}]} {
+        set free 1
+        foreach other $placed {
+            lassign $other other_x other_half other_bottom other_top
+            if {abs($x - $other_x) < $half + $other_half + $metal_space &&
+                    $bottom < $other_top + 0.4 && $other_bottom < $top + 0.4} {
+                set free 0
+                break
+            }
+        }
+        if {$free && ($best eq "" || abs($x - $preferred) < abs($best - $preferred))} {
+            set best $x
+        }
+    }
+    if {$best eq ""} {fail "no room for the $net spine"}
+    set spine($net) [expr {round($best / 0.005) * 0.005}]
+    lappend placed [list $spine($net) $half $bottom $top]
+}
 
-# Draw the tracks
+# Draw the tracks, each reaching its spine
 dict for {name track} $tracks {
     lassign $track net centre width y low high
     if {[info exists spine($net)]} {
-        set low [expr {$spine($net) - [spine_width $net] / 2.0 + 0.15}]
+        set low [expr {min($low, $spine($net))}]
+        set high [expr {max($high, $spine($net))}]
         via2_at $spine($net) $centre
     }
     set low [expr {$low - 0.15}]
@@ -507,13 +521,17 @@ dict for {name track} $tracks {
     rect metal2 $low [expr {$centre - $width / 2.0}] $high [expr {$centre + $width / 2.0}]
 }
 
-# Join the tie strips to their spines
+# Drop each tie strip onto its spine, stretching the strip's metal where the spine lies beyond it
 foreach jumper $jumpers {
-    lassign $jumper net x y
-    rect metal1 [expr {$spine($net) - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.6}] [expr {$y + 0.16}]
-    rect metal2 [expr {$spine($net) - 0.2}] [expr {$y - 0.2}] [expr {$spine($net) + 0.2}] [expr {$y + 0.2}]
-    via1_at $spine($net) $y
-    via2_at $spine($net) $y
+    lassign $jumper net x1 x2 y
+    set x $spine($net)
+    if {$x < $x1 + 0.5 || $x > $x2 - 0.5} {
+        rect metal1 [expr {min($x - 0.2, $x1 + 0.2)}] [expr {$y - 0.16}] [expr {max($x + 0.2, $x2 - 0.2)}] \
+            [expr {$y + 0.16}]
+    }
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via1_at $x $y
+    via2_at $x $y
 }
 
 # Draw the spines
@@ -551,7 +569,7 @@ foreach net $ports {
 }
 
 # Write the layout
-puts "core: [format %.1f [expr {$pmos_right - $left}]] um wide, spines [llength $spine_nets]"
+puts "core: [format %.1f $widest] um of rows, [llength $spine_nets] spines"
 file mkdir $root/build/layout
 select top cell
 gds write $root/build/layout/core.gds
