@@ -82,6 +82,11 @@ set unit_gap 0.7
 set channel_margin 0.35
 set tie_width 0.6
 
+# Keep the two sides of each differential pair apart, so they couple little
+set partner {inp inn inn inp out1p out1n out1n out1p}
+set pair_space 3.0
+set pair_track_space 1.0
+
 # Stop on the first error, since Magic would go on with the next command
 if {[catch {
 
@@ -249,21 +254,40 @@ proc row {name y specs} {
 
 # Stack tracks from y upwards, returning the centre of each net's track
 proc channel_height {nets} {
-    global metal_space channel_margin
-    set height [expr {2 * $channel_margin - $metal_space}]
+    global channel_margin
+    set height [expr {2 * $channel_margin}]
+    set previous ""
     foreach net $nets {
-        set height [expr {$height + [net_width $net] + $metal_space}]
+        if {$previous ne ""} {
+            set height [expr {$height + [track_space $previous $net]}]
+        }
+        set height [expr {$height + [net_width $net]}]
+        set previous $net
     }
     return $height
 }
 
+# Tracks of the two sides of a pair lie farther apart
+proc track_space {first second} {
+    global metal_space partner pair_track_space
+    if {[dict exists $partner $first] && [dict get $partner $first] eq $second} {
+        return $pair_track_space
+    }
+    return $metal_space
+}
+
 proc channel {name y nets} {
-    global metal_space channel_margin tracks
+    global channel_margin tracks
     set centres {}
-    set edge [expr {$y + $channel_margin - $metal_space}]
+    set edge [expr {$y + $channel_margin}]
+    set previous ""
     foreach net $nets {
         set width [net_width $net]
-        set centre [expr {$edge + $metal_space + $width / 2.0}]
+        if {$previous ne ""} {
+            set edge [expr {$edge + [track_space $previous $net]}]
+        }
+        set previous $net
+        set centre [expr {$edge + $width / 2.0}]
         dict set centres $net $centre
         dict set tracks $name.$net [list $net $centre $width $centre 1e9 -1e9]
         set edge [expr {$centre + $width / 2.0}]
@@ -314,6 +338,25 @@ proc ptap_ring {x1 x2 bars} {
     rect psc [expr {$x2 - 0.16}] [expr {$y1 + 0.15}] [expr {$x2 + 0.16}] [expr {$y2 - 0.15}]
 }
 
+# Rows in one n-well on a net, with a tie strip below and above each row
+proc well {net bottom rows} {
+    global right
+    set right 0.0
+    set y [expr {$bottom + 0.8}]
+    set strips {}
+    foreach {name specs} $rows {
+        lappend strips $y
+        set y [expr {[row $name [expr {$y + 0.3}] $specs] + 0.3}]
+    }
+    lappend strips $y
+    foreach strip $strips {
+        tie ntap $net -1.2 [expr {$right + 1.2}] $strip
+    }
+    set top [expr {$y + 0.8}]
+    rect nwell -2.1 $bottom [expr {$right + 2.1}] $top
+    return $top
+}
+
 # Start the cell
 drc off
 snap internal
@@ -358,21 +401,22 @@ proc interleave {first second} {
     return $result
 }
 
-set rows {}
-lappend rows loads [concat \
+set lower {}
+lappend lower loads [concat \
     [interleave [split_units stage1.XMLfp 4] [split_units stage1.XMLfn 4]] \
     [interleave [split_units stage1.XMLcp 2] [split_units stage1.XMLcn 2]] \
     [interleave [split_units stage1.XMCp 4] [split_units stage1.XMCn 4]] \
     [list [unit cmfb1.XMt] [unit cmfb1.XMPd] [unit cmfb1.XMPdc] [unit trimdac.XMSF]]]
 foreach side {p n} {
-    lappend rows cm_$side [list [unit stage1.XMD${side}1] [unit stage1.XMX${side}1] [unit stage1.XMD${side}2] \
+    lappend lower cm_$side [list [unit stage1.XMD${side}1] [unit stage1.XMX${side}1] [unit stage1.XMD${side}2] \
         [unit stage1.XMX${side}2] [unit stage1.XMD${side}3] [unit stage1.XMX${side}3] [unit stage1.XMD${side}4]]
 }
 set switches {}
 foreach bit {4 3 2 1 0} {
     lappend switches [unit trimdac.XMSP$bit] [unit trimdac.XMSN$bit] [unit trimdac.XMIP$bit]
 }
-lappend rows switches $switches
+set upper {}
+lappend upper switches $switches
 
 # DAC array: bits by digit, F the fixed unit, D a dummy
 set dac_map {
@@ -399,37 +443,22 @@ foreach line $dac_map {
         lappend specs [lindex $pool($code) 0]
         set pool($code) [lrange $pool($code) 1 end]
     }
-    lappend rows dac$index $specs
+    lappend upper dac$index $specs
     incr index
 }
 foreach code [array names pool] {
     if {[llength $pool($code)] > 0} {fail "DAC map leaves [llength $pool($code)] units of $code out"}
 }
 
-# Draw the main n-well rows with a tie strip below each
-set well_bottom [expr {$nmos_top + 1.8}]
-set y [expr {$well_bottom + 0.8}]
-set right 0.0
-foreach {name specs} $rows {
-    lappend strips $y
-    set y [row $name [expr {$y + 0.3}] $specs]
-    set y [expr {$y + 0.3}]
-}
-lappend strips $y
-set well_top [expr {$y + 0.8}]
-set pmos_right $right
-foreach strip $strips {
-    tie ntap vdd -1.2 [expr {$pmos_right + 1.2}] $strip
-}
-rect nwell -2.1 $well_bottom [expr {$pmos_right + 2.1}] $well_top
+# Lower n-well: loads, mirror and common-mode load
+set top [well vdd [expr {$nmos_top + 1.8}] $lower]
 
-# cmfb1 split pair and reference in their own n-well on t1
+# cmfb1 split pair and reference in their own n-well on t1, next to the out1 rows
 set split_a [split_units cmfb1.XMSa 3]
 set split_b [split_units cmfb1.XMSb 3]
 set reference [split_units cmfb1.XMR 6]
-set order {R A R B R A B R B R A R}
 set specs {}
-foreach code $order {
+foreach code {R A R B R A B R B R A R} {
     switch $code {
         A {set list split_a}
         B {set list split_b}
@@ -438,15 +467,10 @@ foreach code $order {
     lappend specs [lindex [set $list] 0]
     set $list [lrange [set $list] 1 end]
 }
-set right 0.0
-set split_bottom [expr {$well_top + 3.0}]
-set y [expr {$split_bottom + 0.8}]
-set lower $y
-set y [expr {[row split [expr {$y + 0.3}] $specs] + 0.3}]
-tie ntap t1 -1.2 [expr {$right + 1.2}] $lower
-tie ntap t1 -1.2 [expr {$right + 1.2}] $y
-set split_top [expr {$y + 0.8}]
-rect nwell -2.1 $split_bottom [expr {$right + 2.1}] $split_top
+set top [well t1 [expr {$top + 3.0}] [list split $specs]]
+
+# Upper n-well: switches and the DAC array
+set top [well vdd [expr {$top + 3.0}] $upper]
 
 # Collect the points that each net must join
 set points {}
@@ -492,8 +516,12 @@ foreach item [lsort -real -decreasing -index 4 $order] {
     for {set x [expr {0.2 + $half}]} {$x <= $widest - 0.2 - $half} {set x [expr {$x + 0.1}]} {
         set free 1
         foreach other $placed {
-            lassign $other other_x other_half other_bottom other_top
-            if {abs($x - $other_x) < $half + $other_half + $metal_space &&
+            lassign $other other_net other_x other_half other_bottom other_top
+            set space $metal_space
+            if {[dict exists $partner $net] && [dict get $partner $net] eq $other_net} {
+                set space $pair_space
+            }
+            if {abs($x - $other_x) < $half + $other_half + $space &&
                     $bottom < $other_top + 0.4 && $other_bottom < $top + 0.4} {
                 set free 0
                 break
@@ -505,7 +533,7 @@ foreach item [lsort -real -decreasing -index 4 $order] {
     }
     if {$best eq ""} {fail "no room for the $net spine"}
     set spine($net) [expr {round($best / 0.005) * 0.005}]
-    lappend placed [list $spine($net) $half $bottom $top]
+    lappend placed [list $net $spine($net) $half $bottom $top]
 }
 
 # Draw the tracks, each reaching its spine
