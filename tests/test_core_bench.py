@@ -31,10 +31,10 @@ def test_core_trim_span(tmp_path, slopes, span, lsb, up, down):
 
 
 def test_core_trim_low_gain(tmp_path):
-    # The servo's gain of 1000 leaves 1/(1 + 1000 x 2) of the offset at a stage gain of 2
+    # The servo gain of 100 leaves 1/(1 + 100 x 2) of the offset at a stage gain of 2
     figures = run_bench(tmp_path, "core_trim", "core_trim", core_params(gain=2)).figures
 
-    assert figures["span_mv"] == pytest.approx(16.5 * 2000 / 2001, rel=1e-4)
+    assert figures["span_mv"] == pytest.approx(16.5 * 200 / 201, rel=1e-4)
 
 
 def test_core_trim_end_on_the_wrong_side(tmp_path):
