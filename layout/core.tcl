@@ -124,7 +124,9 @@ foreach {leaf name type width length fingers drain gate source} $devices {
     set key $leaf.$name
     if {$type ni {nmos pmos}} {fail "$key is of no known type $type"}
     if {$width <= 0 || $length <= 0 || $fingers < 1} {fail "bad size for $key"}
-    set device($key) [list [expr {$width / double($fingers)}] $length $fingers $drain $gate $source $type]
+    set finger [expr {round($width / double($fingers) / 0.01) * 0.01}]
+    if {abs($finger * $fingers - $width) > 0.005 * $width} {fail "$key: $width um in $fingers fingers is off the 10 nm grid"}
+    set device($key) [list $finger $length $fingers $drain $gate $source $type]
 }
 
 proc model {key} {
@@ -136,7 +138,7 @@ proc model {key} {
 proc split_units {key count} {
     global device
     lassign $device($key) finger length fingers drain gate source
-    if {$fingers < $count} {fail "$key has $fingers fingers, fewer than its $count units"}
+    set count [expr {min($count, $fingers)}]
     set specs {}
     for {set index 0} {$index < $count} {incr index} {
         set share [expr {$fingers / $count + ($index < $fingers % $count ? 1 : 0)}]
@@ -164,6 +166,13 @@ proc cell_for {model finger length fingers} {
         magic::gencell sg13g2::$model generated w $finger l $length nf $fingers \
             guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
         set cells($key) [instance list celldef generated]
+
+        # Check the finger pitch that the rows assume against the generated cell
+        lassign [box values] x1 y1 x2 y2
+        set expected [expr {$fingers * [pitch $length] + 0.3 + ($model eq "sg13_lv_pmos" ? 0.62 : 0.0)}]
+        if {abs($x2 - $x1 - $expected) > 0.01} {
+            fail "$model w $finger l $length nf $fingers is [expr {$x2 - $x1}] um wide, not $expected"
+        }
         select cell generated
         delete
     }
@@ -360,6 +369,7 @@ proc well {net bottom rows} {
 # Start the cell
 drc off
 snap internal
+units microns
 load core
 set tracks {}
 set jumpers {}
@@ -369,6 +379,7 @@ set widest 0.0
 # NMOS rows: tail, input pair in a cross-quad with the sinks, the cmfb1 diodes and the DAC inverters
 set in1 [split_units stage1.XM1 4]
 set in2 [split_units stage1.XM2 4]
+if {[llength $in1] < 4 || [llength $in2] < 4} {fail "the input cross-quad needs four fingers of each device"}
 set edge [dummy [lindex $in1 0] vss]
 set tail [split_units stage1.XMt 2]
 

@@ -29,7 +29,7 @@ on out1 for gain. Each load is split into a fixed part from the bias and a part 
 ``cmfb1``, which holds out1 at vrep, a replica of the stage-2 gate voltage, so that the
 stage-2 current is set by the replica ratio. The second stage is a PMOS common-source pair
 with NMOS loads and RC Miller compensation, and ``cmfb2`` holds the output common mode at
-vref. The core that is drawn later holds ``stage1``, ``cmfb1`` and ``trimdac``.
+vref. The drawn core holds ``stage1``, ``cmfb1`` and ``trimdac`` (see Core layout).
 
 ## Results
 
@@ -69,6 +69,55 @@ names its bench, corner and netlist. The same rows at every corner are judged by
 | ibias | input | 10 uA bias current, sunk |
 | trim4 to trim0 | input | offset trim, offset binary, code 16 is zero trim |
 
+## Core layout
+
+The core (``stage1``, ``cmfb1`` and ``trimdac``) is drawn by `layout/core.tcl`, a Magic script
+that places the kit's MOS generators in rows and wires them by hand. It measures 73.3 um by
+158.8 um, 11,649 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
+
+![Core layout: NMOS rows at the bottom, PMOS rows above](doc/core_layout.png)
+
+Each row has a channel of horizontal Metal2 tracks below it for sources and drains and one above
+it for gates. Metal1 stubs run from every finger to the track of its net, and a vertical Metal3
+spine over the rows joins the tracks of a net in different channels. The rows are, from the
+bottom:
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| tail | stage1 XMt, XMtc | XMt in two halves on either side of XMtc |
+| pair_a, pair_b | XM1, XM2, the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | cross-quad, ABBA over BAAB, with a dummy at each end |
+| loads | XMLf, XMLc and XMC of both sides, cmfb1 XMt, XMPd, XMPdc, trimdac XMSF | p and n sides interdigitated unit by unit |
+| cm_p, cm_n | XMD and XMX units | diode and cross-coupled units alternating |
+| split | cmfb1 XMSa, XMSb, XMR | R A R B R A B R B R A R, in its own n-well on t1 |
+| switches | XMSP, XMSN, XMIP | by bit |
+| dac0 to dac3 | XMU0 to XMU4, XMUF | 32 units in two common-centroid rows, in a ring of dummy units |
+
+A substrate-tie ring encloses the NMOS rows, with a bar between each two rows, and an n-well
+tie strip runs below and above every PMOS row, so every device lies within the 20 um of the
+kit's latch-up rules. Dummies have gate, source and drain on their rail. The input wires (inp,
+inn) and the out1 wires are 0.6 um wide, and the two sides of each pair are kept 3 um apart in
+the spines and 1 um apart in the channels.
+
+Every device size is one line of the table at the top of `layout/core.tcl`, under its
+schematic name. After a change of a size in `xschem/src`, edit that line and run
+`make layout`. `tests/test_core_layout.py` checks the table against the sources.
+
+`signoff/core.toml` runs DRC, LVS and capacitance extraction on the core, and the bench
+`benches/core_trim.sp` on the extracted core alone. The bench biases the core from a 10 uA
+source through the ``bias`` leaf (its schematic), closes the ``cmfb1`` loop, and nulls out1
+with the differential input to find the input-referred trim span. It is run at tt, ss_cold and
+ff_hot:
+
+| Row | Figure | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|---|
+| core_trim_span | core_trim.span_mv | 13.9 | 15.4 | 12.8 | at least 15 | mV |
+
+The span is short of the limit at tt and ff_hot, as in the ``dac`` bench of the whole
+amplifier, and the row is on the pending list. `make rules` measures LU.b and the wide-metal
+spacing rules on the core's GDS with `lory_split/layout_rules.py`. The planted fault
+`tests/faults/no_substrate_ties.patch` removes the substrate-tie ring, and the sign-off run
+checks that `make rules` then reports an LU.b failure.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, GNU make, Python 3.11 with
@@ -88,8 +137,19 @@ Run the tests:
 make test
 ```
 
-`make netlist` netlists the xschem leaves into `build/netlist/`, and `make signoff` runs the
-whole sign-off. `.ci/run` does all of these from a clean tree.
+`make netlist` netlists the xschem leaves into `build/netlist/` and joins the core's netlist,
+and `make signoff` runs the whole sign-off. You also need Magic for the core layout:
+
+```
+make layout
+make rules
+signoff run signoff/core.toml
+make picture
+```
+
+`make layout` writes `build/layout/core.gds`, and `make picture` redraws
+`doc/core_layout.png` from it with `doc/core_layout.py`. `.ci/run` does all of these but the
+picture from a clean tree.
 
 ## Where things are
 
@@ -98,12 +158,13 @@ whole sign-off. `.ci/run` does all of these from a clean tree.
 | `xschem/src/*.cir` | the six leaf cells as SPICE sources, with the reason for each size |
 | `xschem/*.sch`, `*.sym` | leaf schematics, generated from the sources by `xschem/draw.py` |
 | `spice/core.spice`, `spice/lory_split.spice` | the core and the top level |
+| `layout/core.tcl` | the core layout script and its device table |
 | `benches/` | ngspice decks of every bench, and the gain-2 network and drive |
 | `lory_split/trim.py` | the trim search, run by signoff as a command bench |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `tools/` | device tables and the typical-corner table |
-| `doc/` | design review, design notes and device tables |
+| `doc/` | design review, design notes, device tables and the core layout picture |
 
 The split-pair common-mode feedback and the loop-breaking method follow the course
 "Analog Circuits and Systems through SPICE Simulation" (Indian Institute of Technology
