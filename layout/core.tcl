@@ -185,7 +185,7 @@ proc pitch {length} {
 
 # Place a row of units with their source and drain channel below and gate channel above
 proc row {name y specs} {
-    global channel_margin unit_gap metal_space right widest
+    global channel_margin unit_gap right widest
     set x 0.0
     set strips {}
     set gates {}
@@ -246,7 +246,7 @@ proc row {name y specs} {
         if {$net ni $gate_nets} {lappend gate_nets $net}
     }
     set pads [expr {$base + $height + 0.30}]
-    set gate_y [channel $name.gate [expr {$pads + $channel_margin - 0.45}] $gate_nets]
+    set gate_y [channel $name.gate [expr {$pads - 0.1}] $gate_nets]
     foreach gate $gates {
         lassign $gate x net finger
         set target [dict get $gate_y $net]
@@ -255,13 +255,12 @@ proc row {name y specs} {
         via1_at $x $target
         extend $name.gate $net $x
     }
-    set top [expr {$pads + $channel_margin - 0.45 + [channel_height $gate_nets]}]
+    set top [expr {$pads - 0.1 + [channel_height $gate_nets]}]
     puts [format "core: row %-8s %2d units, %2d + %2d tracks, y %6.2f to %6.2f um" $name [llength $specs] \
         [llength $sd_nets] [llength $gate_nets] $y $top]
     return $top
 }
 
-# Stack tracks from y upwards, returning the centre of each net's track
 proc channel_height {nets} {
     global channel_margin
     set height [expr {2 * $channel_margin}]
@@ -285,6 +284,7 @@ proc track_space {first second} {
     return $metal_space
 }
 
+# Stack tracks from y upwards, returning the centre of each net's track
 proc channel {name y nets} {
     global channel_margin tracks
     set centres {}
@@ -298,7 +298,7 @@ proc channel {name y nets} {
         set previous $net
         set centre [expr {$edge + $width / 2.0}]
         dict set centres $net $centre
-        dict set tracks $name.$net [list $net $centre $width $centre 1e9 -1e9]
+        dict set tracks $name.$net [list $net $centre $width 1e9 -1e9]
         set edge [expr {$centre + $width / 2.0}]
     }
     return $centres
@@ -306,8 +306,8 @@ proc channel {name y nets} {
 
 proc extend {channel net x} {
     global tracks
-    lassign [dict get $tracks $channel.$net] net centre width y low high
-    dict set tracks $channel.$net [list $net $centre $width $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    lassign [dict get $tracks $channel.$net] net centre width low high
+    dict set tracks $channel.$net [list $net $centre $width [expr {min($low, $x)}] [expr {max($high, $x)}]]
 }
 
 proc via1_at {x y} {
@@ -318,7 +318,7 @@ proc via2_at {x y} {
     rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-# Horizontal tie strip whose metal reaches the spine of its net
+# Horizontal tie strip, joined to the spine of its net once the spines are placed
 proc tie {kind net x1 x2 y} {
     global tie_width jumpers
     set half [expr {$tie_width / 2.0}]
@@ -509,7 +509,7 @@ foreach net $spine_nets {
     set sum 0.0
     set count 0
     dict for {name track} $tracks {
-        lassign $track track_net centre width y low high
+        lassign $track track_net centre width low high
         if {$track_net eq $net} {
             set sum [expr {$sum + ($low + $high) / 2.0}]
             incr count
@@ -549,7 +549,7 @@ foreach item [lsort -real -decreasing -index 4 $order] {
 
 # Draw the tracks, each reaching its spine
 dict for {name track} $tracks {
-    lassign $track net centre width y low high
+    lassign $track net centre width low high
     if {[info exists spine($net)]} {
         set low [expr {min($low, $spine($net))}]
         set high [expr {max($high, $spine($net))}]
@@ -594,7 +594,7 @@ foreach net $ports {
     } else {
         set found 0
         dict for {name track} $tracks {
-            lassign $track track_net centre width y low high
+            lassign $track track_net centre width low high
             if {$track_net eq $net && !$found} {
                 box values [um [expr {$low - 0.1}]] [um [expr {$centre - 0.1}]] \
                     [um [expr {$low + 0.1}]] [um [expr {$centre + 0.1}]]
