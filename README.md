@@ -112,8 +112,9 @@ ff_hot:
 |---|---|---|---|---|---|---|
 | core_trim_span | core_trim.span_mv | 13.9 | 15.4 | 12.8 | at least 15 | mV |
 
-The span is short of the limit at tt and ff_hot, as in the ``dac`` bench of the whole
-amplifier, and the row is on the pending list. `make rules` measures LU.b and the wide-metal
+The span is short of the limit at tt and ff_hot. The ``dac`` bench of the whole amplifier
+gives 13.9, 15.3 and 12.8 mV at the same corners on the schematic, so the shortfall is in the
+sizes and not in the layout, and the row is on the pending list. `make rules` measures LU.b and the wide-metal
 spacing rules on the core's GDS with `lory_split/layout_rules.py`. The planted fault
 `tests/faults/no_substrate_ties.patch` removes the substrate-tie ring, and the sign-off run
 checks that `make rules` then reports an LU.b failure.
