@@ -376,7 +376,7 @@ set jumpers {}
 set right 0.0
 set widest 0.0
 
-# NMOS rows: tail, input pair in a cross-quad with the sinks, the cmfb1 diodes and the DAC inverters
+# NMOS rows: tail, input pair in a cross-quad, then the sinks, the cmfb1 diodes and the DAC inverters
 set in1 [split_units stage1.XM1 4]
 set in2 [split_units stage1.XM2 4]
 if {[llength $in1] < 4 || [llength $in2] < 4} {fail "the input cross-quad needs four fingers of each device"}
@@ -385,10 +385,10 @@ set tail [split_units stage1.XMt 2]
 
 set rows {}
 lappend rows tail [list [lindex $tail 0] [unit stage1.XMtc] [lindex $tail 1]]
-lappend rows pair_a [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge \
-    [unit stage1.XMNcp] [unit stage1.XMNp] [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr]]
-lappend rows pair_b [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge \
-    [unit stage1.XMNcn] [unit stage1.XMNn] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
+lappend rows pair_a [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge]
+lappend rows pair_b [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge]
+lappend rows sinks [list [unit stage1.XMNcp] [unit stage1.XMNp] [unit stage1.XMNn] [unit stage1.XMNcn] \
+    [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
     [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]
 set y 0.9
 set bars {}

@@ -73,7 +73,7 @@ names its bench, corner and netlist. The same rows at every corner are judged by
 
 The core (``stage1``, ``cmfb1`` and ``trimdac``) is drawn by `layout/core.tcl`, a Magic script
 that places the kit's MOS generators in rows and wires them by hand. It measures 73.3 um by
-158.8 um, 11,649 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
+160.4 um, 11,762 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
 
 ![Core layout: NMOS rows at the bottom, PMOS rows above](doc/core_layout.png)
 
@@ -85,7 +85,8 @@ bottom:
 | Row | Devices | Arrangement |
 |---|---|---|
 | tail | stage1 XMt, XMtc | XMt in two halves on either side of XMtc |
-| pair_a, pair_b | XM1, XM2, the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | cross-quad, ABBA over BAAB, with a dummy at each end |
+| pair_a, pair_b | XM1, XM2 | cross-quad, ABBA over BAAB, with a dummy at each end |
+| sinks | the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | by side |
 | loads | XMLf, XMLc and XMC of both sides, cmfb1 XMt, XMPd, XMPdc, trimdac XMSF | p and n sides interdigitated unit by unit |
 | cm_p, cm_n | XMD and XMX units | diode and cross-coupled units alternating |
 | split | cmfb1 XMSa, XMSb, XMR | R A R B R A B R B R A R, in its own n-well on t1 |
