@@ -31,6 +31,7 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.tcl
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >build/layout.log 2>&1 || \
 	    { cat build/layout.log >&2; exit 1; }
 	@grep "^core:" build/layout.log
