@@ -96,16 +96,25 @@ def test_split_pair_bulks():
     assert {sources[key][1] for key in SPLIT_WELL} == {"t1"}
 
 
-@pytest.mark.parametrize("old, new, key", [
-    ("stage1  XM1    nmos  8     0.5  4 ", "stage1  XM1    nmos  16    0.5  4 ", "stage1.XM1"),
-    ("cmfb1   XMR    pmos  60    0.5  12", "cmfb1   XMR    pmos  60    0.5  6 ", "cmfb1.XMR"),
-    ("trimdac XMSN4  pmos  8     0.13 16  trimn   trim4 ", "trimdac XMSN4  pmos  8     0.13 16  trimp   trim4 ",
-     "trimdac.XMSN4"),
+def edit_row(text, key, field, change):
+    """The script's text with one field of one device table row changed."""
+    leaf, name = key.split(".")
+    pattern = re.compile(rf"^( +{leaf} +{name} +)(.*)$", re.M)
+    match = pattern.search(text)
+    assert match, f"no row for {key}"
+    words = match[2].split()
+    words[field] = change(words[field])
+    return text[:match.start()] + match[1] + "  ".join(words) + text[match.end():]
+
+
+@pytest.mark.parametrize("key, field, change", [
+    ("stage1.XM1", 1, lambda width: f"{2 * float(width):g}"),
+    ("cmfb1.XMR", 3, lambda fingers: str(int(fingers) + 1)),
+    ("trimdac.XMSN4", 4, lambda drain: "trimp" if drain == "trimn" else "trimn"),
+    ("stage1.XMLcp", 0, lambda kind: "nmos" if kind == "pmos" else "pmos"),
 ])
-def test_changed_row_is_found(old, new, key):
-    text = SCRIPT.read_text()
-    assert old in text
-    found = differences(layout_table(text.replace(old, new)), source_table())
+def test_changed_row_is_found(key, field, change):
+    found = differences(layout_table(edit_row(SCRIPT.read_text(), key, field, change)), source_table())
     assert len(found) == 1 and found[0].startswith(key)
 
 
@@ -115,7 +124,7 @@ def test_dropped_row_is_found():
 
 
 def test_garbled_table_fails():
-    text = SCRIPT.read_text().replace("stage1  XMtc   nmos  60.5  0.5  11  tail", "stage1  XMtc   nmos  60.5  0.5  11")
+    text = re.sub(r"^( +stage1 +XMtc( +\S+){6}).*$", r"\1", SCRIPT.read_text(), flags=re.M)
     with pytest.raises(TableError):
         layout_table(text)
     with pytest.raises(TableError):
