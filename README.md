@@ -94,14 +94,14 @@ bottom:
 | dac0 to dac3 | XMU0 to XMU4, XMUF | 32 units in two common-centroid rows, in a ring of dummy units |
 
 A substrate-tie ring encloses the NMOS rows, with a bar between each two rows, and an n-well
-tie strip runs below and above every PMOS row, so every device lies within the 20 um of the
-kit's latch-up rules. Dummies have gate, source and drain on their rail. The input wires (inp,
+tie strip runs below and above every PMOS row, so every device lies within 20 um of a tie, as
+the kit's latch-up rules (LU.a, LU.b) require. Dummies have gate, source and drain on their rail. The input wires (inp,
 inn) and the out1 wires are 0.6 um wide, and the two sides of each pair are kept 3 um apart in
 the spines and 1 um apart in the channels.
 
 Every device size is one line of the table at the top of `layout/core.tcl`, under its
 schematic name. After a change of a size in `xschem/src`, edit that line and run
-`make layout`. `tests/test_core_layout.py` checks the table against the sources.
+`make netlist layout`. `tests/test_core_layout.py` checks the table against the sources.
 
 `signoff/core.toml` runs DRC, LVS and capacitance extraction on the core, and the bench
 `benches/core_trim.sp` on the extracted core alone. The bench biases the core from a 10 uA
@@ -115,10 +115,13 @@ ff_hot:
 
 The span is short of the limit at tt and ff_hot. The ``dac`` bench of the whole amplifier
 gives 13.9, 15.3 and 12.8 mV at the same corners on the schematic, so the shortfall is in the
-sizes and not in the layout, and the row is on the pending list. `make rules` measures LU.b and the wide-metal
-spacing rules on the core's GDS with `lory_split/layout_rules.py`. The planted fault
-`tests/faults/no_substrate_ties.patch` removes the substrate-tie ring, and the sign-off run
-checks that `make rules` then reports an LU.b failure.
+sizes and not in the layout, and the row is on the pending list. DRC (the kit's KLayout deck)
+reports no error and LVS matches.
+
+`make rules` measures LU.b and the wide-metal spacing rules on the core's GDS with
+`lory_split/layout_rules.py`. The planted fault `tests/faults/no_substrate_ties.patch` removes
+the substrate-tie ring, and the sign-off run checks that `make rules` then reports an LU.b
+failure.
 
 ## Running it
 
