@@ -185,8 +185,8 @@ proc pitch {length} {
 
 # Place a row of units with their source and drain channel below and gate channel above
 proc row {name y specs} {
-    global channel_margin unit_gap right widest
-    set x 0.0
+    global channel_margin unit_gap right column column_x column_right
+    set x $column_x
     set strips {}
     set gates {}
     set placed {}
@@ -209,8 +209,9 @@ proc row {name y specs} {
         set height [expr {max($height, $finger)}]
         set x [expr {$x + 2 * $half + $unit_gap}]
     }
-    set right [expr {max($right, $x - $unit_gap)}]
-    set widest [expr {max($widest, $right)}]
+    set end [expr {$x - $unit_gap}]
+    set right [expr {max($right, $end)}]
+    dict set column_right $column [expr {max([dict get $column_right $column], $right)}]
 
     # Source and drain channel
     set sd_nets {}
@@ -256,8 +257,8 @@ proc row {name y specs} {
         extend $name.gate $net $x
     }
     set top [expr {$pads - 0.1 + [channel_height $gate_nets]}]
-    puts [format "core: row %-8s %2d units, %2d + %2d tracks, y %6.2f to %6.2f um" $name [llength $specs] \
-        [llength $sd_nets] [llength $gate_nets] $y $top]
+    puts [format "core: row %-10s %2d units, %2d + %2d tracks, x %6.2f to %6.2f um, y %6.2f to %6.2f um" $name \
+        [llength $specs] [llength $sd_nets] [llength $gate_nets] $column_x $end $y $top]
     return $top
 }
 
@@ -286,7 +287,7 @@ proc track_space {first second} {
 
 # Stack tracks from y upwards, returning the centre of each net's track
 proc channel {name y nets} {
-    global channel_margin tracks
+    global channel_margin tracks column
     set centres {}
     set edge [expr {$y + $channel_margin}]
     set previous ""
@@ -298,7 +299,7 @@ proc channel {name y nets} {
         set previous $net
         set centre [expr {$edge + $width / 2.0}]
         dict set centres $net $centre
-        dict set tracks $name.$net [list $net $centre $width 1e9 -1e9]
+        dict set tracks $name.$net [list $net $centre $width 1e9 -1e9 $column]
         set edge [expr {$centre + $width / 2.0}]
     }
     return $centres
@@ -306,8 +307,8 @@ proc channel {name y nets} {
 
 proc extend {channel net x} {
     global tracks
-    lassign [dict get $tracks $channel.$net] net centre width low high
-    dict set tracks $channel.$net [list $net $centre $width [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    lassign [dict get $tracks $channel.$net] net centre width low high owner
+    dict set tracks $channel.$net [list $net $centre $width [expr {min($low, $x)}] [expr {max($high, $x)}] $owner]
 }
 
 proc via1_at {x y} {
@@ -320,7 +321,7 @@ proc via2_at {x y} {
 
 # Horizontal tie strip, joined to the spine of its net once the spines are placed
 proc tie {kind net x1 x2 y} {
-    global tie_width jumpers
+    global tie_width jumpers column
     set half [expr {$tie_width / 2.0}]
     if {$kind eq "ntap"} {
         rect nsd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -329,7 +330,7 @@ proc tie {kind net x1 x2 y} {
         rect psd $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         rect psc [expr {$x1 + 0.15}] [expr {$y - 0.16}] [expr {$x2 - 0.15}] [expr {$y + 0.16}]
     }
-    lappend jumpers [list $net $x1 $x2 $y]
+    lappend jumpers [list $net $x1 $x2 $y $column]
 }
 
 # Substrate-tie ring around the NMOS rows, with a bar between each two rows
@@ -349,8 +350,8 @@ proc ptap_ring {x1 x2 bars} {
 
 # Rows in one n-well on a net, with a tie strip below and above each row
 proc well {net bottom rows} {
-    global right
-    set right 0.0
+    global right column_x
+    set right $column_x
     set y [expr {$bottom + 0.8}]
     set strips {}
     foreach {name specs} $rows {
@@ -359,11 +360,28 @@ proc well {net bottom rows} {
     }
     lappend strips $y
     foreach strip $strips {
-        tie ntap $net -1.2 [expr {$right + 1.2}] $strip
+        tie ntap $net [expr {$column_x - 1.2}] [expr {$right + 1.2}] $strip
     }
     set top [expr {$y + 0.8}]
-    rect nwell -2.1 $bottom [expr {$right + 2.1}] $top
+    rect nwell [expr {$column_x - 2.1}] $bottom [expr {$right + 2.1}] $top
     return $top
+}
+
+# NMOS rows inside their substrate ties
+proc nmos_region {bottom rows} {
+    global right column_x
+    set right $column_x
+    set y $bottom
+    set bars {}
+    foreach {name specs} $rows {
+        lappend bars $y
+        set y [expr {[row $name [expr {$y + 0.3}] $specs] + 0.3}]
+    }
+    lappend bars $y
+
+    # Substrate ties
+    ptap_ring [expr {$column_x - 1.5}] [expr {$right + 1.5}] $bars
+    return $y
 }
 
 # Start the cell
@@ -373,37 +391,8 @@ units microns
 load core
 set tracks {}
 set jumpers {}
-set right 0.0
-set widest 0.0
+set column_right {}
 
-# NMOS rows: tail, input pair in a cross-quad, then the sinks, the cmfb1 diodes and the DAC inverters
-set in1 [split_units stage1.XM1 4]
-set in2 [split_units stage1.XM2 4]
-if {[llength $in1] < 4 || [llength $in2] < 4} {fail "the input cross-quad needs four fingers of each device"}
-set edge [dummy [lindex $in1 0] vss]
-set tail [split_units stage1.XMt 2]
-
-set rows {}
-lappend rows tail [list [lindex $tail 0] [unit stage1.XMtc] [lindex $tail 1]]
-lappend rows pair_a [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge]
-lappend rows pair_b [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge]
-lappend rows sinks [list [unit stage1.XMNcp] [unit stage1.XMNp] [unit stage1.XMNn] [unit stage1.XMNcn] \
-    [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
-    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]
-set y 0.9
-set bars {}
-foreach {name specs} $rows {
-    lappend bars $y
-    set y [expr {[row $name [expr {$y + 0.3}] $specs] + 0.3}]
-}
-lappend bars $y
-set nmos_top $y
-
-# Substrate ties
-set nmos_right $right
-ptap_ring -1.5 [expr {$nmos_right + 1.5}] $bars
-
-# PMOS rows: loads and cascodes interdigitated by side with the cmfb1 mirror, common-mode load, switches
 proc interleave {first second} {
     set result {}
     foreach a $first b $second {
@@ -412,22 +401,58 @@ proc interleave {first second} {
     return $result
 }
 
-set lower {}
-lappend lower loads [concat \
+# Units of the tail, the input cross-quad and the sinks
+set in1 [split_units stage1.XM1 4]
+set in2 [split_units stage1.XM2 4]
+if {[llength $in1] < 4 || [llength $in2] < 4} {fail "the input cross-quad needs four fingers of each device"}
+set edge [dummy [lindex $in1 0] vss]
+set tail [split_units stage1.XMt 2]
+set tail_rows [list tail [list [lindex $tail 0] [unit stage1.XMtc] [lindex $tail 1]]]
+set pair_rows {}
+lappend pair_rows pair_a [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in2 1] [lindex $in1 1] $edge]
+lappend pair_rows pair_b [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge]
+lappend pair_rows sinks [list [unit stage1.XMNcp] [unit stage1.XMNp] [unit stage1.XMNn] [unit stage1.XMNcn] \
+    [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
+    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]
+
+# Loads and cascodes interdigitated by side with the cmfb1 mirror, and the common-mode load
+set load_rows {}
+lappend load_rows loads [concat \
     [interleave [split_units stage1.XMLfp 4] [split_units stage1.XMLfn 4]] \
     [interleave [split_units stage1.XMLcp 2] [split_units stage1.XMLcn 2]] \
     [interleave [split_units stage1.XMCp 4] [split_units stage1.XMCn 4]] \
     [list [unit cmfb1.XMt] [unit cmfb1.XMPd] [unit cmfb1.XMPdc] [unit trimdac.XMSF]]]
 foreach side {p n} {
-    lappend lower cm_$side [list [unit stage1.XMD${side}1] [unit stage1.XMX${side}1] [unit stage1.XMD${side}2] \
-        [unit stage1.XMX${side}2] [unit stage1.XMD${side}3] [unit stage1.XMX${side}3] [unit stage1.XMD${side}4]]
+    lappend load_rows cm_$side [list [unit stage1.XMD${side}1] [unit stage1.XMX${side}1] \
+        [unit stage1.XMD${side}2] [unit stage1.XMX${side}2] [unit stage1.XMD${side}3] \
+        [unit stage1.XMX${side}3] [unit stage1.XMD${side}4]]
 }
-set switches {}
-foreach bit {4 3 2 1 0} {
-    lappend switches [unit trimdac.XMSP$bit] [unit trimdac.XMSN$bit] [unit trimdac.XMIP$bit]
+
+# cmfb1 split pair and reference
+set split_a [split_units cmfb1.XMSa 3]
+set split_b [split_units cmfb1.XMSb 3]
+set reference [split_units cmfb1.XMR 6]
+set specs {}
+foreach code {R A R B R A B R B R A R} {
+    switch $code {
+        A {set list split_a}
+        B {set list split_b}
+        R {set list reference}
+    }
+    lappend specs [lindex [set $list] 0]
+    set $list [lrange [set $list] 1 end]
 }
-set upper {}
-lappend upper switches $switches
+set split_rows [list split $specs]
+
+# DAC switches and inverters by bit, in two rows of about equal width
+set switch_rows {}
+foreach {name bits} {switches_a {4 0} switches_b {3 2 1}} {
+    set specs {}
+    foreach bit $bits {
+        lappend specs [unit trimdac.XMSP$bit] [unit trimdac.XMSN$bit] [unit trimdac.XMIP$bit]
+    }
+    lappend switch_rows $name $specs
+}
 
 # DAC array: bits by digit, F the fixed unit, D a dummy
 set dac_map {
@@ -442,6 +467,7 @@ foreach bit {0 1 2 3 4} {
 }
 set pool(F) [split_units trimdac.XMUF [lindex $device(trimdac.XMUF) 2]]
 set spare [dummy [lindex $pool(0) 0] vdd]
+set dac_rows {}
 set index 0
 foreach line $dac_map {
     set specs {}
@@ -454,77 +480,123 @@ foreach line $dac_map {
         lappend specs [lindex $pool($code) 0]
         set pool($code) [lrange $pool($code) 1 end]
     }
-    lappend upper dac$index $specs
+    lappend dac_rows dac$index $specs
     incr index
 }
 foreach code [array names pool] {
     if {[llength $pool($code)] > 0} {fail "DAC map leaves [llength $pool($code)] units of $code out"}
 }
 
-# Lower n-well: loads, mirror and common-mode load
-set top [well vdd [expr {$nmos_top + 1.8}] $lower]
+# Wide column: tail, loads and common-mode load, DAC array
+set column a
+set column_x 0.0
+dict set column_right a 0.0
+set top [nmos_region 0.9 $tail_rows]
+set top [well vdd [expr {$top + 1.8}] $load_rows]
+set top [well vdd [expr {$top + 3.0}] $dac_rows]
 
-# cmfb1 split pair and reference in their own n-well on t1, next to the out1 rows
-set split_a [split_units cmfb1.XMSa 3]
-set split_b [split_units cmfb1.XMSb 3]
-set reference [split_units cmfb1.XMR 6]
-set specs {}
-foreach code {R A R B R A B R B R A R} {
-    switch $code {
-        A {set list split_a}
-        B {set list split_b}
-        R {set list reference}
-    }
-    lappend specs [lindex [set $list] 0]
-    set $list [lrange [set $list] 1 end]
-}
-set top [well t1 [expr {$top + 3.0}] [list split $specs]]
+# Narrow column: input cross-quad and sinks, split pair in its own n-well on t1, switches
+set column b
+set column_x [expr {[dict get $column_right a] + 6.5}]
+dict set column_right b $column_x
+set top [nmos_region 0.9 $pair_rows]
+set top [well t1 [expr {$top + 1.8}] $split_rows]
+set top [well vdd [expr {$top + 3.0}] $switch_rows]
 
-# Upper n-well: switches and the DAC array
-set top [well vdd [expr {$top + 3.0}] $upper]
-
-# Collect the points that each net must join
+# Collect the points that each net must join in each column
 set points {}
 dict for {name track} $tracks {
-    dict lappend points [lindex $track 0] [lindex $track 1]
+    lassign $track net centre width low high owner
+    dict lappend points $owner/$net $centre
 }
 foreach jumper $jumpers {
-    dict lappend points [lindex $jumper 0] [lindex $jumper 3]
+    lassign $jumper net x1 x2 y owner
+    dict lappend points $owner/$net $y
 }
 
-# Spines for nets on more than one track
+# Metal4 straps for the nets in both columns, each at a height of its own
+proc span {values} {
+    set values [lsort -real $values]
+    return [list [lindex $values 0] [lindex $values end]]
+}
+set straps {}
+set strap_list {}
+foreach net [lsort [dict keys $points]] {
+    if {![string match a/* $net]} continue
+    set net [string range $net 2 end]
+    if {![dict exists $points b/$net]} continue
+    lassign [span [dict get $points a/$net]] a_low a_high
+    lassign [span [dict get $points b/$net]] b_low b_high
+    set low [expr {max($a_low, $b_low)}]
+    set high [expr {min($a_high, $b_high)}]
+    set preferred [expr {($low + $high) / 2.0}]
+    lappend strap_list [list $net $preferred]
+}
+set strap_top [expr {max([lindex [span [concat {*}[dict values $points]]] 1], 0.0)}]
+foreach item $strap_list {
+    lassign $item net preferred
+    set half [expr {[spine_width $net] / 2.0}]
+    set best {}
+    for {set y 1.5} {$y <= $strap_top} {set y [expr {$y + 0.1}]} {
+        set free 1
+        dict for {other other_y} $straps {
+            set space $metal_space
+            if {[dict exists $partner $net] && [dict get $partner $net] eq $other} {
+                set space $pair_space
+            }
+            if {abs($y - $other_y) < $half + [spine_width $other] / 2.0 + $space} {
+                set free 0
+                break
+            }
+        }
+        if {$free && ($best eq "" || abs($y - $preferred) < abs($best - $preferred))} {
+            set best $y
+        }
+    }
+    if {$best eq ""} {fail "no room for the $net strap"}
+    set best [expr {round($best / 0.005) * 0.005}]
+    dict set straps $net $best
+    dict lappend points a/$net $best
+    dict lappend points b/$net $best
+}
+
+# Spines for nets on more than one track in a column, and for the rails
 set spine_nets {}
-foreach net [concat $wide_nets {vdd vss} [lsort [dict keys $points]]] {
-    if {$net in $spine_nets || ![dict exists $points $net]} continue
-    if {[llength [dict get $points $net]] > 1 || $net in {vdd vss}} {
-        lappend spine_nets $net
+foreach key [lsort [dict keys $points]] {
+    set net [string range $key 2 end]
+    if {[llength [dict get $points $key]] > 1 || $net in {vdd vss}} {
+        lappend spine_nets $key
     }
 }
 
-# Place each spine over the rows, as near the middle of its tracks as the spines
-# already placed allow; wide and power spines go first, then the longest
+# Place each spine over its column's rows, as near the middle of its tracks as the
+# spines already placed allow; wide and power spines go first, then the longest
 set order {}
-foreach net $spine_nets {
-    set ys [lsort -real [dict get $points $net]]
+foreach key $spine_nets {
+    lassign [split $key /] owner net
+    lassign [span [dict get $points $key]] low high
     set sum 0.0
     set count 0
     dict for {name track} $tracks {
-        lassign $track track_net centre width low high
-        if {$track_net eq $net} {
-            set sum [expr {$sum + ($low + $high) / 2.0}]
+        lassign $track track_net centre width track_low track_high track_owner
+        if {$track_net eq $net && $track_owner eq $owner} {
+            set sum [expr {$sum + ($track_low + $track_high) / 2.0}]
             incr count
         }
     }
-    set preferred [expr {$count ? $sum / $count : $widest / 2.0}]
-    set rank [expr {$net in $wide_nets || $net in {vdd vss} ? 1e6 : [lindex $ys end] - [lindex $ys 0]}]
-    lappend order [list $net $preferred [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] $rank]
+    set first [expr {$owner eq "a" ? 0.0 : [dict get $column_right a] + 6.5}]
+    set preferred [expr {$count ? $sum / $count : ($first + [dict get $column_right $owner]) / 2.0}]
+    set rank [expr {$net in $wide_nets || $net in {vdd vss} ? 1e6 : $high - $low}]
+    lappend order [list $key $preferred [expr {$low - 0.3}] [expr {$high + 0.3}] $rank $first]
 }
 set placed {}
 foreach item [lsort -real -decreasing -index 4 $order] {
-    lassign $item net preferred bottom top
+    lassign $item key preferred bottom top rank first
+    lassign [split $key /] owner net
     set half [expr {[spine_width $net] / 2.0}]
     set best {}
-    for {set x [expr {0.2 + $half}]} {$x <= $widest - 0.2 - $half} {set x [expr {$x + 0.1}]} {
+    set last [expr {[dict get $column_right $owner] - 0.2 - $half}]
+    for {set x [expr {$first + 0.2 + $half}]} {$x <= $last} {set x [expr {$x + 0.1}]} {
         set free 1
         foreach other $placed {
             lassign $other other_net other_x other_half other_bottom other_top
@@ -542,18 +614,19 @@ foreach item [lsort -real -decreasing -index 4 $order] {
             set best $x
         }
     }
-    if {$best eq ""} {fail "no room for the $net spine"}
-    set spine($net) [expr {round($best / 0.005) * 0.005}]
-    lappend placed [list $net $spine($net) $half $bottom $top]
+    if {$best eq ""} {fail "no room for the $net spine in column $owner"}
+    set spine($key) [expr {round($best / 0.005) * 0.005}]
+    lappend placed [list $net $spine($key) $half $bottom $top]
 }
 
 # Draw the tracks, each reaching its spine
 dict for {name track} $tracks {
-    lassign $track net centre width low high
-    if {[info exists spine($net)]} {
-        set low [expr {min($low, $spine($net))}]
-        set high [expr {max($high, $spine($net))}]
-        via2_at $spine($net) $centre
+    lassign $track net centre width low high owner
+    if {[info exists spine($owner/$net)]} {
+        set x $spine($owner/$net)
+        set low [expr {min($low, $x)}]
+        set high [expr {max($high, $x)}]
+        via2_at $x $centre
     }
     set low [expr {$low - 0.15}]
     set high [expr {max($high + 0.15, $low + 1.0)}]
@@ -562,8 +635,8 @@ dict for {name track} $tracks {
 
 # Drop each tie strip onto its spine, stretching the strip's metal where the spine lies beyond it
 foreach jumper $jumpers {
-    lassign $jumper net x1 x2 y
-    set x $spine($net)
+    lassign $jumper net x1 x2 y owner
+    set x $spine($owner/$net)
     if {$x < $x1 + 0.5 || $x > $x2 - 0.5} {
         rect metal1 [expr {min($x - 0.2, $x1 + 0.2)}] [expr {$y - 0.16}] [expr {max($x + 0.2, $x2 - 0.2)}] \
             [expr {$y + 0.16}]
@@ -574,41 +647,54 @@ foreach jumper $jumpers {
 }
 
 # Draw the spines
-foreach net $spine_nets {
-    set ys [lsort -real [dict get $points $net]]
+foreach key $spine_nets {
+    lassign [split $key /] owner net
+    lassign [span [dict get $points $key]] low high
     set half [expr {[spine_width $net] / 2.0}]
-    rect metal3 [expr {$spine($net) - $half}] [expr {[lindex $ys 0] - 0.3}] \
-        [expr {$spine($net) + $half}] [expr {[lindex $ys end] + 0.3}]
+    rect metal3 [expr {$spine($key) - $half}] [expr {$low - 0.3}] [expr {$spine($key) + $half}] \
+        [expr {$high + 0.3}]
 }
 
-# Label every port on its spine or else on its track
+# Draw the straps between the columns
+dict for {net y} $straps {
+    set half [expr {[spine_width $net] / 2.0}]
+    set from $spine(a/$net)
+    set to $spine(b/$net)
+    rect metal4 [expr {$from - 0.15}] [expr {$y - $half}] [expr {$to + 0.15}] [expr {$y + $half}]
+    rect via3 [expr {$from - 0.15}] [expr {$y - 0.15}] [expr {$from + 0.15}] [expr {$y + 0.15}]
+    rect via3 [expr {$to - 0.15}] [expr {$y - 0.15}] [expr {$to + 0.15}] [expr {$y + 0.15}]
+}
+
+# Label every port on a spine or else on its track
 set number 0
 foreach net $ports {
     incr number
-    if {[info exists spine($net)]} {
-        set ys [lsort -real [dict get $points $net]]
-        set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
-        box values [um [expr {$spine($net) - 0.1}]] [um [expr {$y - 0.1}]] \
-            [um [expr {$spine($net) + 0.1}]] [um [expr {$y + 0.1}]]
-        label $net center metal3
-    } else {
-        set found 0
-        dict for {name track} $tracks {
-            lassign $track track_net centre width low high
-            if {$track_net eq $net && !$found} {
-                box values [um [expr {$low - 0.1}]] [um [expr {$centre - 0.1}]] \
-                    [um [expr {$low + 0.1}]] [um [expr {$centre + 0.1}]]
-                label $net center metal2
-                set found 1
-            }
+    set found 0
+    foreach owner {a b} {
+        if {!$found && [info exists spine($owner/$net)]} {
+            lassign [span [dict get $points $owner/$net]] low high
+            set x $spine($owner/$net)
+            set y [expr {($low + $high) / 2.0}]
+            box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+            label $net center metal3
+            set found 1
         }
-        if {!$found} {fail "port $net has no wire"}
     }
+    dict for {name track} $tracks {
+        lassign $track track_net centre width low high owner
+        if {$track_net eq $net && !$found} {
+            box values [um [expr {$low - 0.1}]] [um [expr {$centre - 0.1}]] \
+                [um [expr {$low + 0.1}]] [um [expr {$centre + 0.1}]]
+            label $net center metal2
+            set found 1
+        }
+    }
+    if {!$found} {fail "port $net has no wire"}
     port make $number
 }
 
 # Write the layout
-puts "core: [format %.1f $widest] um of rows, [llength $spine_nets] spines"
+puts "core: columns of [format %.1f [dict get $column_right a]] and [format %.1f [expr {[dict get $column_right b] - [dict get $column_right a] - 6.5}]] um, [llength $spine_nets] spines, [dict size $straps] straps"
 file mkdir $root/build/layout
 select top cell
 gds write $root/build/layout/core.gds

@@ -72,32 +72,33 @@ names its bench, corner and netlist. The same rows at every corner are judged by
 ## Core layout
 
 The core (``stage1``, ``cmfb1`` and ``trimdac``) is drawn by `layout/core.tcl`, a Magic script
-that places the kit's MOS generators in rows and wires them by hand. It measures 73.3 um by
-160.4 um, 11,762 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
+that places the kit's MOS generators in rows and wires them by hand. It measures 112.3 um by
+87.3 um, 9,804 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
 
-![Core layout: NMOS rows at the bottom, PMOS rows above](doc/core_layout.png)
+![Core layout: the wide column on the left, the narrow column on the right](doc/core_layout.png)
 
-Each row has a channel of horizontal Metal2 tracks below it for sources and drains and one above
-it for gates. Metal1 stubs run from every finger to the track of its net, and a vertical Metal3
-spine over the rows joins the tracks of a net in different channels. The rows are, from the
-bottom:
+The rows stand in two columns. Each row has a channel of horizontal Metal2 tracks below it for
+sources and drains and one above it for gates. Metal1 stubs run from every finger to the track
+of its net, and a vertical Metal3 spine over the rows joins the tracks of a net in different
+channels of one column. A net in both columns has a spine in each, joined by a horizontal
+Metal4 strap. The rows are, from the bottom:
 
-| Row | Devices | Arrangement |
-|---|---|---|
-| tail | stage1 XMt, XMtc | XMt in two halves on either side of XMtc |
-| pair_a, pair_b | XM1, XM2 | cross-quad, ABBA over BAAB, with a dummy at each end |
-| sinks | the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | by side |
-| loads | XMLf, XMLc and XMC of both sides, cmfb1 XMt, XMPd, XMPdc, trimdac XMSF | p and n sides interdigitated unit by unit |
-| cm_p, cm_n | XMD and XMX units | diode and cross-coupled units alternating |
-| split | cmfb1 XMSa, XMSb, XMR | R A R B R A B R B R A R, in its own n-well on t1 |
-| switches | XMSP, XMSN, XMIP | by bit |
-| dac0 to dac3 | XMU0 to XMU4, XMUF | 32 units in two common-centroid rows, in a ring of dummy units |
+| Column | Row | Devices | Arrangement |
+|---|---|---|---|
+| wide | tail | stage1 XMt, XMtc | XMt in two halves on either side of XMtc |
+| wide | loads | XMLf, XMLc and XMC of both sides, cmfb1 XMt, XMPd, XMPdc, trimdac XMSF | p and n sides interdigitated unit by unit |
+| wide | cm_p, cm_n | XMD and XMX units | diode and cross-coupled units alternating |
+| wide | dac0 to dac3 | XMU0 to XMU4, XMUF | 32 units in two common-centroid rows, in a ring of dummy units |
+| narrow | pair_a, pair_b | XM1, XM2 | cross-quad, ABBA over BAAB, with a dummy at each end |
+| narrow | sinks | the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | by side |
+| narrow | split | cmfb1 XMSa, XMSb, XMR | R A R B R A B R B R A R, in its own n-well on t1 |
+| narrow | switches_a, switches_b | XMSP, XMSN, XMIP | bits 4 and 0, then bits 3 to 1 |
 
-A substrate-tie ring encloses the NMOS rows, with a bar between each two rows, and an n-well
-tie strip runs below and above every PMOS row, so every device lies within 20 um of a tie, as
-the kit's latch-up rules (LU.a, LU.b) require. Dummies have gate, source and drain on their rail. The input wires (inp,
-inn) and the out1 wires are 0.6 um wide, and the two sides of each pair are kept 3 um apart in
-the spines and 1 um apart in the channels.
+A substrate-tie ring encloses the NMOS rows of each column, with a bar between each two rows,
+and an n-well tie strip runs below and above every PMOS row, so every device lies within 20 um
+of a tie, as the kit's latch-up rules (LU.a, LU.b) require. Dummies have gate, source and drain
+on their rail. The input wires (inp, inn) and the out1 wires are 0.6 um wide, and the two sides
+of each pair are kept 3 um apart in the spines and straps and 1 um apart in the channels.
 
 Every device size is one line of the table at the top of `layout/core.tcl`, under its
 schematic name. After a change of a size in `xschem/src`, edit that line and run
@@ -120,7 +121,7 @@ reports no error and LVS matches.
 
 `make rules` measures LU.b and the wide-metal spacing rules on the core's GDS with
 `lory_split/layout_rules.py`. The planted fault `tests/faults/no_substrate_ties.patch` removes
-the substrate-tie ring, and the sign-off run checks that `make rules` then reports an LU.b
+the substrate-tie rings, and the sign-off run checks that `make rules` then reports an LU.b
 failure.
 
 ## Running it
