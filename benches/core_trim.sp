@@ -9,7 +9,7 @@ xdut vdd 0 inp inn out1p out1n vbn ibias vbt vbtc vbp vbpc vrep vbdac vbpt vcmfb
 * Servo that nulls out1p - out1n with the differential input, about the
 * input common mode of the gain-2 bench, (0.9 x 30k + 0.6 x 15k) / 45k
 vcm cm 0 0.8
-evid vid 0 out1n out1p 100
+evid vid 0 out1n out1p 30
 einp inp cm vid 0 0.5
 einn inn cm vid 0 -0.5
 

@@ -5,7 +5,7 @@ import pytest
 from test_bench_measures import assert_voided, deck, run_bench, simulate
 
 
-def core_params(lsb_down=1.1, lsb_up=1.1, gain=50):
+def core_params(lsb_down=1.1, lsb_up=1.1, gain=1000):
     return {"zero": 0.3e-3, "lsb_down": lsb_down * 1e-3, "lsb_up": lsb_up * 1e-3, "gain": gain}
 
 
@@ -31,10 +31,10 @@ def test_core_trim_span(tmp_path, slopes, span, lsb, up, down):
 
 
 def test_core_trim_low_gain(tmp_path):
-    # The servo gain of 100 leaves 1/(1 + 100 x 2) of the offset at a stage gain of 2
+    # The servo gain of 30 leaves 1/(1 + 30 x 2) of the offset at a stage gain of 2
     figures = run_bench(tmp_path, "core_trim", "core_trim", core_params(gain=2)).figures
 
-    assert figures["span_mv"] == pytest.approx(16.5 * 200 / 201, rel=1e-4)
+    assert figures["span_mv"] == pytest.approx(16.5 * 60 / 61, rel=1e-4)
 
 
 def test_core_trim_end_on_the_wrong_side(tmp_path):
