@@ -29,7 +29,7 @@ on out1 for gain. Each load is split into a fixed part from the bias and a part 
 ``cmfb1``, which holds out1 at vrep, a replica of the stage-2 gate voltage, so that the
 stage-2 current is set by the replica ratio. The second stage is a PMOS common-source pair
 with NMOS loads and RC Miller compensation, and ``cmfb2`` holds the output common mode at
-vref. The core that is drawn later holds ``stage1``, ``cmfb1`` and ``trimdac``.
+vref. The drawn core holds ``stage1``, ``cmfb1`` and ``trimdac`` (see Core layout).
 
 ## Results
 
@@ -69,6 +69,61 @@ names its bench, corner and netlist. The same rows at every corner are judged by
 | ibias | input | 10 uA bias current, sunk |
 | trim4 to trim0 | input | offset trim, offset binary, code 16 is zero trim |
 
+## Core layout
+
+The core (``stage1``, ``cmfb1`` and ``trimdac``) is drawn by `layout/core.tcl`, a Magic script
+that places the kit's MOS generators in rows and wires them by hand. It measures 112.3 um by
+87.3 um, 9,804 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
+
+![Core layout: the wide column on the left, the narrow column on the right](doc/core_layout.png)
+
+The rows stand in two columns. Each row has a channel of horizontal Metal2 tracks below it for
+sources and drains and one above it for gates. Metal1 stubs run from every finger to the track
+of its net, and a vertical Metal3 spine over the rows joins the tracks of a net in different
+channels of one column. A net in both columns has a spine in each, joined by a horizontal
+Metal4 strap. The rows are, from the bottom:
+
+| Column | Row | Devices | Arrangement |
+|---|---|---|---|
+| wide | tail | stage1 XMt, XMtc | XMt in two halves on either side of XMtc |
+| wide | loads | XMLf, XMLc and XMC of both sides, cmfb1 XMt, XMPd, XMPdc, trimdac XMSF | p and n sides interdigitated unit by unit |
+| wide | cm_p, cm_n | XMD and XMX units | diode and cross-coupled units alternating |
+| wide | dac0 to dac3 | XMU0 to XMU4, XMUF | 32 units in two common-centroid rows, in a ring of dummy units |
+| narrow | pair_a, pair_b | XM1, XM2 | cross-quad, ABBA over BAAB, with a dummy at each end |
+| narrow | sinks | the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | by side |
+| narrow | split | cmfb1 XMSa, XMSb, XMR | R A R B R A B R B R A R, in its own n-well on t1 |
+| narrow | switches_a, switches_b | XMSP, XMSN, XMIP | bits 4 and 0, then bits 3 to 1 |
+
+A substrate-tie ring encloses the NMOS rows of each column, with a bar between each two rows,
+and an n-well tie strip runs below and above every PMOS row, so every device lies within 20 um
+of a tie, as the kit's latch-up rules (LU.a, LU.b) require. Dummies have gate, source and drain
+on their rail. The input wires (inp, inn) and the out1 wires are 0.6 um wide, and the two sides
+of each pair are kept 3 um apart in the spines and straps and 1 um apart in the channels.
+
+Every device size is one line of the table at the top of `layout/core.tcl`, under its
+schematic name. After a change of a size in `xschem/src`, edit that line and run
+`make netlist layout`. `tests/test_core_layout.py` checks the table against the sources.
+
+`signoff/core.toml` runs DRC, LVS and capacitance extraction on the core, and the bench
+`benches/core_trim.sp` on the extracted core alone. The bench biases the core from a 10 uA
+source through the ``bias`` leaf (its schematic), closes the ``cmfb1`` loop, and nulls out1
+with the differential input to find the input-referred trim span. It is run at tt, ss_cold and
+ff_hot:
+
+| Row | Figure | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|---|
+| core_trim_span | core_trim.span_mv | 13.9 | 15.4 | 12.8 | at least 15 | mV |
+
+The span is short of the limit at tt and ff_hot. The ``dac`` bench of the whole amplifier
+gives 13.9, 15.3 and 12.8 mV at the same corners on the schematic, so the shortfall is in the
+sizes and not in the layout, and the row is on the pending list. DRC (the kit's KLayout deck)
+reports no error and LVS matches.
+
+`make rules` measures LU.b and the wide-metal spacing rules on the core's GDS with
+`lory_split/layout_rules.py`. The planted fault `tests/faults/no_substrate_ties.patch` removes
+the substrate-tie rings, and the sign-off run checks that `make rules` then reports an LU.b
+failure.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, GNU make, Python 3.11 with
@@ -97,8 +152,19 @@ be made. `JOBS` sets how many runs go at a time (at most 8):
 make crossings JOBS=3
 ```
 
-`make netlist` netlists the xschem leaves into `build/netlist/`, and `make signoff` runs the
-whole sign-off. `.ci/run` does all of these from a clean tree.
+`make netlist` netlists the xschem leaves into `build/netlist/` and joins the core's netlist,
+and `make signoff` runs the whole sign-off. You also need Magic for the core layout:
+
+```
+make layout
+make rules
+signoff run signoff/core.toml
+make picture
+```
+
+`make layout` writes `build/layout/core.gds`, and `make picture` redraws
+`doc/core_layout.png` from it with `doc/core_layout.py`. `.ci/run` does all of these but the
+picture from a clean tree.
 
 ## Where things are
 
@@ -107,12 +173,13 @@ whole sign-off. `.ci/run` does all of these from a clean tree.
 | `xschem/src/*.cir` | the six leaf cells as SPICE sources, with the reason for each size |
 | `xschem/*.sch`, `*.sym` | leaf schematics, generated from the sources by `xschem/draw.py` |
 | `spice/core.spice`, `spice/lory_split.spice` | the core and the top level |
+| `layout/core.tcl` | the core layout script and its device table |
 | `benches/` | ngspice decks of every bench, and the gain-2 network and drive |
 | `lory_split/trim.py` | the trim search, run by signoff as a command bench |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `tools/` | device tables, the typical-corner table and the crossings runs |
-| `doc/` | design review, design notes, device tables and the crossings record |
+| `doc/` | design review, design notes, device tables, the crossings record and the core layout picture |
 
 The split-pair common-mode feedback and the loop-breaking method follow the course
 "Analog Circuits and Systems through SPICE Simulation" (Indian Institute of Technology
