@@ -6,16 +6,16 @@ set devices {
     stage1  XM2    nmos  8     0.5  4   trimp   inn     tail
     stage1  XMtc   nmos  60.5  0.5  11  tail    vbtc    tx
     stage1  XMt    nmos  121   2    22  tx      vbt     vss
-    stage1  XMLfp  pmos  44    1    4   trimp   vbp     vdd
-    stage1  XMLcp  pmos  22    1    2   trimp   vload1  vdd
+    stage1  XMLfp  pmos  59    1    5   trimp   vbp     vdd
+    stage1  XMLcp  pmos  18    1    2   trimp   vload1  vdd
     stage1  XMCp   pmos  20    0.5  4   out1p   vbpc    trimp
-    stage1  XMLfn  pmos  44    1    4   trimn   vbp     vdd
-    stage1  XMLcn  pmos  22    1    2   trimn   vload1  vdd
+    stage1  XMLfn  pmos  59    1    5   trimn   vbp     vdd
+    stage1  XMLcn  pmos  18    1    2   trimn   vload1  vdd
     stage1  XMCn   pmos  20    0.5  4   out1n   vbpc    trimn
     stage1  XMNcp  nmos  8     1    2   out1p   vbnc    np
-    stage1  XMNp   nmos  8     1    2   np      vbn     vss
+    stage1  XMNp   nmos  16    2    4   np      vbn     vss
     stage1  XMNcn  nmos  8     1    2   out1n   vbnc    nn
-    stage1  XMNn   nmos  8     1    2   nn      vbn     vss
+    stage1  XMNn   nmos  16    2    4   nn      vbn     vss
     stage1  XMDp1  pmos  0.5   8    1   out1p   out1p   vdd
     stage1  XMDp2  pmos  0.5   8    1   out1p   out1p   vdd
     stage1  XMDp3  pmos  0.5   8    1   out1p   out1p   vdd
@@ -34,9 +34,9 @@ set devices {
     cmfb1   XMSa   pmos  30    0.5  6   s       out1p   t1
     cmfb1   XMSb   pmos  30    0.5  6   s       out1n   t1
     cmfb1   XMR    pmos  60    0.5  12  r       vrep    t1
-    cmfb1   XMDs   nmos  4     1    1   s       s       vss
-    cmfb1   XMDr   nmos  4     1    1   r       r       vss
-    cmfb1   XMNm   nmos  4     1    1   vcmfb1  s       vss
+    cmfb1   XMDs   nmos  12    1.5  3   s       s       vss
+    cmfb1   XMDr   nmos  12    1.5  3   r       r       vss
+    cmfb1   XMNm   nmos  12    1.5  3   vcmfb1  s       vss
     cmfb1   XMPdc  pmos  16    0.5  4   vcmfb1  vbpc    pz
     cmfb1   XMPd   pmos  16    1    4   pz      vcmfb1  vdd
     trimdac XMU0   pmos  2.5   2.5  1   u0      vbdac   vdd
@@ -66,6 +66,10 @@ set devices {
     trimdac XMIN4  nmos  0.5   0.13 1   trimb4  trim4   vss
     trimdac XMUF   pmos  2.5   2.5  1   uf      vbdac   vdd
     trimdac XMSF   pmos  0.5   0.13 1   trimn   vss     uf
+    trimdac XMUQ   pmos  40    2.5  16  q       vbdac   vdd
+    trimdac XMQd   nmos  2     4    1   q       q       vss
+    trimdac XMQp   nmos  2     4    1   trimp   q       vss
+    trimdac XMQn   nmos  2     4    1   trimn   q       vss
 }
 
 set ports {vdd vss inp inn out1p out1n vbn vbnc vbt vbtc vbp vbpc vrep vbdac vbpt vcmfb1 vload1
@@ -413,12 +417,13 @@ lappend pair_rows pair_a [list $edge [lindex $in1 0] [lindex $in2 0] [lindex $in
 lappend pair_rows pair_b [list $edge [lindex $in2 2] [lindex $in1 2] [lindex $in1 3] [lindex $in2 3] $edge]
 lappend pair_rows sinks [list [unit stage1.XMNcp] [unit stage1.XMNp] [unit stage1.XMNn] [unit stage1.XMNcn] \
     [unit cmfb1.XMDs] [unit cmfb1.XMNm] [unit cmfb1.XMDr] [unit trimdac.XMIN0] [unit trimdac.XMIN1] \
-    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4]]
+    [unit trimdac.XMIN2] [unit trimdac.XMIN3] [unit trimdac.XMIN4] [unit trimdac.XMQp] [unit trimdac.XMQd] \
+    [unit trimdac.XMQn]]
 
 # Loads and cascodes interdigitated by side with the cmfb1 mirror, and the common-mode load
 set load_rows {}
 lappend load_rows loads [concat \
-    [interleave [split_units stage1.XMLfp 4] [split_units stage1.XMLfn 4]] \
+    [interleave [split_units stage1.XMLfp 5] [split_units stage1.XMLfn 5]] \
     [interleave [split_units stage1.XMLcp 2] [split_units stage1.XMLcn 2]] \
     [interleave [split_units stage1.XMCp 4] [split_units stage1.XMCn 4]] \
     [list [unit cmfb1.XMt] [unit cmfb1.XMPd] [unit cmfb1.XMPdc] [unit trimdac.XMSF]]]
@@ -454,10 +459,11 @@ foreach {name bits} {switches_a {4 0} switches_b {3 2 1}} {
     lappend switch_rows $name $specs
 }
 
-# DAC array: bits by digit, F the fixed unit, D a dummy
+# DAC array: bits by digit, F the fixed unit, Q the copy of the common part, D a dummy
 set dac_map {
     DDDDDDDDDDDDDDDDDD
     D4342434104342434D
+    DQQQQQQQQQQQQQQQQD
     D4342434F14342434D
     DDDDDDDDDDDDDDDDDD
 }
@@ -466,6 +472,7 @@ foreach bit {0 1 2 3 4} {
     set pool($bit) [split_units trimdac.XMU$bit $fingers]
 }
 set pool(F) [split_units trimdac.XMUF [lindex $device(trimdac.XMUF) 2]]
+set pool(Q) [split_units trimdac.XMUQ [lindex $device(trimdac.XMUQ) 2]]
 set spare [dummy [lindex $pool(0) 0] vdd]
 set dac_rows {}
 set index 0
