@@ -9,10 +9,11 @@ XMPn outn out1p vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
 XMCp outp vcmfb2 vss vss sg13_lv_nmos w=56.4u l=1u ng=8 m=1
 XMCn outn vcmfb2 vss vss sg13_lv_nmos w=56.4u l=1u ng=8 m=1
 
-* Miller network, 0.5 pF, and Rz about 2.8 kohm puts the left-half-plane zero near p2
-XRzp out1n zp vss rppd w=1u l=10u b=0 m=1
+* Miller network, 0.5 pF; Rz about 5.3 kohm puts the left-half-plane zero near 70 MHz,
+* which wins back the phase that the drawn core's fold and out1 wiring costs
+XRzp out1n zp vss rppd w=1u l=20u b=0 m=1
 XCcp zp outp cap_cmim w=18.26u l=18.26u m=1
-XRzn out1p zn vss rppd w=1u l=10u b=0 m=1
+XRzn out1p zn vss rppd w=1u l=20u b=0 m=1
 XCcn zn outn cap_cmim w=18.26u l=18.26u m=1
 
 * start-up, pulls out1 down only while both outputs are low
