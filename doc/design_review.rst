@@ -4,10 +4,15 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification
 and the plan. They worked concrete cases through it and reported the faults that they could
 show. The table keeps each fault with its severity, the fix that the design carries, the
-bench or test that covers it and where it stands on the current schematic. A second reading
-of the plan later added two cases (R1 and R2).
+bench or test that covers it and where it stands now. A second reading of the plan later
+added two cases (R1 and R2). The first cut was then reviewed as a whole circuit, and the
+revised plan read once more (cases 11 to 20, in the second table).
 
-Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic netlists.
+Status figures in the first table are from ``signoff run signoff/lory_split.toml`` on the
+schematic netlists of the first cut, except where a status names a later run. Figures in
+the second table are from ``signoff run signoff/lory_split.toml`` with the extracted core
+inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and from
+``make crossings``, which runs the same netlists at the fifteen crossings.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +64,7 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - Blocks ``dc_gain``
      - Budget with Rf. A cross-coupled PMOS pair on out1 recovers stage-1 gain.
      - ``loop_dm`` at every corner
-     - Open at ss_hot, 55.5 dB (61.5 dB to 67.1 dB elsewhere); in the pending list.
+     - Met after case 11: 65.4 dB to 69.9 dB over the corners (``loop_dm``, extracted core).
    * - 6
      - The differential margin is worst at ss_cold, where gm1 rises and Cc and Rin, Rf are
        at their worst case.
@@ -80,8 +85,8 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - Weak planted fault
      - Plant a shorted Rz instead.
      - ``[[fault]] rz_short`` on ``spec:pm_dm``
-     - Not caught. With p2 far above the crossover the loop keeps 75 to 78 degrees without
-       Rz. Listed as pending.
+     - Caught on the folded first stage (``pm_dm`` fails at ff_cold under the fault). On the
+       first cut p2 lay far above the crossover and the loop kept 75 to 78 degrees.
    * - 9
      - A stacked PMOS diode bias needs about 1.6 V at ss_cold.
      - Blocks the bias at ss_cold
@@ -105,8 +110,9 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - Once the core layout exists, every row that is not marked schematic runs with the
        extracted core in place of ``spice/core.spice`` inside the full amplifier, at every
        corner.
-     - The core layout and its configuration, not built yet
-     - Pending (``core_layout``).
+     - ``signoff/core.toml`` and the core's ``layout`` key in ``signoff/lory_split.toml``
+     - Done. Every row of the amplifier runs on the extracted core; the margin at ff_cold
+       fell from 77 to 68 degrees, after Rz was raised for it (case 11 notes).
    * - R2
      - Units matched to 0.2 LSB each give the 15-to-16 step a sigma of 1.1 LSB, since 15
        units are swapped for 16 others, and the best code can leave more than 1 mV.
@@ -116,3 +122,94 @@ Status figures are from ``signoff run signoff/lory_split.toml`` on the schematic
      - ``dac_step`` with mismatch samples (row ``trim_step``)
      - Met. Sigma of 0.11 LSB at ss_cold (30 samples); worst residual after trim 0.49 mV
        (``trim``, tt, 10 samples).
+
+.. list-table:: Cases from the review of the first cut
+   :header-rows: 1
+   :widths: 4 30 10 28 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 11
+     - Gain at hot, low supply: 55.5 dB at ss_hot, because the input pair sat 50 mV above
+       its saturation voltage and the out1 node was set by its output conductance.
+     - Blocks ``dc_gain``
+     - Folded first stage: the pair drains into the fold nodes near vdd, PMOS folding
+       cascodes carry the signal into out1, cascoded NMOS sinks hold it. Each lever of the
+       first cut was weighed first and none reached 60 dB (design notes).
+     - ``loop_dm`` at the five corners; crossings
+     - Met. 65.4 dB (ff_hot) to 69.9 dB; 63.3 dB or more at every crossing.
+   * - 12
+     - The cross-coupled load cancelled more than all of the out1 conductance at ff_cold, so
+       the first stage was bistable open loop and ``pm_dm`` read -275 degrees.
+     - Blocks ``pm_dm`` at ff_cold
+     - The gain load is gone. A common-mode load of four diode and three cross-coupled
+       units at one VSG stays, whose cancellation is three quarters of the diodes by
+       geometry.
+     - ``cancel`` bench, row ``cancellation`` (10 samples at each corner); ``loop_dm``
+     - Met. ``pm_dm`` 67.9 degrees at ff_cold; cancellation 0.53 to 0.66.
+   * - 13
+     - Output common-mode error with passives against transistors (20.6 mV and -17.8 mV),
+       the bias NMOS cascode in triode.
+     - Blocks ``function`` and ``startup_cm2`` at the crossings
+     - Whole stage-2 load controlled, DAC common part cancelled at the fold nodes, tail
+       reference at 20 uA, fixed loads and the load ratio centred. The PMOS bias step is
+       smaller, so the vbp sink cascode is near saturation at ss_cold. The reference
+       cascode of vbn still sits in triode at ff_hot, matched by the sinks' cascodes.
+     - ``closed_loop`` and ``startup`` at the five corners and the crossings
+     - Met. -5.2 mV to 3.1 mV at the corners (``function`` worst 5.2 mV); crossings in
+       the crossings record.
+   * - 14
+     - The trim rows ran at the typical corner only.
+     - False pass of ``trim_range`` and ``trim_residual``
+     - Fixed in the lock: 10 samples at each corner.
+     - ``trim`` at every corner
+     - Met. Smallest margin inside the range 12.6 mV (ff_cold), worst residual 0.65 mV
+       (ss_cold).
+   * - 15
+     - ``rz_short`` could not fail.
+     - Weak planted fault
+     - ``cc_same_side`` planted as well; ``rz_short`` kept.
+     - ``[[fault]]`` entries
+     - All four circuit faults caught; ``rz_short`` now fails ``pm_dm`` at ff_cold.
+   * - 16
+     - The leaf schematics are generated by a converter, not drawn.
+     - Leaves are no schematics in the field's sense
+     - Draw each leaf as a wired schematic and retire the converter.
+     - LVS and CI unchanged
+     - Open. Left for the work on the model and datasheet.
+   * - 17
+     - Benches reached inside the core, which fails once the core is extracted.
+     - ``pm_cm1``, ``trim_span`` and the trim rows on the extracted core
+     - The core brings the cmfb1 loop out as two pins; ``dac`` prints no probes; the trim
+       search takes the core from signoff's netlist and never includes the schematic core
+       beside it.
+     - A test that no bench reads inside the core; trim search tests
+     - Done. Every row runs on the extracted core.
+   * - 18
+     - The loop benches read a rising phase as margin (306 degrees under ``cc_same_side``).
+     - False pass of the margin rows
+     - A phase that rises more than 5 degrees above its 1 kHz value is reported as no
+       margin.
+     - Bench tests with right-half-plane, zero and lead loops; ``cc_same_side_pm``
+     - Done. ``loop_dm`` reads -120 to -127 degrees under the fault.
+   * - 19
+     - The out1 window at cold corners: the cmfb1 tail and the input pair each need 50 mV
+       above saturation.
+     - ``function`` and start-up rows
+     - In the folded stage the pair sits below the fold nodes, not out1. The driver's VSG2
+       now also has to carry the folding stack, so the PMOS bias runs at half density.
+     - ``closed_loop`` and ``loop_cm1`` at the corners and crossings
+     - Met on the rows. The cmfb1 tail keeps its margin; the folding cascode has about
+       25 mV at ff_hot (design notes).
+   * - 20
+     - The common-mode budget left nothing for mismatch.
+     - The project's mismatch rows, ``function``
+     - Replica of 4.8 um2, vbn mirrors at L = 2 um, cmfb2 halves of 20 um2; nominal error
+       within 7 mV.
+     - Rows ``cm_mismatch`` (10 samples at each corner) and ``cm_sigma`` (30 at ss_hot)
+     - ``cm_mismatch`` met, worst sample 13.7 mV. ``cm_sigma`` missed, 5.0 mV on the
+       extracted core (3.3 mV on the schematic), and pending.

@@ -1,7 +1,8 @@
 * bias: low-voltage cascode NMOS and PMOS bias, replica and DAC reference
 .subckt bias vdd vss ibias vbn vbp vbpc vrep vbdac vbpt vbt vbtc
-* ibias enters the cascode gate; Rn (22 kohm) lifts it 0.22 V above vbn
-XRn ibias vbn vss rppd w=0.5u l=44u b=0 m=1
+* ibias enters the cascode gate; Rn (27 kohm) lifts it 0.27 V above vbn, which keeps
+* the stage-1 sinks saturated at ff_hot
+XRn ibias vbn vss rppd w=0.5u l=54u b=0 m=1
 XMNc vbn ibias nx vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 * every vbn mirror device is at L = 2 um, for matching in the common-mode chain
 XMN0 nx vbn vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1
@@ -47,10 +48,10 @@ XMN3 n3 vbn vss vss sg13_lv_nmos w=8u l=2u ng=2 m=1
 XMPt vbpt vbpt vdd vdd sg13_lv_pmos w=32u l=1u ng=4 m=1
 
 * low-density reference for the cascoded stage-1 tail, 20 uA for matching; Rt
-* (12.5 kohm) holds the bottom device near the tail's own VDS
+* (11.5 kohm) splits the tail node between the two tail devices at ss_hot
 XMPe0 pe vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8 m=1
 XMPe vbtc vbpc pe vdd sg13_lv_pmos w=32u l=1u ng=8 m=1
-XRt vbtc vbt vss rppd w=0.5u l=24u b=0 m=1
+XRt vbtc vbt vss rppd w=0.5u l=22.1u b=0 m=1
 XMTc vbt vbtc ntx vss sg13_lv_nmos w=22u l=0.5u ng=4 m=1
 XMT0 ntx vbt vss vss sg13_lv_nmos w=44u l=2u ng=8 m=1
 
