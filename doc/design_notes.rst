@@ -247,3 +247,49 @@ above its 1 kHz value as no margin, with the negative of the rise as ``pm_deg``.
 fault ``loop_dm`` reads -122.8, -127.4, -120.8, -119.6 and -124.5 degrees at tt, ss_cold,
 ss_hot, ff_hot and ff_cold, and ``step`` reads 296, 221, 259, 253 and 158 ns at the same
 corners (schematic, the folded first stage with its final sizes).
+
+Phase margin on the extracted core
+----------------------------------
+
+With the drawn core in place of its schematic, ``loop_dm`` read 60.1 degrees at ff_cold
+and 64.9 degrees at tt, against 69.6 and 73.6 degrees on the schematic. The extraction
+adds about 100 fF of wiring to each fold node (the DAC switches and the loads sit in
+different columns of the core) and about 70 fF to each out1 node. Rz was 2.8 kohm, which
+put the Miller zero far above the crossover. At 5.3 kohm the zero sits near 70 MHz and
+gives back the phase: ``loop_dm`` reads 67.9 degrees at ff_cold on the extracted core.
+Settling slows by a few nanoseconds, to 46 ns at ss_hot (``step``, extracted core).
+
+Saturation margins in the folded stack
+--------------------------------------
+
+Operating points over the corners (schematic) showed the stage-1 sinks 10 mV inside triode
+at ff_hot and the tail cascode only 7 mV above saturation at ss_hot. Rn is now 27 kohm,
+which lifts the sinks' cascode gate, and Rt 11.5 kohm, which moves part of the tail node
+from the bottom tail device to its cascode. The smallest margins above the saturation
+voltage are now 22 mV (fixed PMOS load, ff_hot), 26 mV (tail cascode, ss_hot) and 28 mV
+(tail, ff_hot), all short of the 50 mV aimed at. They are set by VSG2 at the fast corners
+and by the 0.8 V input common mode at ss_hot, and every row is met with them.
+
+Output common-mode spread over mismatch
+---------------------------------------
+
+The budget is a sigma of 3 mV for the output common-mode error at zero input. These
+attempts were made, each measured with ``closed_loop`` over 30 samples at ss_hot:
+
+#. The first folded stage, with a 1.2 um2 replica and L = 1 um vbn mirrors: 4.98 mV
+   (schematic).
+#. A replica of 4.8 um2 at 40 uA, every vbn mirror at L = 2 um, the cmfb2 halves at
+   20 um2, the cmfb2 diode at twice the current and the cmfb1 diodes at 18 um2: 3.27 mV
+   (schematic). The cmfb1 diodes at 32 um2 would take another few tenths of a millivolt,
+   but their gate capacitance moves the s pole towards the loop and ``loop_cm1`` fell to
+   42 degrees at ff_cold, so they stay at 18 um2.
+#. The same circuit with the extracted core: 5.03 mV. With every multi-finger device of
+   the three core leaves split into single-finger instances, as the extraction lists them,
+   the schematic gives 4.36 mV. Part of the gap is therefore how the kit's mismatch model
+   treats one multi-finger instance against separate fingers. The rest was not traced.
+
+A sensitivity run (a 1 mV gate step on each device in turn, ss_hot, schematic) ranks the
+contributors: the tail reference (XMT0, XMPe0), the cmfb1 mirror (XMNm, XMDs), the cmfb2
+diode (XMNd) and the replica. The ``cm_sigma`` row stays open. Every sample still meets
+the function limit: the worst of 10 samples at each corner is 13.7 mV (``cm_mismatch``,
+extracted core).
