@@ -15,7 +15,7 @@ XMDr r r vdd vdd sg13_lv_pmos w=16u l=1u ng=4 m=1
 
 * split-side current, four times into the diode of the controlled loads
 XMPm vcmfb2 s vdd vdd sg13_lv_pmos w=64u l=1u ng=16 m=1
-* same length as the controlled loads, so the 3.5 x copy tracks over corners
+* same length as the controlled loads, so the 3.6 x copy tracks over corners
 XMNd vcmfb2 vcmfb2 vss vss sg13_lv_nmos w=16u l=1u ng=4 m=1
 
 * wire loads, estimated

@@ -4,10 +4,10 @@
 XMPp outp out1n vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
 XMPn outn out1p vdd vdd sg13_lv_pmos w=60u l=0.4u ng=6 m=1
 
-* whole load controlled, 3.5 x the cmfb2 diode, so the loop transconductance is
+* whole load controlled, 3.6 x the cmfb2 diode, so the loop transconductance is
 * set by the full 200 uA; the ratio is trimmed to centre the output common mode
-XMCp outp vcmfb2 vss vss sg13_lv_nmos w=56.4u l=1u ng=8 m=1
-XMCn outn vcmfb2 vss vss sg13_lv_nmos w=56.4u l=1u ng=8 m=1
+XMCp outp vcmfb2 vss vss sg13_lv_nmos w=57.2u l=1u ng=8 m=1
+XMCn outn vcmfb2 vss vss sg13_lv_nmos w=57.2u l=1u ng=8 m=1
 
 * Miller network, 0.5 pF; Rz about 5.3 kohm puts the left-half-plane zero near 70 MHz,
 * which wins back the phase that the drawn core's fold and out1 wiring costs
