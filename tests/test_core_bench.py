@@ -3,19 +3,11 @@
 import pytest
 
 from test_bench_measures import assert_voided, deck, run_bench, simulate
+from test_dac_benches import SPANS
 
 
 def core_params(lsb_down=1.1, lsb_up=1.1, gain=1000):
     return {"zero": 0.3e-3, "lsb_down": lsb_down * 1e-3, "lsb_up": lsb_up * 1e-3, "gain": gain}
-
-
-SPANS = [
-    # Slopes below and above code 16 in mV per code, and the expected span, LSB and ranges
-    ((1.1, 1.1), 16.5, 1.1, 16.5, 17.6),
-    ((-1.1, -1.1), 16.5, 1.1, 16.5, 17.6),
-    ((0.8, 1.2), 12.8, 30.8 / 31, 18.0, 12.8),
-    ((1.2, 0.8), 12.0, 31.2 / 31, 12.0, 19.2),
-]
 
 
 @pytest.mark.parametrize("slopes, span, lsb, up, down", SPANS)

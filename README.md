@@ -5,7 +5,7 @@ It drives the 10 MS/s monitor ADC of an optical-link transceiver in gain 2, with
 each output. Each stage has its own common-mode loop, and each loop senses with a split
 input pair instead of a resistor divider: two half-width devices take the two outputs and a
 full-width device takes the reference. No divider loads the outputs, so no gain or swing is
-lost to it. A 5-bit current DAC trims the input offset over about +/-16 mV.
+lost to it. A 5-bit current DAC trims the input offset over about +/-17 mV.
 
 ## Block diagram
 
@@ -13,50 +13,76 @@ lost to it. A 5-bit current DAC trims the input offset over about +/-16 mV.
  inp,inn ──►┌────────┐ out1p,out1n ┌────────┐ outp,outn ──► 1 pF + gain-2 network
             │ stage1 ├────────────►│ stage2 ├──────┬──────────────
             └─▲────▲─┘             └──▲──▲──┘      │
- trim4..0 ─►┌─┴─────┐│ vcmfb1   Cc,Rz │  │ vcmfb2  │ split-pair gates
+ trim4..0 ─►┌─┴─────┐│ vload1   Cc,Rz │  │ vcmfb2  │ split-pair gates
             │trimdac││          Miller │ ┌┴───────┐ │
             └───────┘└┬───────┐        │ │ cmfb2  │◄┘◄── vref
                       │ cmfb1 │◄─ out1p,out1n     └──▲─────┘
                       └──▲────┘                      │ vbn
  ibias ──►┌──────────────┴─────────────────────────────┴───┐
           │ bias: cascoded NMOS mirror, LV-cascode PMOS bias,  │
-          │ stage-2 replica (vrep), DAC reference (vbdac)      │
+          │ tail reference (vbt, vbtc), stage-2 replica (vrep),│
+          │ DAC reference (vbdac)                              │
           └────────────────────────────────────────────────────┘
 ```
 
-The first stage is an NMOS pair with cascoded PMOS loads and a small cross-coupled PMOS pair
-on out1 for gain. Each load is split into a fixed part from the bias and a part controlled by
-``cmfb1``, which holds out1 at vrep, a replica of the stage-2 gate voltage, so that the
-stage-2 current is set by the replica ratio. The second stage is a PMOS common-source pair
-with NMOS loads and RC Miller compensation, and ``cmfb2`` holds the output common mode at
-vref. The drawn core holds ``stage1``, ``cmfb1`` and ``trimdac`` (see Core layout).
+The first stage is a folded cascode. The NMOS input pair, on a cascoded tail, drains into
+the fold nodes near vdd, where PMOS loads feed it and PMOS folding cascodes carry the signal
+current up into out1, which cascoded NMOS sinks hold from below. Each PMOS load has a fixed
+part from the bias and a part controlled by ``cmfb1``, which holds out1 at vrep, a replica
+of the stage-2 gate voltage, so that the stage-2 current is set by the replica ratio. A
+small load of four diode-connected and three cross-coupled PMOS units on each out1 lowers
+its common-mode impedance. The second stage is a PMOS common-source pair with NMOS loads,
+all controlled by ``cmfb2``, and RC Miller compensation; ``cmfb2`` holds the output common
+mode at vref. The trim DAC steers its units into the fold nodes, and a copy of its common
+part is sunk from both of them again. The drawn core holds ``stage1``, ``cmfb1`` and
+``trimdac`` (see Core layout), and brings the ``cmfb1`` loop out as two pins (vcmfb1 and
+vload1) that the top level joins.
 
 ## Results
 
-Typical corner (tt, 1.2 V, 27 C) on the schematic netlists, from `make typical`. Each figure
-names its bench, corner and netlist. The same rows at every corner are judged by
-`signoff run signoff/lory_split.toml`, and the rows that are not met yet are listed in
-`signoff/pending` with their figures. The noise row is a stretch goal and is not met.
+`signoff run signoff/lory_split.toml` judges every row at the five locked corners (tt;
+ss_cold and ss_hot at 1.08 V with wcs passives; ff_hot and ff_cold at 1.32 V with bcs
+passives; -40 C and 105 C). The table gives each row's worst figure and where it lies, from
+that run, with the extracted core inside the amplifier (bias, stage2 and cmfb2 as
+schematics), except the rows that the specification holds on the schematic (power, noise).
+The last column names the bench. Rows that are not met are on the pending list,
+`signoff/pending`, with their figures.
 
-| Row | Figure | Value | Limit | Unit | Run |
+| Row | Worst | Where | Limit | Unit | Bench |
 |---|---|---|---|---|---|
-| function_typical | closed_loop.out_err_mv | 3.25 | at most 15 | mV | closed_loop, tt, schematic |
-| function | closed_loop.out_err_mv | 3.25 | at most 15 | mV | closed_loop, tt, schematic |
-| trim_span | dac.span_mv | 17.33 | at least 15 | mV | dac, tt, schematic |
-| trim_step | dac_step.step_lsb | 0.09445 | at most 0.2 | LSB | dac_step, tt, sigma of 30 samples, schematic |
-| dc_gain | loop_dm.gain_db | 67.08 | at least 60 | dB | loop_dm, tt, schematic |
-| ugf | loop_dm.ugf_mhz | 98.27 | at least 50 | MHz | loop_dm, tt, schematic |
-| pm_dm | loop_dm.pm_deg | 86.51 | at least 60 | deg | loop_dm, tt, schematic |
-| pm_cm1 | loop_cm1.pm_deg | 71.54 | at least 45 | deg | loop_cm1, tt, schematic |
-| pm_cm2 | loop_cm2.pm_deg | 90.68 | at least 45 | deg | loop_cm2, tt, schematic |
-| settling | step.settle_ns | 39.67 | at most 120 | ns | step, tt, schematic |
-| power | power.total_mw | 0.6938 | at most 1 | mW | power, tt, schematic |
-| trim_range | trim.inside_mv | 5.449 | at least 0 | mV | trim, tt sample 1, worst of 10 samples, schematic |
-| trim_residual | trim.residual_mv | 0.4852 | at most 1 | mV | trim, tt sample 1, worst of 10 samples, schematic |
-| startup_cm1 | startup.cm1_err_mv | 3.379 | at most 20 | mV | startup, tt, schematic |
-| startup_cm2 | startup.cm2_err_mv | 3.25 | at most 20 | mV | startup, tt, schematic |
-| noise | noise.vin_nv | 22.09 | at most 20 | nV/rtHz | noise, tt, schematic |
-| hd3 | hd3.hd3_dbc | -72.25 | at most -60 | dBc | hd3, tt, schematic |
+| dc_gain | 65.99 | ff_hot | at least 60 | dB | loop_dm |
+| ugf | 94.66 | ss_hot | at least 50 | MHz | loop_dm |
+| pm_dm | 67.89 | ff_cold | at least 60 | deg | loop_dm |
+| pm_cm1 | 55.57 | ff_cold | at least 45 | deg | loop_cm1 |
+| pm_cm2 | 78.75 | ff_cold | at least 45 | deg | loop_cm2 |
+| settling | 45.95 | ss_hot | at most 120 | ns | step |
+| function_typical | 1.17 | tt | at most 15 | mV | closed_loop |
+| function | 5.14 | ss_cold | at most 15 | mV | closed_loop |
+| startup_cm1 | 8.42 | ff_hot | at most 20 | mV | startup |
+| startup_cm2 | 5.14 | ss_cold | at most 20 | mV | startup |
+| power | 0.838 | tt | at most 1 | mW | power |
+| trim_range | 12.72 | ff_cold sample 5 of 10 | at least 0 | mV | trim |
+| trim_residual | 0.660 | ss_cold sample 5 of 10 | at most 1 | mV | trim |
+| trim_span | 16.84 | ff_cold | at least 15 | mV | dac |
+| model_agreement | not built | | at most 15 | % | model |
+| hd3 (stretch) | -71.5 | ff_hot | at most -60 | dBc | hd3 |
+| noise (stretch, schematic) | 27.2 | ss_hot | at most 20 | nV/rtHz | noise |
+
+The project adds rows of its own:
+
+| Row | Worst | Where | Limit | Unit | Bench |
+|---|---|---|---|---|---|
+| trim_step | 0.092 | ss_cold, sigma of 30 samples | at most 0.2 | LSB | dac_step |
+| cm_mismatch | 15.93 | ss_hot sample 8 of 10 | at most 15 | mV | closed_loop |
+| cm_sigma | 5.08 | ss_hot, sigma of 30 samples | at most 3 | mV | closed_loop |
+| cancellation | 0.665 | ff_cold sample 7 of 10 | at most 0.75 | | cancel |
+
+`make crossings` runs the shortest bench of each block at the fifteen crossings of the
+ranges that the locked corners leave out (slow and cold at 1.32 V, fast and typical at hot,
+1.08 V, passives against transistors both ways, and sf and fs at both ends of supply and
+temperature). Its record, `doc/crossings.rst`, was last written on the extracted core: every
+row is met at every crossing, with a gain of at least 64.5 dB, a differential margin of at
+least 69.8 degrees and an output common-mode error of -4.0 mV to 2.1 mV.
 
 ## Pins
 
@@ -72,8 +98,8 @@ names its bench, corner and netlist. The same rows at every corner are judged by
 ## Core layout
 
 The core (``stage1``, ``cmfb1`` and ``trimdac``) is drawn by `layout/core.tcl`, a Magic script
-that places the kit's MOS generators in rows and wires them by hand. It measures 112.3 um by
-87.3 um, 9,804 um2 (core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
+that places the kit's MOS generators in rows and wires them by hand. It covers 14,703 um2
+(core.area_um2 from the LVS check of `signoff run signoff/core.toml`).
 
 ![Core layout: the wide column on the left, the narrow column on the right](doc/core_layout.png)
 
@@ -88,9 +114,9 @@ Metal4 strap. The rows are, from the bottom:
 | wide | tail | stage1 XMt, XMtc | XMt in two halves on either side of XMtc |
 | wide | loads | XMLf, XMLc and XMC of both sides, cmfb1 XMt, XMPd, XMPdc, trimdac XMSF | p and n sides interdigitated unit by unit |
 | wide | cm_p, cm_n | XMD and XMX units | diode and cross-coupled units alternating |
-| wide | dac0 to dac3 | XMU0 to XMU4, XMUF | 32 units in two common-centroid rows, in a ring of dummy units |
+| wide | dac0 to dac4 | XMU0 to XMU4, XMUF, XMUQ | 32 units in two common-centroid rows with the 16 units of XMUQ between them, in a ring of dummy units |
 | narrow | pair_a, pair_b | XM1, XM2 | cross-quad, ABBA over BAAB, with a dummy at each end |
-| narrow | sinks | the stage-1 sinks, the cmfb1 NMOS, the DAC inverters | by side |
+| narrow | sinks | the stage-1 sinks, the cmfb1 NMOS, the DAC inverters, XMQp, XMQd, XMQn | by side |
 | narrow | split | cmfb1 XMSa, XMSb, XMR | R A R B R A B R B R A R, in its own n-well on t1 |
 | narrow | switches_a, switches_b | XMSP, XMSN, XMIP | bits 4 and 0, then bits 3 to 1 |
 
@@ -112,12 +138,9 @@ ff_hot:
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| core_trim_span | core_trim.span_mv | 13.9 | 15.4 | 12.8 | at least 15 | mV |
+| core_trim_span | core_trim.span_mv | CORE_TT | CORE_SS | CORE_FF | at least 15 | mV |
 
-The span is short of the limit at tt and ff_hot. The ``dac`` bench of the whole amplifier
-gives 13.9, 15.3 and 12.8 mV at the same corners on the schematic, so the shortfall is in the
-sizes and not in the layout, and the row is on the pending list. DRC (the kit's KLayout deck)
-reports no error and LVS matches.
+DRC (the kit's KLayout deck) reports no error and LVS matches.
 
 `make rules` measures LU.b and the wide-metal spacing rules on the core's GDS with
 `lory_split/layout_rules.py`. The planted fault `tests/faults/no_substrate_ties.patch` removes
@@ -126,7 +149,7 @@ failure.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, GNU make, Python 3.11 with
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, GNU make, Python 3.11 with
 the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every
 figure against the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF
 OPEN means that everything that fails is on the pending list.
@@ -174,8 +197,9 @@ picture from a clean tree.
 | `xschem/*.sch`, `*.sym` | leaf schematics, generated from the sources by `xschem/draw.py` |
 | `spice/core.spice`, `spice/lory_split.spice` | the core and the top level |
 | `layout/core.tcl` | the core layout script and its device table |
-| `benches/` | ngspice decks of every bench, and the gain-2 network and drive |
+| `benches/` | ngspice decks of every bench, the gain-2 network and drive, and the loop breaks |
 | `lory_split/trim.py` | the trim search, run by signoff as a command bench |
+| `lory_split/layout_rules.py` | the LU.b and wide-metal spacing measure on the core's GDS (`make rules`) |
 | `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `tools/` | device tables, the typical-corner table and the crossings runs |
