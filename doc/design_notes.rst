@@ -223,10 +223,10 @@ corners traced the spread of that offset to four causes, fixed in this order:
    spread over samples. The replica is now 12 um at 40 uA, every vbn mirror is at
    L = 2 um, and the cmfb2 halves are 20 um2 each.
 
-The fixed loads and the stage-2 load ratio were then centred. The nominal error is
--5.4 mV to 3.0 mV at the five corners and -4.1 mV to 2.0 mV at the crossings
-(``closed_loop`` op, schematic). Over 30 mismatch samples at ss_hot its sigma is 3.3 mV
-(``closed_loop``, schematic), just above the 3 mV budget.
+The fixed loads and the stage-2 load ratio were then centred, the ratio last so that the
+worst mismatch sample at ss_hot stays inside the function limit. The nominal error is
+-5.2 mV to 3.7 mV at the five corners and -3.8 mV to 2.2 mV at the crossings
+(``closed_loop``, extracted core). Its spread over mismatch is in the last entry.
 
 Trim LSB with the wider pair
 ----------------------------
@@ -283,7 +283,7 @@ attempts were made, each measured with ``closed_loop`` over 30 samples at ss_hot
    (schematic). The cmfb1 diodes at 32 um2 would take another few tenths of a millivolt,
    but their gate capacitance moves the s pole towards the loop and ``loop_cm1`` fell to
    42 degrees at ff_cold, so they stay at 18 um2.
-#. The same circuit with the extracted core: 5.03 mV. With every multi-finger device of
+#. The same circuit with the extracted core: 5.00 mV. With every multi-finger device of
    the three core leaves split into single-finger instances, as the extraction lists them,
    the schematic gives 4.36 mV. Part of the gap is therefore how the kit's mismatch model
    treats one multi-finger instance against separate fingers. The rest was not traced.

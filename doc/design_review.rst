@@ -64,7 +64,7 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
      - Blocks ``dc_gain``
      - Budget with Rf. A cross-coupled PMOS pair on out1 recovers stage-1 gain.
      - ``loop_dm`` at every corner
-     - Met after case 11: 65.4 dB to 69.9 dB over the corners (``loop_dm``, extracted core).
+     - Met after case 11: 65.9 dB to 69.9 dB over the corners (``loop_dm``, extracted core).
    * - 6
      - The differential margin is worst at ss_cold, where gm1 rises and Cc and Rin, Rf are
        at their worst case.
@@ -141,7 +141,7 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
        cascodes carry the signal into out1, cascoded NMOS sinks hold it. Each lever of the
        first cut was weighed first and none reached 60 dB (design notes).
      - ``loop_dm`` at the five corners; crossings
-     - Met. 65.4 dB (ff_hot) to 69.9 dB; 63.3 dB or more at every crossing.
+     - Met. 65.9 dB (ff_hot) to 69.9 dB; 65.9 dB or more at every crossing.
    * - 12
      - The cross-coupled load cancelled more than all of the out1 conductance at ff_cold, so
        the first stage was bistable open loop and ``pm_dm`` read -275 degrees.
@@ -150,7 +150,7 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
        units at one VSG stays, whose cancellation is three quarters of the diodes by
        geometry.
      - ``cancel`` bench, row ``cancellation`` (10 samples at each corner); ``loop_dm``
-     - Met. ``pm_dm`` 67.9 degrees at ff_cold; cancellation 0.53 to 0.66.
+     - Met. ``pm_dm`` 67.9 degrees at ff_cold; cancellation 0.55 to 0.67.
    * - 13
      - Output common-mode error with passives against transistors (20.6 mV and -17.8 mV),
        the bias NMOS cascode in triode.
@@ -160,14 +160,14 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
        smaller, so the vbp sink cascode is near saturation at ss_cold. The reference
        cascode of vbn still sits in triode at ff_hot, matched by the sinks' cascodes.
      - ``closed_loop`` and ``startup`` at the five corners and the crossings
-     - Met. -5.2 mV to 3.1 mV at the corners (``function`` worst 5.2 mV); crossings in
-       the crossings record.
+     - Met. -5.2 mV to 3.7 mV at the corners (``function`` worst 5.2 mV); -3.8 mV to
+       2.2 mV at the crossings.
    * - 14
      - The trim rows ran at the typical corner only.
      - False pass of ``trim_range`` and ``trim_residual``
      - Fixed in the lock: 10 samples at each corner.
      - ``trim`` at every corner
-     - Met. Smallest margin inside the range 12.6 mV (ff_cold), worst residual 0.65 mV
+     - Met. Smallest margin inside the range 12.7 mV (ff_cold), worst residual 0.66 mV
        (ss_cold).
    * - 15
      - ``rz_short`` could not fail.
@@ -203,13 +203,13 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
      - In the folded stage the pair sits below the fold nodes, not out1. The driver's VSG2
        now also has to carry the folding stack, so the PMOS bias runs at half density.
      - ``closed_loop`` and ``loop_cm1`` at the corners and crossings
-     - Met on the rows. The cmfb1 tail keeps its margin; the folding cascode has about
-       25 mV at ff_hot (design notes).
+     - Met on the rows. The cmfb1 tail keeps 52 mV; the fixed PMOS load has 22 mV at
+       ff_hot and the tail devices 26 to 28 mV (design notes).
    * - 20
      - The common-mode budget left nothing for mismatch.
      - The project's mismatch rows, ``function``
      - Replica of 4.8 um2, vbn mirrors at L = 2 um, cmfb2 halves of 20 um2; nominal error
        within 7 mV.
      - Rows ``cm_mismatch`` (10 samples at each corner) and ``cm_sigma`` (30 at ss_hot)
-     - ``cm_mismatch`` met, worst sample 13.7 mV. ``cm_sigma`` missed, 5.0 mV on the
-       extracted core (3.3 mV on the schematic), and pending.
+     - ``cm_mismatch`` met, worst sample 13.7 mV (ss_hot). ``cm_sigma`` missed, 5.0 mV on
+       the extracted core (3.3 mV on the schematic), and pending.

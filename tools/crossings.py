@@ -24,7 +24,7 @@ VALUE = rf"{NUMBER}(?:\.\.{NUMBER})?(?:\(sigma {NUMBER}\))?"
 FIGURE = re.compile(rf"(\w+)=({VALUE})")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.+)$")
 VERDICT = re.compile(r"^(met|missed) on the (\w+)$|^not measured$")
-CLOSING = re.compile(r"^Not a sign-off\. (\w+) of ")
+CLOSING = re.compile(r"^Not a sign-off\. (\w+) of (.+?); runs in ")
 
 
 @dataclass
@@ -43,6 +43,7 @@ class Run:
     figures: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     netlist: str = ""
+    schematic_cells: str = ""
     problems: list = field(default_factory=list)
 
     @property
@@ -119,6 +120,7 @@ def read_output(bench, corner, returncode, stdout, stderr="", timed_out=False):
         match = CLOSING.match(line)
         if match:
             kinds.add(match[1].lower())
+            run.schematic_cells = match[2]
             closed = True
             continue
         run.problems.append(f"unread line: {line}")
@@ -201,11 +203,11 @@ def bench_table(bench, runs):
     figures = list(dict.fromkeys(name for run in runs for name in run.figures))
     rows = list(dict.fromkeys(name for run in runs for name in run.rows))
     kinds = sorted({run.netlist for run in runs if run.netlist}) or ["unknown netlist"]
-    header = ["Corner", "Netlist", "Run", *figures, *(f"row {name}" for name in rows)]
+    header = ["Corner", "Netlist", "Schematic cells", "Run", *figures, *(f"row {name}" for name in rows)]
     body = []
     for run in runs:
         status = "made" if run.made else "NOT MADE: " + "; ".join(run.problems)
-        body.append([run.corner, run.netlist or "unknown", status,
+        body.append([run.corner, run.netlist or "unknown", run.schematic_cells or "unknown", status,
                      *(run.figures.get(name, "not printed") for name in figures),
                      *(run.rows.get(name, "not judged") for name in rows)])
     title = f"{bench} at the crossings ({', '.join(kinds)})"
@@ -226,7 +228,8 @@ def document(corners, runs, config=CONFIG):
         f"leave out. Each run is ``signoff sim {config} BENCH --corner CORNER --samples 0``, in which sim "
         "judges at that corner every row that the bench feeds, except the rows over mismatch samples, which it "
         "leaves out. The figures are as sim printed them, and each verdict is sim's own row line. "
-        "These runs are not part of CI.",
+        "The column of schematic cells is sim's own closing line; every cell that it does not name, "
+        "such as the drawn core, is simulated from its extracted layout. These runs are not part of CI.",
         "",
         f"Of {len(runs)} runs, {made} were made and {len(lost)} could not be made.",
         "",

@@ -46,26 +46,27 @@ passives; -40 C and 105 C). The table gives each row's worst figure and where it
 that run, with the extracted core inside the amplifier (bias, stage2 and cmfb2 as
 schematics), except the rows that the specification holds on the schematic (power, noise).
 The last column names the bench. Rows that are not met are on the pending list,
-`signoff/pending`, with their figures.
+`signoff/pending`, with their figures. signoff labels these rows "on the schematic" because
+bias, stage2 and cmfb2 are simulated as schematics; the core is its extracted layout.
 
 | Row | Worst | Where | Limit | Unit | Bench |
 |---|---|---|---|---|---|
-| dc_gain | 65.99 | ff_hot | at least 60 | dB | loop_dm |
+| dc_gain | 65.90 | ff_hot | at least 60 | dB | loop_dm |
 | ugf | 94.66 | ss_hot | at least 50 | MHz | loop_dm |
-| pm_dm | 67.89 | ff_cold | at least 60 | deg | loop_dm |
-| pm_cm1 | 55.57 | ff_cold | at least 45 | deg | loop_cm1 |
-| pm_cm2 | 78.75 | ff_cold | at least 45 | deg | loop_cm2 |
-| settling | 45.95 | ss_hot | at most 120 | ns | step |
-| function_typical | 1.17 | tt | at most 15 | mV | closed_loop |
-| function | 5.14 | ss_cold | at most 15 | mV | closed_loop |
+| pm_dm | 67.91 | ff_cold | at least 60 | deg | loop_dm |
+| pm_cm1 | 55.35 | ff_cold | at least 45 | deg | loop_cm1 |
+| pm_cm2 | 78.23 | ff_cold | at least 45 | deg | loop_cm2 |
+| settling | 46.02 | ss_hot | at most 120 | ns | step |
+| function_typical | 2.78 | tt | at most 15 | mV | closed_loop |
+| function | 5.17 | ff_cold | at most 15 | mV | closed_loop |
 | startup_cm1 | 8.42 | ff_hot | at most 20 | mV | startup |
-| startup_cm2 | 5.14 | ss_cold | at most 20 | mV | startup |
-| power | 0.838 | tt | at most 1 | mW | power |
+| startup_cm2 | 5.17 | ff_cold | at most 20 | mV | startup |
+| power | 0.837 | tt | at most 1 | mW | power |
 | trim_range | 12.72 | ff_cold sample 5 of 10 | at least 0 | mV | trim |
 | trim_residual | 0.660 | ss_cold sample 5 of 10 | at most 1 | mV | trim |
 | trim_span | 16.84 | ff_cold | at least 15 | mV | dac |
 | model_agreement | not built | | at most 15 | % | model |
-| hd3 (stretch) | -71.5 | ff_hot | at most -60 | dBc | hd3 |
+| hd3 (stretch) | -71.4 | ff_hot | at most -60 | dBc | hd3 |
 | noise (stretch, schematic) | 27.2 | ss_hot | at most 20 | nV/rtHz | noise |
 
 The project adds rows of its own:
@@ -73,16 +74,17 @@ The project adds rows of its own:
 | Row | Worst | Where | Limit | Unit | Bench |
 |---|---|---|---|---|---|
 | trim_step | 0.092 | ss_cold, sigma of 30 samples | at most 0.2 | LSB | dac_step |
-| cm_mismatch | 15.93 | ss_hot sample 8 of 10 | at most 15 | mV | closed_loop |
-| cm_sigma | 5.08 | ss_hot, sigma of 30 samples | at most 3 | mV | closed_loop |
+| cm_mismatch | 13.67 | ss_hot sample 8 of 10 | at most 15 | mV | closed_loop |
+| cm_sigma | 5.00 | ss_hot, sigma of 30 samples | at most 3 | mV | closed_loop |
 | cancellation | 0.665 | ff_cold sample 7 of 10 | at most 0.75 | | cancel |
 
 `make crossings` runs the shortest bench of each block at the fifteen crossings of the
 ranges that the locked corners leave out (slow and cold at 1.32 V, fast and typical at hot,
 1.08 V, passives against transistors both ways, and sf and fs at both ends of supply and
 temperature). Its record, `doc/crossings.rst`, was last written on the extracted core: every
-row is met at every crossing, with a gain of at least 64.5 dB, a differential margin of at
-least 69.8 degrees and an output common-mode error of -4.0 mV to 2.1 mV.
+row is met at every crossing, with a gain of at least 65.9 dB, a differential margin of at
+least 69.8 degrees, a cmfb1 margin of at least 60.0 degrees and an output common-mode error
+of -3.8 mV to 2.2 mV.
 
 ## Pins
 
@@ -138,7 +140,7 @@ ff_hot:
 
 | Row | Figure | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
-| core_trim_span | core_trim.span_mv | CORE_TT | CORE_SS | CORE_FF | at least 15 | mV |
+| core_trim_span | core_trim.span_mv | 18.2 | 20.3 | 17.1 | at least 15 | mV |
 
 DRC (the kit's KLayout deck) reports no error and LVS matches.
 
