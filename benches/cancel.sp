@@ -23,7 +23,7 @@ vforcen o1n 0 dc {vforce} ac 0
 .control
 set num_threads=1
 
-* Find vrep with out1 free of load, then force both nodes there
+* Read vrep, which the bias sets whatever out1 does, then force both nodes there
 op
 let vrep_v = v(vrepx)
 alterparam vforce = $&vrep_v
