@@ -6,7 +6,8 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
-.PHONY: all netlist layout picture schematics typical crossings test signoff tables rules clean
+.PHONY: all netlist layout picture schematics typical crossings test signoff tables rules clean \
+	datasheet-rows datasheet-balance datasheet-plots
 
 all: netlist
 
@@ -52,6 +53,17 @@ typical: netlist
 JOBS ?= 8
 crossings: netlist
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# Datasheet: the row table from the last whole sign-off run, the current balance on the
+# schematic, and the curves
+datasheet-rows:
+	$(PYTHON) tools/datasheet.py rows
+
+datasheet-balance: netlist
+	$(PYTHON) tools/datasheet.py balance --jobs $(JOBS)
+
+datasheet-plots: netlist layout
+	$(PYTHON) tools/datasheet.py plots --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

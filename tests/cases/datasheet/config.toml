@@ -1,0 +1,17 @@
+# Project rows of a made-up amplifier for the datasheet tests
+[[spec]]
+name = "trim_residual"
+figure = "trim.residual_mv"
+max = 1
+unit = "mV"
+samples = 3
+corners = ["tt"]
+
+[[spec]]
+name = "cm_sigma"
+figure = "closed_loop.cm_zero_mv"
+max = 3
+unit = "mV"
+samples = 30
+statistic = "sigma"
+corners = ["ss_hot"]

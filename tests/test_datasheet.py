@@ -1,0 +1,267 @@
+# Tests of the datasheet tables
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+
+
+# Generated sections
+
+def test_section_is_replaced_between_its_markers():
+    text = "head\n<!-- begin generated: rows -->\nold\n<!-- end generated: rows -->\ntail\n"
+    done = datasheet.replace_section(text, "rows", "new table")
+    print(done)
+    assert done == "head\n<!-- begin generated: rows -->\nnew table\n<!-- end generated: rows -->\ntail\n"
+
+
+@pytest.mark.parametrize("text", [
+    "no markers\n",
+    "<!-- begin generated: rows -->\n",
+    "<!-- begin generated: rows -->\n<!-- end generated: rows -->\n<!-- begin generated: rows -->\n"
+    "<!-- end generated: rows -->\n",
+])
+def test_section_without_one_pair_of_markers_fails(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_section(text, "rows", "table")
+
+
+def test_numbers_keep_four_digits():
+    assert datasheet.number(65.90427) == "65.90"
+    assert datasheet.number(0.8374846) == "0.8375"
+    assert datasheet.number(-6.7224) == "-6.722"
+    assert datasheet.number(697.9) == "697.9"
+    assert datasheet.number(19244.4) == "19244"
+    assert datasheet.number(3.4347e-07) == "3.43e-07"
+    assert datasheet.number(-0.0004667) == "-4.67e-04"
+
+
+# Row table
+
+def rows_and_values():
+    rows = datasheet.load_rows(CASES / "config.toml", CASES / "limits.toml")
+    values = datasheet.read_values(CASES / "values.csv")
+    statuses, verdict = datasheet.read_statuses(CASES / "report.json")
+    return rows, values, statuses, verdict
+
+
+def test_rows_come_from_limits_then_project():
+    rows, _, _, _ = rows_and_values()
+    print([(row.name, row.limit, row.corners) for row in rows])
+    assert [row.name for row in rows] == ["dc_gain", "power", "trim_residual", "cm_sigma"]
+    assert rows[0].limit == "at least 60" and rows[0].corners == CORNERS
+    assert rows[1].limit == "at most 1" and rows[1].corners == ["tt"]
+    assert rows[3].statistic == "sigma" and rows[3].samples == 30
+
+
+def test_row_table_places_each_value_at_its_corner():
+    rows, values, statuses, verdict = rows_and_values()
+    text = datasheet.rows_section(rows, CORNERS, values, statuses, verdict)
+    print(text)
+    lines = text.splitlines()
+    assert lines[0] == "| Row | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Unit | Bench | Sign-off |"
+    assert lines[2] == ("| dc_gain | 69.22 | 69.08 | 67.42 | 65.90 | 69.94 | at least 60 | dB | loop_dm | met |")
+    assert lines[3] == "| power | 0.8375 |  |  |  |  | at most 1 | mW | power | met |"
+    assert lines[5] == ("| cm_sigma |  |  | 5.001 (sigma of 30) |  |  | at most 3 | mV | closed_loop | "
+                        "open, pending |")
+    assert text.endswith("signoff's verdict for this run: OPEN.")
+
+
+def test_samples_show_least_and_greatest_in_either_order():
+    row = datasheet.Row("trim_residual", "trim", "mV", "at most 1", ["tt"], 3)
+    assert datasheet.corner_cell(row, [0.25, 0.75, 0.5]) == "0.2500 to 0.7500 (3)"
+    assert datasheet.corner_cell(row, [0.75, 0.25, 0.5]) == "0.2500 to 0.7500 (3)"
+
+
+def test_value_at_an_unknown_corner_fails():
+    rows, values, statuses, verdict = rows_and_values()
+    values["dc_gain"]["nokit_corner"] = [1.0]
+    with pytest.raises(datasheet.DatasheetError, match="unknown corners"):
+        datasheet.rows_section(rows, CORNERS, values, statuses, verdict)
+
+
+def test_row_without_a_status_fails():
+    rows, values, statuses, verdict = rows_and_values()
+    del statuses["power"]
+    with pytest.raises(datasheet.DatasheetError, match="no status for row power"):
+        datasheet.rows_section(rows, CORNERS, values, statuses, verdict)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no row, where and value"),
+    ("row,where,value,unit,netlist\n", "holds no value"),
+    ("row,where,value,unit,netlist\ndc_gain,tt,sixty,dB,schematic\n", "is not a number"),
+    ("row,where,value,unit,netlist\ndc_gain,tt,nan,dB,schematic\n", "holds nan"),
+    ("row,corner,value\ndc_gain,tt,60\n", "no row, where and value"),
+])
+def test_bad_values_file_fails(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "PASS", "checks": {}}')
+    with pytest.raises(datasheet.DatasheetError, match="no spec check"):
+        datasheet.read_statuses(path)
+
+
+# sim output
+
+def test_balance_output_is_read():
+    run = datasheet.read_output("balance", "tt", 0, (CASES / "balance_tt.out").read_text())
+    print(run)
+    assert not run.problems
+    assert run.netlist == "schematic"
+    assert run.figures["p1_fold_ua"] == pytest.approx(19.244)
+    assert run.figures["po_pin_ua"] == pytest.approx(-6.7224)
+    assert run.figures["p1_startup_ua"] == pytest.approx(3.4347e-07)
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda text: text.replace("Not a sign-off.", "Sign-off."), "closing line"),
+    (lambda text: text.replace("p1_sink_ua=20.164", "p1_sink_ua=twenty"), "unreadable figure"),
+    (lambda text: text.replace("balance tt:", "balance ss_hot:"), "0 figure lines"),
+    (lambda text: text + text.splitlines()[0] + "\n", "2 figure lines"),
+    (lambda text: "Error: no such vector\n" + text, "unread line"),
+    (lambda text: text.replace("of bias, core, stage2, cmfb2", "of bias, stage2, cmfb2, stage1 and 2 more"),
+     "cannot tell"),
+])
+def test_bad_balance_output_is_a_problem(change, problem):
+    run = datasheet.read_output("balance", "tt", 0, change((CASES / "balance_tt.out").read_text()))
+    print(run.problems)
+    assert any(problem in text for text in run.problems)
+
+
+def test_failed_sim_is_a_problem():
+    run = datasheet.read_output("balance", "tt", 1, (CASES / "balance_tt.out").read_text())
+    assert "sim exited with code 1" in run.problems
+
+
+@pytest.mark.parametrize("cells, kind", [
+    ("bias, core, stage2, cmfb2", "schematic"),
+    ("bias, stage2, cmfb2", "extracted core"),
+    ("bias, stage2, cmfb2, stage1, cmfb1 and 1 more", ""),
+])
+def test_core_netlist_from_the_schematic_cells(cells, kind):
+    assert datasheet.netlist_kind(cells) == kind
+
+
+# Balance tables
+
+def balance_run(netlist="schematic"):
+    run = datasheet.read_output("balance", "tt", 0, (CASES / "balance_tt.out").read_text())
+    run.netlist = netlist
+    return run
+
+
+def test_balance_table_lists_each_node_current():
+    text = datasheet.balance_section([balance_run()])
+    print(text)
+    assert "| folding cascode XMC, in (uA) | 19.24 |" in text
+    assert "| output pin to network and load, out (uA) | -6.722 |" in text
+    assert "| sum in less out (nA) | -0.07103 |" in text
+
+
+def test_balance_on_the_extracted_core_fails():
+    with pytest.raises(datasheet.DatasheetError, match="schematic"):
+        datasheet.balance_section([balance_run("extracted core")])
+
+
+def test_balance_without_a_figure_fails():
+    run = balance_run()
+    del run.figures["n1_sink_ua"]
+    with pytest.raises(datasheet.DatasheetError, match="n1_sink_ua"):
+        datasheet.balance_section([run])
+
+
+# Plot decks and waveforms
+
+def test_plot_deck_writes_its_waveform_inside_the_control_block():
+    text = datasheet.plot_deck("benches/step.sp", ["wrdata plot_step.txt vod"])
+    print(text[-400:])
+    head, tail = text.split("wrdata plot_step.txt vod")
+    assert "\n.control" in head and "\n.endc" in tail and "\n.endc" not in head
+    assert text.startswith("* Lory-split 400 mV differential step in gain 2 (datasheet copy)\n")
+
+
+def test_deck_without_one_control_block_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "bench.sp").write_text("* bench\n.control\nop\n.endc\n.control\n.endc\n.end\n")
+    with pytest.raises(datasheet.DatasheetError, match="exactly once"):
+        datasheet.plot_deck("bench.sp", ["wrdata x.txt v(a)"])
+
+
+def test_trim_deck_writes_every_code():
+    text = datasheet.trim_deck()
+    assert "foreach code " + " ".join(str(code) for code in range(32)) + "\n" in text
+    assert "let code = vector(32)" in text
+    for code in (0, 16, 31):
+        assert f"let offset_mv[{code}] = $offset_{code}\n" in text
+    assert "let offset_mv[32]" not in text
+    assert "print offset_c0_mv offset_c31_mv" in text
+
+
+def test_waveform_columns_are_read():
+    data = datasheet.read_columns(CASES / "loop.txt", ("frequency", "plot_gain_db"))
+    assert data["frequency"][0] == pytest.approx(1e3)
+    assert data["plot_gain_db"][0] == pytest.approx(60.0, abs=0.01)
+    assert data["plot_gain_deg"][-1] < -80
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "is empty"),
+    ("frequency plot_gain_db\n1 2\n", "no column plot_gain_deg"),
+    ("frequency plot_gain_db plot_gain_deg\n" + "1 2 3\n" * 12 + "1 2\n", "unreadable line"),
+    ("frequency plot_gain_db plot_gain_deg\n" + "1 2 x\n" * 12, "unreadable line"),
+    ("frequency plot_gain_db plot_gain_deg\n1 2 3\n", "fewer than 10"),
+])
+def test_bad_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_columns(path, ("frequency", "plot_gain_db", "plot_gain_deg"))
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no waveform file"):
+        datasheet.read_columns(tmp_path / "loop.txt", ("frequency",))
+
+
+# Balance bench on the amplifier
+
+def test_balance_bench_closes_every_node(tmp_path, monkeypatch):
+    # Kirchhoff's law is the known answer: a term with the wrong sign or counted twice leaves
+    # microamperes where the leakage leaves less than a nanoampere
+    monkeypatch.setattr(datasheet, "OUT", tmp_path)
+    for leaf in ("bias", "core", "stage2", "cmfb2"):
+        assert (datasheet.ROOT / "build" / "netlist" / f"{leaf}.spice").is_file(), "run make netlist first"
+    run = datasheet.run_sim("balance", "tt", True)
+    figures = run.figures
+    print(figures)
+    assert run.netlist == "schematic"
+    for side in ("p1_", "n1_"):
+        assert 15 < figures[side + "fold_ua"] < 25
+        assert 0.5 < figures[side + "cmload_ua"] < 2
+        assert abs(figures[side + "residual_na"]) < 1
+    for side in ("po_", "no_"):
+        assert 150 < figures[side + "driver_ua"] < 250
+        assert abs(figures[side + "residual_na"]) < 1
+
+    # The pin current is the network's, from the input common mode through Rf (30 kohm at tt)
+    network_ua = (figures["outp_v"] - figures["input_cm_v"]) / 30e3 * 1e6
+    assert figures["po_pin_ua"] == pytest.approx(network_ua, rel=0.1)
+    assert figures["no_pin_ua"] == pytest.approx(network_ua, rel=0.1)
