@@ -47,7 +47,7 @@ def test_numbers_keep_four_digits():
 def rows_and_values():
     rows = datasheet.load_rows(CASES / "config.toml", CASES / "limits.toml")
     values = datasheet.read_values(CASES / "values.csv")
-    statuses, verdict = datasheet.read_statuses(CASES / "report.json")
+    worst, statuses, verdict = datasheet.read_statuses(rows, CASES / "table.md", CASES / "report.json")
     return rows, values, statuses, verdict
 
 
@@ -66,10 +66,11 @@ def test_row_table_places_each_value_at_its_corner():
     print(text)
     lines = text.splitlines()
     assert lines[0] == "| Row | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Unit | Bench | Sign-off |"
-    assert lines[2] == ("| dc_gain | 69.22 | 69.08 | 67.42 | 65.90 | 69.94 | at least 60 | dB | loop_dm | met |")
-    assert lines[3] == "| power | 0.8375 |  |  |  |  | at most 1 | mW | power | met |"
+    assert lines[2] == ("| dc_gain | 69.22 | 69.08 | 67.42 | 65.90 | 69.94 | at least 60 | dB | loop_dm | "
+                        "met on the schematic |")
+    assert lines[3] == "| power | 0.8375 |  |  |  |  | at most 1 | mW | power | met on the schematic |"
     assert lines[5] == ("| cm_sigma |  |  | 5.001 (sigma of 30) |  |  | at most 3 | mV | closed_loop | "
-                        "open, pending |")
+                        "missed on the schematic, pending |")
     assert text.endswith("signoff's verdict for this run: OPEN.")
 
 
@@ -88,6 +89,7 @@ def test_value_at_an_unknown_corner_fails():
 
 def test_row_without_a_status_fails():
     rows, values, statuses, verdict = rows_and_values()
+    assert statuses["power"] == "met on the schematic"
     del statuses["power"]
     with pytest.raises(datasheet.DatasheetError, match="no status for row power"):
         datasheet.rows_section(rows, CORNERS, values, statuses, verdict)
@@ -113,10 +115,37 @@ def test_missing_values_file_fails(tmp_path):
 
 
 def test_report_without_spec_check_fails(tmp_path):
+    rows = datasheet.load_rows(CASES / "config.toml", CASES / "limits.toml")
     path = tmp_path / "report.json"
     path.write_text('{"verdict": "PASS", "checks": {}}')
     with pytest.raises(datasheet.DatasheetError, match="no spec check"):
-        datasheet.read_statuses(path)
+        datasheet.read_statuses(rows, CASES / "table.md", path)
+
+
+def test_worst_figures_come_from_the_table():
+    rows = datasheet.load_rows(CASES / "config.toml", CASES / "limits.toml")
+    worst, statuses, verdict = datasheet.read_statuses(rows, CASES / "table.md", CASES / "report.json")
+    text = datasheet.summary_section(rows, worst, statuses, {"trim_residual", "cm_sigma"})
+    print(text)
+    lines = text.splitlines()
+    assert lines[2] == "| dc_gain | 65.90 | ff_hot | at least 60 | dB | loop_dm | specification | met on the schematic |"
+    assert lines[4] == ("| trim_residual | 0.7500 | tt sample 2 | at most 1 | mV | trim | project | "
+                        "met on the schematic |")
+    assert lines[5].endswith("| closed_loop | project | missed on the schematic, pending |")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("| 65.904 | dB", "| sixty | dB"), "is not a number"),
+    (lambda text: text.replace("| 65.904 | dB", "| nan | dB"), "is nan"),
+    (lambda text: text.replace("Supply power at 1.2 V", "Supply power"), "holds no row 'Supply power at 1.2 V'"),
+    (lambda text: "\n".join(text.splitlines()[:2]), "holds no row"),
+])
+def test_bad_table_fails(tmp_path, change, message):
+    rows = datasheet.load_rows(CASES / "config.toml", CASES / "limits.toml")
+    path = tmp_path / "table.md"
+    path.write_text(change((CASES / "table.md").read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_statuses(rows, path, CASES / "report.json")
 
 
 # sim output

@@ -31,12 +31,14 @@ temp = -40
 
 [[spec]]
 name = "dc_gain"
+about = "Differential DC gain"
 figure = "loop_dm.gain_db"
 min = 60
 unit = "dB"
 
 [[spec]]
 name = "power"
+about = "Supply power at 1.2 V"
 figure = "power.power_mw"
 max = 1.0
 unit = "mW"
