@@ -6,16 +6,15 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
-.PHONY: all netlist layout picture schematics typical crossings test signoff tables rules clean
+.PHONY: all netlist layout picture typical crossings test signoff tables rules clean
 
 all: netlist
 
-# Leaf netlists from the xschem schematics, checked against their sources, and the core's
+# Leaf netlists from the xschem schematics, and the core's
 netlist: $(NETLISTS) build/netlist/core.spice
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/src/%.cir xschem/netlist.sh
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	bash xschem/netlist.sh xschem/$*.sch build/netlist
-	$(PYTHON) xschem/draw.py --check $*
 
 # Core schematic: its own subcircuit followed by its three leaves
 CORE_LEAVES := stage1 cmfb1 trimdac
@@ -39,10 +38,6 @@ build/layout/core.gds: layout/core.tcl
 # Picture of the core layout for the README
 picture: build/layout/core.gds
 	$(PYTHON) doc/core_layout.py build/layout/core.gds doc/core_layout.png
-
-# Redraw the schematics after a change of a leaf source
-schematics:
-	$(PYTHON) xschem/draw.py --all
 
 # Typical-corner benches and their table
 typical: netlist

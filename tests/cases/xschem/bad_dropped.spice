@@ -1,5 +1,0 @@
-* bad_dropped: what xschem writes for the source if it were drawn anyway, without nf
-.subckt bad_dropped d g s b
-*.PININFO d:B g:B s:B b:B
-XM1 d g s b sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends

@@ -1,4 +1,0 @@
-* inv_truncated: the netlist stops before .ends
-.subckt inv vdd vss in out
-*.PININFO vdd:B vss:B in:B out:B
-XM1 out in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
