@@ -129,8 +129,9 @@ on their rail. The input wires (inp, inn) and the out1 wires are 0.6 um wide, an
 of each pair are kept 3 um apart in the spines and straps and 1 um apart in the channels.
 
 Every device size is one line of the table at the top of `layout/core.tcl`, under its
-schematic name. After a change of a size in `xschem/src`, edit that line and run
-`make netlist layout`. `tests/test_core_layout.py` checks the table against the sources.
+schematic name. After you change a size in the stage1, cmfb1 or trimdac schematic, edit that
+line and run `make netlist layout`. `tests/test_core_layout.py` checks the table against the leaf
+netlists in `build/netlist/`.
 
 `signoff/core.toml` runs DRC, LVS and capacitance extraction on the core, and the bench
 `benches/core_trim.sp` on the extracted core alone. The bench biases the core from a 10 uA
@@ -178,7 +179,21 @@ make crossings JOBS=3
 ```
 
 `make netlist` netlists the xschem leaves into `build/netlist/` and joins the core's netlist,
-and `make signoff` runs the whole sign-off. You also need Magic for the core layout:
+and `make signoff` runs the whole sign-off. The schematics are the sources of the leaves. Open
+one with the kit's settings:
+
+```
+xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/stage1.sch
+```
+
+The port order of each leaf's `.subckt` line comes from the `sim_pinnumber` of the pins in its
+symbol. `spice/core.spice` and `spice/lory_split.spice` connect the leaves by position, so keep
+that order when you edit a symbol. The order of the instance lines in a schematic file is the
+device order of its netlist, and the mismatch samples of the sign-off are drawn in that order.
+Moving an instance line therefore changes the figures of the mismatch rows, while adding or
+editing a wire or label does not.
+
+For the core layout you also need Magic:
 
 ```
 make layout
@@ -195,8 +210,7 @@ picture from a clean tree.
 
 | Path | Contents |
 |---|---|
-| `xschem/src/*.cir` | the six leaf cells as SPICE sources, with the reason for each size |
-| `xschem/*.sch`, `*.sym` | leaf schematics, generated from the sources by `xschem/draw.py` |
+| `xschem/*.sch`, `*.sym` | the six leaf cells as drawn xschem schematics, with the reason for each size beside its device |
 | `spice/core.spice`, `spice/lory_split.spice` | the core and the top level |
 | `layout/core.tcl` | the core layout script and its device table |
 | `benches/` | ngspice decks of every bench, the gain-2 network and drive, and the loop breaks |
