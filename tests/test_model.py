@@ -1,0 +1,780 @@
+# Amplifier model tests
+
+import math
+import os
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lory_split import model, model_decks, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+
+# Bench network of the synthetic sets: Rin 15 kohm from an ideal source, Rf 30 kohm, so beta = 1/3
+RIN = 15e3
+RF = 30e3
+BETA = RIN / (RIN + RF)
+
+
+def ideal_set(bridge, gm1=1e-3, fold=math.inf, limit=1.0, **changes):
+    """A half circuit whose stage 2 is nearly ideal, so that out1 is a virtual ground and the loop is an
+    integrator gm1 / (s Cb) with beta = 1/3, and a fold pole when one is given."""
+    values = dict(
+        source_resistance=0.0, input_resistance=RIN, feedback_resistance=RF, network_capacitance=0.0,
+        input_capacitance=1e-16, gm1=gm1, stage1_limit=limit, fold_pole_hz=fold, out1_conductance=1e-9,
+        out1_capacitance=1e-15, gm2=1.0, output_conductance=1e-6, output_capacitance=1e-12,
+        miller_capacitance=bridge, miller_resistance=0.0, gate_drain_capacitance=0.0,
+    )
+    values.update(changes)
+    return model.HalfCircuit(**values).check()
+
+
+def one_pole(tau, **changes):
+    """Closed loop with one pole of time constant tau: Cb = tau beta gm1."""
+    gm1 = changes.pop("gm1", 1e-3)
+    return ideal_set(tau * BETA * gm1, gm1=gm1, **changes)
+
+
+def two_pole(damping, unity=2 * math.pi * 10e6):
+    """Loop gain wu / (s (1 + s / wf)) with wu = beta gm1 / Cb. The closed loop has
+    wn^2 = wu wf and damping = sqrt(wf / wu) / 2."""
+    fold = 4 * damping ** 2 * unity
+    gm1 = 1e-3
+    return ideal_set(BETA * gm1 / unity, gm1=gm1, fold=fold / (2 * math.pi)), unity, fold
+
+
+def ramp_settling(step_response, band=1e-3, start=1e-12, stop=300e-9):
+    """Last exit of |1 - y| from band, where y is the response to a 1 ns ramp, found on a fine grid and
+    refined by bisection. step_response(t) is the unit-step response."""
+    edge = model.EDGE_TIME
+    points = np.linspace(0, edge, 201)
+
+    def error(time):
+        shifted = np.clip(time - points, 0, None)
+        return abs(1 - np.trapezoid(step_response(shifted), points) / edge) - band
+
+    grid = np.arange(start, stop, 0.05e-9)
+    values = np.array([error(time) for time in grid])
+    last = np.nonzero(values > 0)[0][-1]
+    low, high = grid[last], grid[last + 1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if error(middle) > 0 else (low, middle)
+    return (low + high) / 2
+
+
+# Settling on known answers
+
+def test_one_pole_settles_in_ln_1000_time_constants():
+    tau = 20e-9
+    settle = model.settling(one_pole(tau), time_step=40e-12)
+    edge = model.EDGE_TIME
+    # A 1 ns ramp into one pole leaves (tau / edge)(exp(edge / tau) - 1) exp(-t / tau) of the step
+    expected = tau * math.log(1000 * tau / edge * math.expm1(edge / tau))
+    print(f"one pole: {settle.rise_ns:.3f} ns rising, {settle.fall_ns:.3f} ns falling, "
+          f"{expected * 1e9:.3f} ns expected")
+    assert expected == pytest.approx(tau * math.log(1000) + edge / 2, rel=1e-3)
+    assert settle.rise_ns == pytest.approx(expected * 1e9, rel=2e-3)
+    assert settle.fall_ns == pytest.approx(expected * 1e9, rel=2e-3)
+    assert settle.final_rise == pytest.approx(0.4, rel=1e-4)
+    assert settle.final_fall == pytest.approx(-0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("damping", [1.0, 0.6])
+def test_two_pole_settling_matches_the_closed_form(damping):
+    half, unity, fold = two_pole(damping)
+    natural = math.sqrt(unity * fold)
+    if damping == 1.0:
+        def step(time):
+            return 1 - (1 + natural * time) * np.exp(-natural * time)
+    else:
+        damped = natural * math.sqrt(1 - damping ** 2)
+        ratio = damping / math.sqrt(1 - damping ** 2)
+
+        def step(time):
+            decay = np.exp(-damping * natural * time)
+            return 1 - decay * (np.cos(damped * time) + ratio * np.sin(damped * time))
+
+    expected = ramp_settling(step) * 1e9
+    settle = model.settling(half, time_step=20e-12)
+    print(f"two poles, damping {damping}: {settle.rise_ns:.3f} ns, {expected:.3f} ns expected")
+    if damping == 1.0:
+        # (1 + x) exp(-x) = 1e-3 at x = 9.2335 after a true step, half an edge before the ramp's
+        assert (1 + 9.2335) * math.exp(-9.2335) == pytest.approx(1e-3, rel=1e-4)
+        assert expected == pytest.approx((9.2335 / natural + model.EDGE_TIME / 2) * 1e9, rel=2e-3)
+    assert settle.rise_ns == pytest.approx(expected, rel=5e-3)
+    assert settle.fall_ns == pytest.approx(expected, rel=5e-3)
+
+
+def test_critically_damped_loop_has_its_phase_margin_and_crossover():
+    half, unity, fold = two_pole(1.0)
+    # |wu / (w (1 + jw/wf))| = 1 at r = w/wu with r^2 (1 + r^2/16) = 1
+    ratio = math.sqrt(8 * (math.sqrt(1.25) - 1))
+    loop = model.differential_loop(half)
+    print(f"critically damped: crossover {loop.crossover_hz / 1e6:.3f} MHz, margin {loop.pm_deg:.2f} deg")
+    assert loop.crossover_hz == pytest.approx(ratio * unity / (2 * math.pi), rel=5e-3)
+    assert loop.pm_deg == pytest.approx(90 - math.degrees(math.atan(ratio / 4)), abs=0.3)
+
+
+def test_one_pole_ugf_is_gm1_over_cb():
+    tau = 20e-9
+    half = one_pole(tau)
+    loop = model.differential_loop(half)
+    expected = half.gm1 / (2 * math.pi * half.miller_capacitance)
+    print(f"one pole: UGF {loop.ugf_hz / 1e6:.3f} MHz, {expected / 1e6:.3f} MHz expected")
+    assert loop.ugf_hz == pytest.approx(expected, rel=5e-3)
+    assert loop.crossover_hz == pytest.approx(BETA * expected, rel=5e-3)
+    assert loop.pm_deg == pytest.approx(90, abs=1)
+
+
+@pytest.mark.parametrize("name, factor", [("miller_capacitance", 2.0), ("gm1", 0.5)])
+def test_factor_of_two_is_caught_by_settling_and_ugf(name, factor):
+    nominal = one_pole(10e-9)
+    wrong = replace(nominal, **{name: getattr(nominal, name) * factor})
+    settle, wrong_settle = (model.settling(half, time_step=40e-12).worst_ns for half in (nominal, wrong))
+    ugf, wrong_ugf = (model.differential_loop(half).ugf_hz for half in (nominal, wrong))
+    print(f"{name} x {factor}: {settle:.2f} ns against {wrong_settle:.2f} ns, {ugf / 1e6:.2f} MHz against "
+          f"{wrong_ugf / 1e6:.2f} MHz")
+    assert wrong_settle / settle == pytest.approx(2, rel=0.02)
+    assert wrong_ugf / ugf == pytest.approx(0.5, rel=0.01)
+
+
+def test_stage1_limit_sets_the_slew_rate():
+    # 2 uA into 2 pF: 1 V/us on each output, 2 mV/ns on v(outp, outn)
+    half = ideal_set(2e-12, limit=2e-6, gm1=1e-3)
+    times, outputs = model.simulate(half, time_step=50e-12, end=400e-9, edges=((model.RISE_TIME, 1),))
+    middle = (times > 250e-9) & (times < 300e-9)
+    slope = np.polyfit(times[middle], outputs[middle], 1)[0]
+    print(f"slew rate {slope * 1e-9 * 1e3:.4f} mV/ns")
+    assert slope == pytest.approx(2 * half.stage1_limit / half.miller_capacitance, rel=0.01)
+
+
+def test_measured_transfer_limits_like_its_table():
+    table = ((-0.2, 5e-6), (-0.01, 5e-6), (0.01, -5e-6), (0.2, -5e-6))
+    half = replace(ideal_set(1e-12, gm1=5e-4), stage1_transfer=table)
+    assert half.stage1_current(0.005) == pytest.approx(-2.5e-6)
+    assert half.stage1_current(-0.005) == pytest.approx(2.5e-6)
+    assert half.stage1_current(0.5) == pytest.approx(-5e-6)
+    assert half.stage1_current(-0.5) == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(30.2, 35.6), (35.6, 30.2)])
+def test_worse_edge_is_kept_in_either_order(rise, fall):
+    assert model.Settling(rise, fall, 0.4, -0.4).worst_ns == 35.6
+    assert model.worst(rise, fall) == model.worst(fall, rise) == 35.6
+
+
+def test_last_exit_refuses_an_output_that_never_crosses():
+    times = np.linspace(0, 10e-9, 101)
+    with pytest.raises(model.ModelError, match="never crosses"):
+        model.last_exit(times, np.full(101, 1.0), 0.5, 0, 10e-9)
+
+
+def test_last_exit_of_an_output_still_moving_is_its_last_crossing(capsys):
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    error = np.array([2.0, 0.5, 0.4, 0.6, 2.0])
+    assert model.last_exit(times, error, 1.0, 0.0, 4.0) == pytest.approx(3 + 0.4 / 1.4)
+    assert "still moves" in capsys.readouterr().err
+
+
+def test_last_exit_interpolates_between_samples():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    error = np.array([2.0, 1.5, 0.5, 0.1])
+    assert model.last_exit(times, error, 1.0, 0.0, 3.0) == pytest.approx(1.5)
+
+
+# Parameter checks
+
+@pytest.mark.parametrize("name, value", [
+    ("gm1", 0.0), ("gm1", -1e-3), ("miller_capacitance", math.nan), ("out1_conductance", math.inf),
+    ("miller_resistance", -1.0), ("feedback_resistance", 0.0),
+])
+def test_half_circuit_refuses_bad_values(name, value):
+    with pytest.raises(model.ModelError):
+        replace(one_pole(20e-9), **{name: value}).check()
+
+
+def test_half_circuit_refuses_a_garbled_transfer():
+    with pytest.raises(model.ModelError, match="rising"):
+        replace(one_pole(20e-9), stage1_transfer=((0.1, 0.0), (0.0, 0.0))).check()
+    with pytest.raises(model.ModelError, match="finite"):
+        replace(one_pole(20e-9), stage1_transfer=((0.0, 0.0), (0.1, math.nan))).check()
+
+
+def test_parameters_survive_their_file(tmp_path):
+    built = synthetic_model()
+    path = tmp_path / "parameters.json"
+    path.write_text(__import__("json").dumps(built.to_dict()))
+    loaded = model.load_parameters(path)
+    assert loaded.half == built.half
+    assert loaded.common == built.common
+    assert loaded.trim_currents == built.trim_currents
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load_parameters(tmp_path / "none.json")
+    (tmp_path / "cut.json").write_text('{"half": {}}')
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "cut.json")
+
+
+# Offset and trim
+
+def test_dac_current_gives_the_closed_loop_offset():
+    half = one_pole(20e-9)
+    # A current i into out1n is balanced by vx = i/gm1 at the input, which the gain-2 loop carries
+    # to v(outp, outn) = -6 i/gm1, so the trim search reads -2 i/gm1
+    assert model.output_offset(half, 1e-6) == pytest.approx(-2e-6 / half.gm1, rel=1e-4)
+
+
+def linear_trim(half, lsb):
+    """Trim currents whose offset steps by lsb per code."""
+    unit = model.output_offset(half, 1.0)
+    return [(code - trim.ZERO_CODE) * lsb / unit for code in trim.CODES]
+
+
+@pytest.mark.parametrize("offset, lsb, code", [
+    (5.3e-3, -1.1e-3, 21), (-5.3e-3, -1.1e-3, 11), (5.3e-3, 1.1e-3, 11), (-2.9e-3, 1.1e-3, 19),
+])
+def test_trim_search_on_the_model_finds_the_known_code(offset, lsb, code):
+    half = one_pole(20e-9)
+    trimmed = model.TrimModel(half, linear_trim(half, lsb))
+    assert trimmed.lsb == pytest.approx(lsb, rel=1e-9)
+    result = trim.search(trimmed.measure(offset))
+    assert result.code == code
+    assert result.best_offset == pytest.approx(offset + (code - 16) * lsb, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset, code", [(30e-3, 31), (-30e-3, 0), (17.0e-3, 31), (-16.4e-3, 1)])
+def test_trim_search_on_the_model_reaches_both_ends(offset, code):
+    half = one_pole(20e-9)
+    trimmed = model.TrimModel(half, linear_trim(half, -1.1e-3))
+    low, high = trimmed.range
+    assert low == pytest.approx(-16 * 1.1e-3) and high == pytest.approx(15 * 1.1e-3)
+    result = trim.search(trimmed.measure(offset))
+    assert result.code == code
+    assert (result.inside_mv < 0) == (not low <= offset <= high)
+
+
+def test_trim_table_must_be_whole():
+    half = one_pole(20e-9)
+    with pytest.raises(model.ModelError, match="32 codes"):
+        model.TrimModel(half, [0.0] * 31)
+    with pytest.raises(model.ModelError, match="finite"):
+        model.TrimModel(half, [0.0] * 31 + [math.nan])
+
+
+# Common-mode loops
+
+def synthetic_model(**common_changes):
+    """A model whose out1 is held hard, so the cmfb2 loop is one pole at the output."""
+    half = replace(one_pole(20e-9), source_resistance=50.0, miller_capacitance=1e-15, feedback_resistance=1e6,
+                   input_resistance=1e6, gm2=2e-3, output_conductance=1e-4)
+    values = dict(
+        out1_conductance=1.0, out1_capacitance=1e-12, output_conductance=1e-4, output_capacitance=10e-12,
+        cmfb1_gm=1e-4, cmfb1_pole_hz=math.inf, cmfb1_conductance=1e-4, cmfb1_capacitance=1e-14,
+        load1_gm=-1e-3, load1_pole_hz=math.inf, load1_capacitance=1e-14,
+        cmfb2_gm=5e-4, cmfb2_pole_hz=math.inf, cmfb2_conductance=5e-4, cmfb2_capacitance=1e-15,
+        load2_gm=-4e-3, load2_capacitance=1e-14, out1_error=6e-3, stage2_error=2.5e-3,
+    )
+    values.update(common_changes)
+    return model.Model(half, model.CommonMode(**values).check(), tuple(linear_trim(half, 1.1e-3)))
+
+
+def output_load(built):
+    half = built.half
+    return built.common.output_conductance + 2 / (half.feedback_resistance + half.input_resistance
+                                                  + half.source_resistance)
+
+
+def test_cmfb2_loop_is_one_pole_with_its_dc_gain():
+    built = synthetic_model()
+    common = built.common
+    capacitance = common.output_capacitance + 2 * built.half.bridge_capacitance
+    dc_gain = common.cmfb2_gm / common.cmfb2_conductance * -common.load2_gm / output_load(built)
+    crossover, margin, loop_db = model.common_mode_loop(built, 2)
+    print(f"cmfb2 loop: {loop_db:.2f} dB, {crossover / 1e6:.2f} MHz, {margin:.1f} deg")
+    assert loop_db == pytest.approx(20 * math.log10(dc_gain), abs=0.05)
+    assert crossover == pytest.approx(dc_gain * output_load(built) / (2 * math.pi * capacitance), rel=0.02)
+    assert margin == pytest.approx(90, abs=2)
+
+
+def test_cmfb1_loop_has_its_dc_gain():
+    built = synthetic_model(out1_conductance=1e-4)
+    common = built.common
+    dc_gain = common.cmfb1_gm / common.cmfb1_conductance * -common.load1_gm / common.out1_conductance
+    _, _, loop_db = model.common_mode_loop(built, 1)
+    assert loop_db == pytest.approx(20 * math.log10(dc_gain), abs=0.05)
+
+
+def test_cmfb2_pole_costs_phase():
+    built = synthetic_model()
+    crossover, margin, _ = model.common_mode_loop(built, 2)
+    slowed = replace(built, common=replace(built.common, cmfb2_pole_hz=crossover))
+    _, slowed_margin, _ = model.common_mode_loop(slowed, 2)
+    print(f"cmfb2 pole at the crossover: {margin:.1f} deg becomes {slowed_margin:.1f} deg")
+    assert slowed_margin < margin - 30
+
+
+def test_out1_error_reaches_the_output_through_the_cmfb2_loop():
+    built = synthetic_model()
+    common = built.common
+    dc_gain = common.cmfb2_gm / common.cmfb2_conductance * -common.load2_gm / output_load(built)
+    carried = -2 * built.half.gm2 / (output_load(built) * (1 + dc_gain))
+    assert model.out1_to_output(built) == pytest.approx(carried, rel=1e-3)
+    assert model.common_mode_error(built) == pytest.approx(2.5e-3 + carried * 6e-3, rel=1e-3)
+    flipped = replace(built, common=replace(common, out1_error=-6e-3))
+    assert model.common_mode_error(flipped) == pytest.approx(2.5e-3 - carried * 6e-3, rel=1e-3)
+
+
+def test_common_mode_sags_with_the_sensed_swing():
+    # Sensed current gs (vcm - start) + gs c vd^2 must stay at its zero-swing value, less the load term
+    built = synthetic_model(stage2_error=0.0, out1_error=0.0)
+    start, gs, curve = 0.6, 5e-4, 0.5
+    swings = np.arange(0, 0.81, 0.02)
+    levels = np.arange(0.1, 0.8001, 0.005)
+    table = [[gs * (level - start) + gs * curve * swing ** 2 for level in levels] for swing in swings]
+    built = replace(built, sensing=model.Sensing(tuple(swings), tuple(levels), tuple(map(tuple, table))).check())
+    common = built.common
+    slope = common.cmfb2_conductance * output_load(built) / common.load2_gm
+    for swing, level in zip((0.0, 0.2, 0.4, 0.6), model.common_mode_at_swing(built, [0.0, 0.2, 0.4, 0.6])):
+        expected = start - gs * curve * swing ** 2 / (gs - slope)
+        print(f"swing {swing:.1f} V: common mode {level:.5f} V, {expected:.5f} V expected")
+        assert level == pytest.approx(expected, abs=2e-5)
+
+
+# Noise
+
+def test_noise_is_referred_through_the_model_gain():
+    built = replace(synthetic_model(), half=one_pole(20e-9), noise_groups={"core": 4e-12, "stage2": 1e-12})
+    half = built.half
+    gain = half.gm1 / (2 * math.pi * model.NOISE_FREQUENCY * half.miller_capacitance)
+    assert model.noise_gain(half) == pytest.approx(gain, rel=1e-3)
+    total, groups = model.input_noise(built)
+    assert total == pytest.approx(math.sqrt(5e-12) / gain, rel=1e-3)
+    assert groups["core"] == pytest.approx(2e-6 / gain, rel=1e-3)
+    with pytest.raises(model.ModelError, match="no noise"):
+        model.input_noise(replace(built, noise_groups={}))
+
+
+# Block results
+
+def completed(name, returncode=0, stderr=""):
+    return model_decks.Completed(returncode, (CASES / name).read_text(), stderr)
+
+
+OP_NAMES = ("op_outp", "op_outn", "op_inp", "op_inn", "op_out1p", "op_out1n", "op_vrep", "op_vcmfb1", "op_vcmfb2")
+
+
+def test_printed_values_are_read():
+    values = model_decks.parse_printed("op", OP_NAMES, completed("op_good.log"))
+    assert values["op_out1n"] == pytest.approx(0.66148472352, abs=1e-12)
+    assert values["op_vcmfb2"] == pytest.approx(0.3553746997, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("op_missing.log", "op_vrep"), ("op_garbled.log", "no number"), ("op_nan.log", "no number"),
+    ("op_no_vector.log", "no such vector"), ("op_twice.log", "twice"), ("op_truncated.log", "no value"),
+])
+def test_garbled_printed_values_fail(name, message):
+    with pytest.raises(model_decks.DeckError, match=message):
+        model_decks.parse_printed("op", OP_NAMES, completed(name))
+
+
+def test_printed_values_fail_on_exit_code_and_stderr():
+    with pytest.raises(model_decks.DeckError, match="exited with code 1"):
+        model_decks.parse_printed("op", OP_NAMES, completed("op_good.log", returncode=1))
+    with pytest.raises(model_decks.DeckError, match="reported"):
+        model_decks.parse_printed("op", OP_NAMES, completed("op_good.log", stderr="Error: timestep too small\n"))
+
+
+def test_printed_infinity_fails():
+    done = model_decks.Completed(0, "op_outp = 1.0e+999\n", "")
+    with pytest.raises(model_decks.DeckError, match="not finite"):
+        model_decks.parse_printed("op", ("op_outp",), done)
+
+
+def test_columns_are_read():
+    scale, vectors = model_decks.parse_columns(CASES / "columns_good.txt", ("gm1", "yin"), "complex")
+    assert list(scale) == [1.0e3, 1.1e3, 1.2e3]
+    assert vectors["gm1"][1] == pytest.approx(-3.6e-4 + 3.4e-9j)
+    assert vectors["yin"][2] == pytest.approx(-4.3e-11 - 3.7e-10j)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("columns_short.txt", "columns"), ("columns_nan.txt", "not finite"), ("columns_word.txt", "not a number"),
+    ("columns_scale.txt", "scale"), ("columns_one_row.txt", "no sweep"), ("columns_none.txt", "not written"),
+])
+def test_garbled_columns_fail(name, message):
+    with pytest.raises(model_decks.DeckError, match=message):
+        model_decks.parse_columns(CASES / name, ("gm1", "yin"), "complex")
+
+
+def test_noise_groups_share_the_density_at_1_mhz():
+    groups, values = model_decks.parse_noise("noise", completed("noise_good.log"))
+    # 4e-4 V of core and 3e-4 V of stage 2 over the band share (2 uV/rtHz)^2 as 16 to 9
+    assert groups["core"] == pytest.approx(4e-12 * 16 / 25, rel=1e-9)
+    assert groups["stage2"] == pytest.approx(4e-12 * 9 / 25, rel=1e-9)
+    assert groups["network"] == 0 and groups["source"] == 0
+    assert values["inoise_1meg"] == pytest.approx(2e-8)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_short.log", "add up"), ("noise_no_group.log", "no group"), ("noise_no_total.log", "no total"),
+    ("noise_garbled.log", "no number"),
+])
+def test_garbled_noise_fails(name, message):
+    with pytest.raises(model_decks.DeckError, match=message):
+        model_decks.parse_noise("noise", completed(name))
+
+
+# Parameter fits
+
+FREQUENCIES = 1e3 * 10 ** (np.arange(130) / 20)
+
+
+def test_capacitance_is_read_from_the_returned_current():
+    omega = 2 * np.pi * FREQUENCIES
+    assert model_decks.capacitance(FREQUENCIES, -(2e-6 + 1j * omega * 390e-15)) == pytest.approx(390e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("pole", [40e6, 130e6])
+def test_single_pole_is_found(pole):
+    values = -3.6e-4 / (1 + 1j * FREQUENCIES / pole)
+    assert model_decks.single_pole(FREQUENCIES, values) == pytest.approx(pole, rel=1e-4)
+
+
+def test_single_pole_beyond_the_sweep_is_infinite():
+    assert model_decks.single_pole(FREQUENCIES, -3.6e-4 / (1 + 1j * FREQUENCIES / 1e12)) == math.inf
+
+
+def test_leading_transconductance_fails():
+    with pytest.raises(model_decks.DeckError, match="leads"):
+        model_decks.single_pole(FREQUENCIES, -3.6e-4 * (1 + 1j * FREQUENCIES / 100e6))
+
+
+@pytest.mark.parametrize("resistance", [5.3e3, 10.6e3])
+def test_miller_network_is_recovered(resistance):
+    s = 2j * np.pi * FREQUENCIES
+    admittance = s * 25e-15 + s * 0.5e-12 / (1 + s * resistance * 0.5e-12)
+    gate_drain, miller, fitted = model_decks.miller_fit(FREQUENCIES, admittance)
+    assert gate_drain == pytest.approx(25e-15, rel=1e-3)
+    assert miller == pytest.approx(0.5e-12, rel=1e-3)
+    assert fitted == pytest.approx(resistance, rel=1e-3)
+
+
+def test_odd_part_needs_a_symmetric_sweep():
+    voltages = np.linspace(-0.3, 0.3, 7)
+    currents = -1e-4 * voltages + 1e-6
+    assert model_decks.odd_part(voltages, currents) == pytest.approx(-1e-4 * voltages)
+    with pytest.raises(model_decks.DeckError, match="symmetric"):
+        model_decks.odd_part(voltages + 0.01, currents)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 2e6, 10.0])
+def test_checked_refuses_values_out_of_range(value):
+    with pytest.raises(model_decks.DeckError):
+        model_decks.checked("Rin", value, 1e3, 1e6)
+
+
+# Deck texts
+
+def decks(tmp_path):
+    return model_decks.Decks(['.include "/h/header.spice"', '.include "/n/cells.spice"'], tmp_path,
+                             ROOT / "spice" / "lory_split.spice", ROOT / "benches" / "inc" / "gain2_network.spice")
+
+
+OP = {"op_outp": 0.597, "op_outn": 0.597, "op_inp": 0.799, "op_inn": 0.799, "op_out1p": 0.6615, "op_out1n": 0.6615,
+      "op_vrep": 0.6553, "op_vcmfb1": 0.7316, "op_vcmfb2": 0.3554}
+
+
+def all_decks(tmp_path):
+    built = decks(tmp_path)
+    return {
+        "op": built.operating_point()[0], "core_ac": built.core_ac(OP)[0], "core_dc": built.core_dc(OP)[0],
+        "stage2_ac": built.stage2_ac(OP)[0], "cmfb2": built.cmfb2(OP)[0], "network_ac": built.network_ac(OP)[0],
+        "stage2_error": built.stage2_error()[0], "noise": built.noise(),
+        "step": built.step((ROOT / "benches" / "step.sp").read_text()),
+    }
+
+
+def test_every_deck_is_a_plain_single_thread_deck(tmp_path):
+    for name, text in all_decks(tmp_path).items():
+        lines = text.splitlines()
+        assert lines[0].startswith("* "), name
+        assert '.include "/h/header.spice"' in lines and '.include "/n/cells.spice"' in lines, name
+        assert lines.index('.include "/h/header.spice"') < lines.index('.include "/n/cells.spice"'), name
+        assert "set num_threads=1" in lines, name
+        assert not any(line.lower().startswith(".option") for line in lines), name
+        assert lines[-1] == ".end", name
+
+
+def test_step_deck_is_the_step_bench_with_this_run_s_cells(tmp_path):
+    bench = (ROOT / "benches" / "step.sp").read_text().splitlines()
+    deck = decks(tmp_path).step("\n".join(bench)).splitlines()
+    at = bench.index(".include spice/core.spice")
+    assert deck[:at] == bench[:at]
+    assert deck[at:at + 2] == ['.include "/h/header.spice"', '.include "/n/cells.spice"']
+    assert deck[at + 2:] == bench[at + 1:]
+
+
+def test_step_deck_without_the_core_line_fails(tmp_path):
+    with pytest.raises(model_decks.DeckError, match="core"):
+        decks(tmp_path).step("* step\n.include spice/lory_split.spice\n.end\n")
+
+
+def test_core_decks_hold_out1_at_the_operating_point(tmp_path):
+    text = all_decks(tmp_path)["core_ac"]
+    assert "vo1pb out1pb 0 dc 0.6615 ac -0.5" in text.splitlines()
+    assert "vc1c vcmfb1c 0 dc 0.7316 ac 0" in text.splitlines()
+    assert text.count(" core\n") == 5 and text.count(" bias\n") == 5
+
+
+def test_core_dc_deck_sets_each_code_before_its_op(tmp_path):
+    lines = all_decks(tmp_path)["core_dc"].splitlines()
+    at = lines.index("let trim_c31 = (i(vo1n) - i(vo1p))/2")
+    assert lines[at - 6:at] == [f"alter vtrim{bit} dc = trim_high" for bit in (4, 3, 2, 1, 0)] + ["op"]
+    assert lines.count("op") == 32
+
+
+@pytest.mark.parametrize("cells, included, kind", [
+    ("* cells\n.subckt bias a\n.ends\n", True, "schematic core"),
+    ("* cells\n.subckt core vdd vss\nX0 a b c d sg13_lv_pmos\n.ends\n", False, "extracted core"),
+    ("* cells\n.subckt core vdd vss\nxstage1 a stage1\n.ends\n.subckt stage1 a\n.ends\n", False, "schematic core"),
+])
+def test_bench_takes_the_core_from_the_netlist_when_it_has_one(tmp_path, cells, included, kind):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(cells)
+    bench = model_decks.Bench(tmp_path / "work", header, netlist, ROOT, environ={})
+    built = bench.prepare()
+    assert (f'.include "{ROOT / "spice" / "core.spice"}"' in built.includes) == included
+    assert bench.netlist_kind == kind
+
+
+# Bench on a simulator stand-in
+
+TRUTH = dict(
+    rin=15e3, rf=30e3, cnet=10e-15, cload=1.05e-12, cin=36e-15, gm1=364e-6, fold=130e6, g1=2e-6, c1=390e-15,
+    limit=21e-6, cgate=190e-15, gm2=1.88e-3, g2=98e-6, co2=70e-15, cc=0.5e-12, rz=5.3e3, cgd=25e-15,
+    c2dm=30e-15, c2cm=60e-15, g1cm=17.7e-6, c1cm=600e-15, gmc1=135e-6, pc1=80e6, gc1=146e-6, cc1=80e-15,
+    gl1=-297e-6, pl1=130e6, cl1=283e-15, gmc2=513e-6, pc2=35e6, gc2=573e-6, cc2=140e-15, gl2=-4.667e-3,
+    cl2=791e-15, lsb_current=-15e-9,
+)
+OP_VALUES = dict(OP, op_out1p=0.6615, op_out1n=0.6615, op_vrep=0.6553)
+
+
+def vector(name, frequency):
+    t = TRUTH
+    s = 2j * np.pi * frequency
+    miller = s * t["cgd"] + s * t["cc"] / (1 + s * t["rz"] * t["cc"])
+    return {
+        "gm1": -t["gm1"] / (1 + 1j * frequency / t["fold"]), "yin": -s * t["cin"], "y1": -(t["g1"] + s * t["c1"]),
+        "y1cm": -(t["g1cm"] + s * t["c1cm"]), "gmc1": t["gmc1"] / (1 + 1j * frequency / t["pc1"]),
+        "yc1": -(t["gc1"] + s * t["cc1"]), "yl1": -s * t["cl1"], "gl1": t["gl1"] / (1 + 1j * frequency / t["pl1"]),
+        "yaa": -(s * t["cgate"] + miller), "yoa": -t["gm2"] + miller, "yao": miller,
+        "yoo": -(t["g2"] + s * t["co2"] + miller), "gl2": t["gl2"] + 0 * s, "yl2": -s * t["cl2"],
+        "gmc2": t["gmc2"] / (1 + 1j * frequency / t["pc2"]), "yin2cm": -s * t["c2cm"],
+        "yc2": -(t["gc2"] + s * t["cc2"]), "yin2dm": -s * t["c2dm"],
+        "ysum": -(1 / t["rin"] + 1 / t["rf"] + s * t["cnet"]), "yrin": 1 / t["rin"] + 0 * s,
+        "yrf": 1 / t["rf"] + 0 * s, "yout": -(1 / t["rf"] + s * t["cload"]),
+    }[name]
+
+
+def sweep(words):
+    low, high, step = map(float, words)
+    return np.arange(low, high + step / 2, step)
+
+
+def printed(values):
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+
+
+def fake_ngspice(broken=None):
+    """Plays each model deck: writes the vectors that its wrdata lines ask for from TRUTH and prints what its
+    print lines ask for. broken(name, completed) may spoil one deck's result."""
+    calls = []
+
+    def runner(deck, root, environment):
+        name = Path(deck).stem.removeprefix("model_")
+        calls.append(name)
+        text = Path(deck).read_text()
+        lines = text.splitlines()
+        frequencies = 1e3 * 10 ** (np.arange(130) / 20)
+        for line in lines:
+            words = line.split()
+            if words[:1] != ["wrdata"]:
+                continue
+            path, names = words[1], words[2:]
+            if names == ["i1"]:
+                voltages = sweep(next(row.split()[2:5] for row in lines if row.startswith("dc vdiff ")))
+                current = -TRUTH["limit"] * np.tanh(TRUTH["gm1"] * voltages / 2 / TRUTH["limit"])
+                rows = [f"{v:.8e} {i:.8e}" for v, i in zip(voltages, current)]
+            elif names == ["sense"]:
+                words = next(row.split() for row in lines if row.startswith("dc vdiffd "))
+                swings, levels = sweep(words[2:5]), sweep(words[6:9])
+                rows = [f"{swing:.8e} {5e-4 * (level - 0.597) + 2.5e-4 * swing ** 2:.8e}"
+                        for level in levels for swing in swings]
+            else:
+                rows = [" ".join(f"{f:.10e} {vector(item, f).real:.10e} {vector(item, f).imag:.10e}" for item in names)
+                        for f in frequencies]
+            Path(path).write_text("\n".join(rows) + "\n")
+        if name == "op":
+            stdout = printed(OP_VALUES)
+        elif name == "core_dc":
+            stdout = printed({f"trim_c{code}": (code - 16) * TRUTH["lsb_current"] for code in trim.CODES})
+        elif name == "stage2_error":
+            stdout = printed({"stage2_cm_error": 2.57e-3, "stage2_vrep": 0.6553})
+        elif name == "noise":
+            stdout = (CASES / "noise_good.log").read_text()
+        elif name == "step":
+            stdout = printed({"settle_ns": 35.57, "settle_rise_ns": 35.57, "settle_fall_ns": 30.24})
+        else:
+            stdout = "Note: Simulation executed from .control section\n"
+        done = model_decks.Completed(0, stdout, "")
+        return broken(name, done) if broken else done
+
+    runner.calls = calls
+    return runner
+
+
+@pytest.fixture
+def environ(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n.subckt core vdd vss\nX0 a b c d sg13_lv_pmos\n.ends\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "work"),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""}
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals and name.isidentifier(), f"stdout holds a line that is not a figure: {line!r}"
+        figures[name] = float(value)
+    return figures
+
+
+def test_bench_builds_the_model_from_its_decks(environ, capsys):
+    runner = fake_ngspice()
+    assert model.main(environ, ROOT, runner) == 0
+    out, err = capsys.readouterr()
+    assert "=" not in err
+    figures = printed_figures(out)
+    assert sorted(runner.calls) == sorted(["step", "op", "core_ac", "core_dc", "stage2_ac", "cmfb2", "network_ac",
+                                           "stage2_error", "noise"])
+
+    # Every parameter comes back from its deck
+    built = model.load_parameters(Path(environ["SIGNOFF_DIR"]) / model.PARAMETER_FILE)
+    t, half, common = TRUTH, built.half, built.common
+    assert built.netlist == "extracted core" and built.corner == "tt"
+    for value, expected in ((half.input_resistance, t["rin"]), (half.feedback_resistance, t["rf"]),
+                            (half.gm1, t["gm1"]), (half.out1_conductance, t["g1"]), (half.gm2, t["gm2"]),
+                            (half.output_conductance, t["g2"]), (common.cmfb1_gm, t["gmc1"]),
+                            (common.load1_gm, t["gl1"]), (common.cmfb2_gm, t["gmc2"]), (common.load2_gm, t["gl2"]),
+                            (common.out1_conductance, t["g1cm"]), (common.cmfb2_conductance, t["gc2"])):
+        assert value == pytest.approx(expected, rel=1e-3)
+    for value, expected in ((half.input_capacitance, t["cin"]), (half.network_capacitance, t["cnet"]),
+                            (half.out1_capacitance, t["c1"] + t["cgate"]),
+                            (half.output_capacitance, t["co2"] + t["c2dm"] + t["cload"]),
+                            (half.miller_capacitance, t["cc"]), (half.gate_drain_capacitance, t["cgd"]),
+                            (half.miller_resistance, t["rz"]), (common.load2_capacitance, t["cl2"]),
+                            (common.out1_capacitance, t["c1cm"] + 2 * t["cgate"]),
+                            (common.output_capacitance, 2 * (t["co2"] + t["cload"]) + t["c2cm"])):
+        assert value == pytest.approx(expected, rel=1e-3)
+    for value, expected in ((half.fold_pole_hz, t["fold"]), (common.cmfb1_pole_hz, t["pc1"]),
+                            (common.load1_pole_hz, t["pl1"]), (common.cmfb2_pole_hz, t["pc2"])):
+        assert value == pytest.approx(expected, rel=1e-3)
+    assert half.stage1_limit == pytest.approx(t["limit"], rel=0.01)
+    assert common.out1_error == pytest.approx(0.6615 - 0.6553, abs=1e-9)
+    assert common.stage2_error == pytest.approx(2.57e-3)
+
+    # Figures: the model's own and the transistors', under names of their own
+    assert figures["settle_err_pct"] == pytest.approx(abs(figures["settle_ns"] - 35.57) / 35.57 * 100, rel=1e-4)
+    assert figures["transistor_settle_ns"] == 35.57
+    assert figures["transistor_noise_nv"] == pytest.approx(20)
+    assert figures["trim_lsb_mv"] == pytest.approx(model.output_offset(half, t["lsb_current"]) * 1e3, rel=1e-4)
+    assert figures["trim_low_mv"] < 0 < figures["trim_high_mv"]
+    assert 100e6 < figures["ugf_mhz"] * 1e6 < 140e6
+    assert figures["noise_nv"] == pytest.approx(2e-6 / model.noise_gain(half) * 1e9, rel=1e-5)
+    for name in ("settle_ns", "gain_db", "pm_deg", "pm_cm1_deg", "pm_cm2_deg", "cm_err_mv", "cm_200_mv"):
+        assert name in figures
+
+
+def spoil(deck, change):
+    def broken(name, done):
+        return change(done) if name == deck else done
+    return broken
+
+
+@pytest.mark.parametrize("case, broken", [
+    ("noise exits 1", spoil("noise", lambda done: model_decks.Completed(1, done.stdout, ""))),
+    ("op lacks a line", spoil("op", lambda done: model_decks.Completed(0, done.stdout.replace("op_vrep", "op_v"), ""))),
+    ("step reports an error", spoil("step", lambda done: model_decks.Completed(0, done.stdout,
+                                                                            "Error: timestep too small\n"))),
+    ("stage 2 garbles its file", "stage2_ac"),
+    ("core data lost", "core_ac"),
+])
+def test_bench_fails_on_a_bad_block_result(environ, capsys, case, broken):
+    if isinstance(broken, str):
+        deck = broken
+        inner = fake_ngspice()
+
+        def runner(path, root, environment):
+            done = inner(path, root, environment)
+            if Path(path).stem == f"model_{deck}":
+                data = Path(environ["SIGNOFF_DIR"]) / f"{deck}.txt"
+                if case == "core data lost":
+                    data.unlink()
+                else:
+                    text = data.read_text().splitlines()
+                    data.write_text("\n".join(text[:5] + [text[5].replace("e-", "x-", 1)] + text[6:]) + "\n")
+            return done
+    else:
+        runner = fake_ngspice(broken)
+    assert model.main(environ, ROOT, runner) == 1, case
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "Error" in err and "=" not in err
+
+
+def test_bench_fails_without_environment(environ, capsys):
+    del environ["SIGNOFF_NETLIST"]
+    runner = fake_ngspice()
+    assert model.main(environ, ROOT, runner) == 2
+    assert runner.calls == []
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_bench_fails_on_missing_cells(environ, capsys):
+    Path(environ["SIGNOFF_NETLIST"]).unlink()
+    runner = fake_ngspice()
+    assert model.main(environ, ROOT, runner) == 1
+    assert runner.calls == []
+
+
+def test_command_without_environment_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "lory_split.model"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+@pytest.mark.parametrize("name, group", [
+    ("n.xdut.xbias.xma.nsg13_lv_nmos_igs", "bias"), ("n.xdut.xcore.x12.nsg13_lv_pmos_flicker", "core"),
+    ("r.xdut.xstage2.xccn.r1_thermal", "stage2"), ("n.xnet.xrinp.nr1_body thermal noise", "network"),
+    ("rsigp_thermal", "source"), ("rsign_1overf", "source"), ("n.xdut.xcmfb2.xmsa.nsg13_lv_nmos_idid", "cmfb2"),
+    ("rtrim0_thermal", None), ("n.xother.xm1.nsg13_lv_nmos_idid", None), ("n.xdut.x9.nsg13_lv_nmos_idid", None),
+])
+def test_noise_generators_fall_into_their_groups(name, group):
+    assert model_decks.noise_group(name) == group
