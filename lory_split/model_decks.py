@@ -42,8 +42,9 @@ STAGE1_SWEEP = (-0.6, 0.6, 0.01)
 SENSING_SWINGS = (0.0, 0.8, 0.02)
 SENSING_LEVELS = (0.1, 0.8, 0.005)
 
-# Half-width noise band around 1 MHz; signoff's noise totals are integrals over it
+# ngspice gives each generator's noise only as an integral over the sweep, so the band is kept narrow
 NOISE_BAND = (0.99e6, 1.01e6)
+
 # Noise groups: instances of the amplifier and network by their path, and the deck's own source resistors
 NOISE_GROUPS = ("core", "stage2", "cmfb2", "bias", "network", "source")
 INSTANCE_NOISE = {("xdut", "xcore"): "core", ("xdut", "xstage2"): "stage2", ("xdut", "xcmfb2"): "cmfb2",
@@ -161,10 +162,8 @@ def parse_noise(name, done):
 
     # A device's own total is the root sum of its generators, so only names that are no other name's
     # prefix are summed
-    names = list(integrals)
-    leaves = [item for item in names
-              if not any(other != item and (other.startswith(item + "_") or other.startswith(item + " "))
-                         for other in names)]
+    totals = {other[:at] for other in integrals for at, letter in enumerate(other) if letter in "_ "}
+    leaves = [item for item in integrals if item not in totals]
     groups = {group: 0.0 for group in NOISE_GROUPS}
     for item in leaves:
         group = noise_group(item)
@@ -197,6 +196,10 @@ def checked(name, value, low, high):
     if not low <= value <= high:
         raise DeckError(f"{name} is {value:.4g}, outside {low:.3g} to {high:.3g}")
     return float(value)
+
+
+def resistance(conductance):
+    return 1 / conductance if conductance > 0 else math.inf
 
 
 def band(frequencies, limits):
@@ -580,6 +583,10 @@ class Bench:
         return Decks(includes, self.folder, self.root / TOP_LEVEL, self.root / NETWORK)
 
     def simulate(self, name, text):
+        # Remove what an earlier run wrote, so that a deck that writes nothing cannot pass on old data
+        for line in text.splitlines():
+            if line.startswith("wrdata "):
+                Path(line.split()[1]).unlink(missing_ok=True)
         deck = self.folder / f"model_{name}.sp"
         deck.write_text(text)
         done = self.runner(deck, self.root, self.environment)
@@ -652,8 +659,8 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     low = 0
 
     # Network
-    rin = checked("Rin", 1 / network["yrin"][low].real, 1e3, 1e6)
-    rf = checked("Rf", 1 / network["yrf"][low].real, 1e3, 1e6)
+    rin = checked("Rin", resistance(network["yrin"][low].real), 1e3, 1e6)
+    rf = checked("Rf", resistance(network["yrf"][low].real), 1e3, 1e6)
     network_capacitance = checked("network capacitance at the summing node",
                                   capacitance(frequencies, network["ysum"]), 0, 2e-12)
     load_capacitance = checked("output load capacitance", capacitance(frequencies, network["yout"]), 1e-13, 2e-11)

@@ -778,3 +778,21 @@ def test_command_without_environment_fails():
 ])
 def test_noise_generators_fall_into_their_groups(name, group):
     assert model_decks.noise_group(name) == group
+
+
+def test_bench_never_reads_an_earlier_run_s_data(environ, capsys):
+    inner = fake_ngspice()
+    folder = Path(environ["SIGNOFF_DIR"])
+
+    def runner(path, root, environment):
+        if Path(path).stem == "model_stage2_ac":
+            return model_decks.Completed(0, "", "")
+        return inner(path, root, environment)
+
+    # Leave a whole stage-2 result from an earlier run in the folder
+    assert model.main(environ, ROOT, fake_ngspice()) == 0
+    assert (folder / "stage2_ac.txt").is_file()
+    capsys.readouterr()
+    assert model.main(environ, ROOT, runner) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "stage2_ac.txt was not written" in err
