@@ -53,6 +53,11 @@ JOBS ?= 8
 crossings: netlist
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
+# Model records at the locked corners, written to doc/records.rst with their pictures
+.PHONY: records
+records: netlist layout
+	$(PYTHON) tools/records.py --jobs $(JOBS)
+
 test:
 	$(PYTHON) -m pytest -q tests
 
