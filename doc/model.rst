@@ -1,0 +1,437 @@
+Amplifier model
+===============
+
+The Python model in ``lory_split/model.py`` describes Lory-split by the nodal equations of a
+differential half circuit and of the two common-mode loops. Every value in those equations comes
+from small block simulations that the ``model`` bench runs at the same corner, through signoff's
+own models and cells. The bench then simulates the transistor step in the same run and prints the
+two settling times side by side.
+
+Run the bench at one corner with:
+
+.. code-block:: console
+
+   make netlist layout
+   signoff sim signoff/lory_split.toml model --corner tt --out build/m_tt
+
+The run folder (``build/m_tt/spec/model/tt``) keeps every deck, its log and its data, and the
+model's parameters in ``model_parameters.json``. A run takes about two minutes at tt and uses two
+cores while the transistor step runs beside the block decks. ``make records JOBS=1`` runs the
+bench at every locked corner, one corner at a time, and writes :doc:`records`.
+
+The bench prints these figures, with the model's own under plain names and the transistors' under
+names that begin with ``transistor_``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - settle_err_pct
+     - %
+     - \|settle_ns - transistor_settle_ns\| / transistor_settle_ns, for the row model_agreement
+   * - settle_ns
+     - ns
+     - model's 0.1 % settling of the 800 mV step, worse edge (row model_settling)
+   * - gain_db, ugf_mhz, pm_deg, fc_mhz
+     - dB, MHz, deg, MHz
+     - model's open-loop gain at 1 kHz, its unity crossing (row model_ugf), and the margin and
+       crossover of its loop gain
+   * - pm_cm1_deg, fc_cm1_mhz, pm_cm2_deg, fc_cm2_mhz
+     - deg, MHz
+     - margin and crossover of each common-mode loop
+   * - cm_err_mv, cm_200_mv
+     - mV
+     - output common mode less vref at zero input, and at +/-200 mV per side
+   * - noise_nv, noise_GROUP_nv
+     - nV/rtHz
+     - input noise at 1 MHz, in total and by block
+   * - trim_lsb_mv, trim_low_mv, trim_high_mv
+     - mV
+     - trim step per code and the offsets that codes 0 and 31 cancel
+   * - transistor_settle_ns, transistor_settle_rise_ns, transistor_settle_fall_ns
+     - ns
+     - the transistor step, as ``benches/step.sp`` prints it
+   * - transistor_noise_nv
+     - nV/rtHz
+     - the transistors' input noise at 1 MHz from the noise deck
+
+Differential half circuit
+-------------------------
+
+The half circuit has three nodes and the inner node z of the Miller network. x is the amplifier
+input (inp), a is the first-stage output that drives this side's output (out1n for outp), and o is
+the output (outp). The gain-2 network's Rf returns from x to the other side's output, which is -vo
+in the half circuit. The equations are::
+
+    (Cin + Cnet) dvx/dt = (vs - vx) / (Rin + Rs) - (vx + vo) / Rf
+
+    C1 dva/dt + Cgd d(va - vo)/dt = i1 - G1 va - (va - vz) / Rz
+
+    C2 dvo/dt + Cgd d(vo - va)/dt = -gm2 va - G2 vo + (va - vz) / Rz - (vo + vx) / Rf
+
+    Cc d(vz - vo)/dt = (va - vz) / Rz
+
+    (1 / 2 pi f_fold) di1/dt = I1(vx) - i1
+
+vs is half the differential source, Rs its 50 ohm. I1(vx) is the stage-1 current into a at an input
+of vx, read from a DC sweep of the core, so it carries the large-signal limit of the first stage
+(about 21 uA at every corner, close to the 20 uA of each out1 sink). Its slope at zero is -gm1. The
+fold nodes add a pole at f_fold to the stage-1 current. C1 holds the core's out1 capacitance and
+the stage-2 gate, C2 the stage-2 drain, the cmfb2 inputs and the load capacitor. The second pole
+and the Rz zero follow from these equations and are not entered apart.
+
+The open-loop gain is v(o)/v(x) with the loop broken between the network and the amplifier input,
+as ``loop_dm`` breaks it, and the UGF is its unity crossing. The loop gain comes from Tian's double
+injection at the same break, solved on the model's own equations and combined as ``loop_dm``
+combines it, and the phase margin is read at its crossover.
+
+The step is the source of ``benches/step.sp``: 400 mV differential, 1 ns edges at 100 ns and
+400 ns. The model integrates its equations in 20 ps steps, with the linear part propagated exactly
+by its matrix exponential and the stage-1 current beyond its linear part added at each step. The
+settling is measured as the step bench measures it: the final value is the mean of the last 50 ns
+of each plateau, and the settling time is the last crossing of 0.8 mV (0.1 % of the 800 mV output
+step) after each edge, the worse edge of the two. An output that still moves at the end of a
+plateau gives its last crossing there, as it does in the step bench.
+
+Common-mode loops
+-----------------
+
+For the common mode the two sides are joined. Node a is out1, o the outputs, c1 the cmfb1 output
+(vcmfb1) and c2 the cmfb2 output (vcmfb2). The equations, at a frequency, are::
+
+    Y1cm va + 2 Ym (va - vo)                  = gL1(s) vc1
+    Yocm vo + 2 Ym (vo - va) + Ynet vo        = -2 gm2 va + gL2 vc2
+    (Gc1 + s Cc1 + s CL1) vc1                 = gmc1(s) va
+    (Gc2 + s Cc2 + s CL2) vc2                 = gmc2(s) vo
+
+Ym is the Miller network with Cgd, Y1cm and Yocm the common-mode admittances of out1 and the
+outputs, Ynet the network's Rf and Rin in series to the source, gmc1 and gmc2 the split pairs'
+transconductances into their output nodes, each with its own pole, gL1 and gL2 the controlled
+loads, and CL1 and CL2 their gate capacitances. Each loop is broken at its output pin (vcmfb1
+against the stage-1 load gates, vcmfb2 against the stage-2 load gates) and solved by Tian's double
+injection, as ``loop_cm1`` and ``loop_cm2`` break it.
+
+The output common-mode error at zero input is a chain. The first loop leaves out1 at an error
+Eout1 against vrep, read from the operating point of the whole amplifier. Stage 2 and the cmfb2
+loop carry it to the output with a gain S, the DC value of v(o)/v(a) with a forced. The stage-2
+loop adds its own error E2, the output common mode of bias, stage2, cmfb2 and the network with out1
+held at vrep::
+
+    cm_err = E2 + S Eout1,    S = -2 gm2 / (Go (1 + T2))
+
+where Go is the output common-mode conductance and T2 the DC gain of the cmfb2 loop. At tt E2 is
+2.6 mV, Eout1 is 6.2 mV and S is -0.85, so the chain gives -2.7 mV.
+
+The split pair of cmfb2 senses a cosh-weighted mean of the outputs, so the output common mode sags
+at large swing. The model reads the pair's current into the held vcmfb2 node from a DC sweep of
+cmfb2 over differential swing (0 V to 0.8 V) and common mode (0.1 V to 0.8 V), and finds the common
+mode at which that current equals its zero-swing value, less the current that the stage-2 loads
+need at the new level. The model holds the stage-2 loads in saturation, so its curve is the
+sensing alone once the lower output falls within about 0.15 V of ground.
+
+Offset, trim and noise
+----------------------
+
+The core deck measures the out1 current difference at each of the 32 trim codes with out1 held and
+zero input. The model turns each code's current into an output offset by its own DC solution of
+the half circuit in the gain-2 loop, read as (v(outp) - v(outn))/3 like the trim search reads it.
+``TrimModel`` gives the offset against code for ``lory_split/trim.py``'s ``search``, so the search
+runs on the model as it runs on the transistors.
+
+The noise deck is the circuit of the noise bench. It reads every noise generator's integral over a
+band of 0.99 MHz to 1.01 MHz, groups them by block (core, stage2, cmfb2, bias, network and the 50
+ohm source resistors) and scales the groups to the output density at 1 MHz. The core gives nearly
+all of it (21.77 nV/rtHz of 21.77 at tt), and stage 2 the next most (0.24 nV/rtHz). The model
+refers each group to the input through its own gain at 1 MHz, with the inputs driven and each
+output loaded by Rf, Rin and the source resistance in series, as the noise bench holds the
+amplifier.
+
+Where each parameter comes from
+-------------------------------
+
+Every block deck instantiates the cells themselves (``xbias``, ``xcore``, ``xstage2``,
+``xcmfb2``) wired as in ``spice/lory_split.spice``, each copy with its own bias, and holds the node
+that it measures at with a source at the operating point of the whole amplifier in the gain-2 loop
+(deck ``op``). With out1 held at its operating point, cmfb1 sees what it sees in the amplifier, so
+the core sits at its own operating point. No deck reads a device inside the core. A current is the
+current that the block returns into the held node, an admittance is that current per volt of AC
+drive, and a capacitance is -Im(Y)/w fitted from 1 MHz to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - Drive and held nodes
+     - Read as
+   * - Rin, Rf
+     - ``network_ac``
+     - sump driven, the other pins held
+     - 1/Re of the current into sigp and outn at 1 kHz
+   * - Cnet, load capacitance
+     - ``network_ac``
+     - sump driven, or outp driven
+     - capacitance at the driven pin
+   * - Cin, gm1, f_fold
+     - ``core_ac``, copy a
+     - inputs driven differentially, out1 held
+     - input capacitance, the out1n less out1p current at 1 kHz, and a one-pole fit where the
+       lag lies between 3 and 60 degrees
+   * - I1(vx)
+     - ``core_dc``
+     - differential input swept over +/-0.6 V, out1 held
+     - odd part of half the out1n less out1p current
+   * - G1, core part of C1
+     - ``core_ac``, copy b
+     - out1 driven differentially
+     - conductance at 1 kHz and capacitance
+   * - stage-2 gate part of C1, gm2, G2, stage-2 part of C2
+     - ``stage2_ac``, copies a and b
+     - out1 or the outputs driven differentially, the others and vcmfb2 held
+     - gate and drain capacitance with the bridge removed, and the outp current per out1n volt
+       less the bridge
+   * - Cc, Rz, Cgd
+     - ``stage2_ac``, copy b
+     - outputs driven, out1 held
+     - fit of jw Cgd + jw Cc / (1 + jw Rz Cc) to the current into out1, 1 MHz to 1 GHz
+   * - cmfb2 part of C2 and Yocm
+     - ``cmfb2``, copies a and c
+     - outputs driven in common or differential mode, vcmfb2 held
+     - conductance and capacitance at the outputs
+   * - Y1cm, gmc1 and its pole
+     - ``core_ac``, copy c
+     - out1 driven in common mode, vcmfb1 and the load gates (vload1) held apart
+     - out1 admittance and the current into vcmfb1
+   * - Gc1, Cc1
+     - ``core_ac``, copy d
+     - vcmfb1 driven
+     - admittance of vcmfb1
+   * - gL1 and its pole, CL1
+     - ``core_ac``, copy e
+     - vload1 driven
+     - current into out1 and admittance of vload1
+   * - gmc2 and its pole, Gc2, Cc2
+     - ``cmfb2``, copies a and b
+     - outputs in common mode, or vcmfb2 driven
+     - current into vcmfb2 and its admittance
+   * - gL2, CL2
+     - ``stage2_ac``, copy c
+     - vcmfb2 driven, out1 and outputs held
+     - current into the outputs and admittance of vcmfb2
+   * - Eout1
+     - ``op``
+     - whole amplifier, zero input
+     - (xdut.out1p + xdut.out1n)/2 - xdut.vrep
+   * - E2
+     - ``stage2_error``
+     - bias, stage2, cmfb2 and network, out1 tied to vrep
+     - output common mode less vref
+   * - trim currents
+     - ``core_dc``
+     - 32 codes, out1 held, zero input
+     - half the out1n less out1p current
+   * - sensing table
+     - ``cmfb2``, copy d
+     - DC sweep of swing and common mode, vcmfb2 held
+     - current into vcmfb2
+   * - noise groups
+     - ``noise``
+     - the noise bench's circuit
+     - generator integrals by block, scaled to the density at 1 MHz
+
+The bench checks every value it reads: a missing, doubled or garbled line, a value that is not a
+finite number, an ngspice error line or a nonzero exit stops the bench with the reason on stderr,
+and so does a parameter outside a wide plausible range, a sign that contradicts the circuit (for
+example a stage-1 transconductance that raises out1n with inp) or a stage-1 transfer whose slope at
+zero lies more than 20 % from gm1.
+
+Model against transistors
+-------------------------
+
+The table gives each figure as model / transistors at the five locked corners. The model's
+figures come from the ``make records`` runs (``signoff sim signoff/lory_split.toml model --corner
+CORNER --samples 0``). The transistor step is the one that each of those runs simulates, with the
+deck and measure of ``benches/step.sp``. The other transistor figures come from runs of
+``signoff sim signoff/lory_split.toml BENCH --corner CORNER --samples 0`` of the benches named in
+the table. signoff simulates the core from its extracted layout because the configuration gives
+the core its ``layout`` key, and every one of these runs closed with "Schematic of bias, stage2,
+cmfb2", so each figure is on the extracted core with bias, stage2 and cmfb2 as schematics. At tt
+the model bench's transistor step gives 35.57 ns, exactly what ``signoff sim
+signoff/lory_split.toml step --corner tt`` prints.
+
+.. list-table:: Model / transistors, extracted core
+   :header-rows: 1
+
+   * - Figure (transistor bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - 0.1 % settling, ns (model)
+     - 35.67 / 35.57
+     - 39.54 / 34.20
+     - 48.04 / 46.02
+     - 32.13 / 30.54
+     - 27.90 / 27.11
+   * - settle_err_pct, % (model)
+     - 0.28
+     - 15.6
+     - 4.37
+     - 5.20
+     - 2.92
+   * - DC gain, dB (loop_dm)
+     - 69.22 / 69.22
+     - 69.08 / 69.08
+     - 67.43 / 67.42
+     - 67.59 / 65.90
+     - 69.95 / 69.94
+   * - UGF, MHz (loop_dm)
+     - 117.3 / 120.2
+     - 143.2 / 145.6
+     - 92.7 / 94.7
+     - 93.9 / 96.4
+     - 145.4 / 149.5
+   * - loop crossover, MHz (loop_dm)
+     - 35.4 / 35.5
+     - 43.8 / 43.8
+     - 25.6 / 25.6
+     - 30.6 / 30.6
+     - 48.2 / 48.5
+   * - phase margin, deg (loop_dm)
+     - 74.9 / 73.8
+     - 77.8 / 76.4
+     - 79.3 / 78.5
+     - 72.0 / 71.1
+     - 69.3 / 67.9
+   * - cmfb1 margin, deg (loop_cm1)
+     - 66.0 / 63.1
+     - 72.0 / 69.3
+     - 72.1 / 69.4
+     - 62.7 / 60.0
+     - 58.6 / 55.3
+   * - cmfb1 crossover, MHz (loop_cm1)
+     - 14.4 / 14.4
+     - 15.6 / 15.7
+     - 10.2 / 10.2
+     - 12.9 / 12.9
+     - 20.5 / 20.5
+   * - cmfb2 margin, deg (loop_cm2)
+     - 87.0 / 83.3
+     - 91.9 / 87.5
+     - 92.2 / 89.0
+     - 83.2 / 80.0
+     - 82.6 / 78.2
+   * - cmfb2 crossover, MHz (loop_cm2)
+     - 29.2 / 29.5
+     - 37.3 / 38.3
+     - 20.9 / 21.1
+     - 23.7 / 23.6
+     - 39.7 / 40.0
+   * - output common-mode error at zero input, mV (closed_loop)
+     - -2.69 / -2.78
+     - 3.67 / 3.65
+     - 3.04 / 2.99
+     - -3.82 / -3.99
+     - -5.10 / -5.17
+   * - output common mode at +/-200 mV per side, mV (closed_loop)
+     - -163.2 / -163.5
+     - -161.9 / -162.8
+     - -147.5 / -148.4
+     - -156.8 / -156.5
+     - -173.7 / -173.6
+   * - input noise at 1 MHz, nV/rtHz (noise)
+     - 21.77 / 21.78
+     - 18.28 / 18.29
+     - 27.17 / 27.18
+     - 26.06 / 26.10
+     - 17.37 / 17.38
+   * - trim LSB, mV (dac)
+     - 1.203 / 1.208
+     - 1.341 / 1.350
+     - 1.288 / 1.292
+     - 1.136 / 1.139
+     - 1.118 / 1.123
+   * - smaller trim range, mV (dac)
+     - 18.04 / 18.11
+     - 20.12 / 20.25
+     - 19.32 / 19.38
+     - 17.04 / 17.08
+     - 16.77 / 16.84
+
+On the schematic core (``signoff sim signoff/lory_split.toml model --corner tt --schematic``)
+the model settles in 39.68 ns against 38.18 ns for the transistors (3.9 %), with a UGF of
+144.8 MHz and a margin of 84.9 degrees.
+
+The row model_agreement binds at tt, where it is met with 0.28 %. At ss_cold the model is 15.6 %
+slow. The small-signal figures agree within a few percent, except the DC gain at ff_hot, which the
+model gives 1.7 dB high, and the common-mode margins, which it gives 3 to 4 degrees high. The
+common-mode error, the common-mode sag, the noise and the trim range agree closely. The settling
+figures agree less well than the small-signal ones because the transistors' large-signal behaviour
+differs from the model's, as follows.
+
+A transistor step of 50 mV at the output (the step deck with the source step and band scaled by
+1/16, run by hand outside the bench) settles in 30.2 ns at tt and 34.2 ns at ss_cold, against the
+model's 32.4 ns and 34.1 ns, so the model's linear settling holds within 7 %. The model adds a slew
+interval to a large step (3.3 ns at tt and 5.5 ns at ss_cold between 50 mV and 800 mV, see
+:doc:`records`), while the transistors' falling edge takes no longer at 800 mV than at 50 mV. A
+transistor step at tt with its waveforms saved (run by hand) shows why the rising edge does: the
+output common mode is 163 mV low at the start (the split-pair sag at +/-200 mV per side), rises by
+about 100 mV while the outputs cross, and falls back within 20 ns, and out1 moves with it. The
+differential output reaches its final value about 16 ns after the edge, rings by up to 7 mV while
+the common mode settles, and last leaves the 0.8 mV band at 35.6 ns. The model's output approaches
+the band without ringing, on its closed-loop time constant of about 4.5 ns, and enters it for good
+at 35.7 ns, so the two times agree at tt although the waveforms do not. The model leaves out the
+coupling of the common-mode excursion into the differential output at large swing, because its
+half circuit has no common mode.
+
+Limits of the model
+-------------------
+
+- The half circuit is linear apart from the stage-1 transfer. Stage 2 is linear, and its
+  common-mode admittances are taken equal to its differential ones, since its only cross-coupled
+  devices, the start-up devices, are off.
+- The common mode of the input does not reach out1 in the model. The cascoded tail rejects it.
+- gL2 has no pole. Its lag is about 4 degrees at 180 MHz in the stage-2 deck.
+- The sensing curve holds the stage-2 loads in saturation (see above).
+- The step is measured with the step bench's window, so a step that has not settled by the end of
+  a plateau reads as its last crossing there.
+
+Planted fault
+-------------
+
+``tests/faults/cc_decade.patch`` draws each Cc at w = 182.6 um instead of 18.26 um, a slipped
+decimal point. The model bench at tt on a copy with the patch built (``python3 xschem/draw.py
+xschem/src/stage2.cir && make netlist``) reads:
+
+.. list-table:: Model bench at tt, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - Without the fault
+     - With the fault
+   * - settle_ns (model)
+     - 35.67
+     - 278.85
+   * - transistor_settle_ns
+     - 35.57
+     - 278.15
+   * - ugf_mhz (model)
+     - 117.3
+     - 136.0
+   * - fc_mhz (model)
+     - 35.4
+     - 4.21
+   * - pm_deg (model)
+     - 74.9
+     - 117.5
+
+The row model_settling (the model's settling, at most 120 ns) catches the fault. The row model_ugf
+does not: ``loop_dm`` on the same copy reads 139.0 MHz, so the transistors agree with the model.
+Above the Miller zero, which the fault moves from 60 MHz to 6.1 MHz, Cc is a short and the gain
+rests on the plateau that Rz sets, about gm1 Rz (1.9, or 4.3 dB), so the unity crossing stays near
+the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 35.4 MHz to
+4.2 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
+``signoff/pending``, and cc_decade_settling aims the same patch at model_settling.

@@ -65,7 +65,7 @@ bias, stage2 and cmfb2 are simulated as schematics; the core is its extracted la
 | trim_range | 12.72 | ff_cold sample 5 of 10 | at least 0 | mV | trim |
 | trim_residual | 0.660 | ss_cold sample 5 of 10 | at most 1 | mV | trim |
 | trim_span | 16.84 | ff_cold | at least 15 | mV | dac |
-| model_agreement | not built | | at most 15 | % | model |
+| model_agreement | 0.28 | tt, from `signoff sim` (see below) | at most 15 | % | model |
 | hd3 (stretch) | -71.4 | ff_hot | at most -60 | dBc | hd3 |
 | noise (stretch, schematic) | 27.2 | ss_hot | at most 20 | nV/rtHz | noise |
 
@@ -77,6 +77,15 @@ The project adds rows of its own:
 | cm_mismatch | 13.67 | ss_hot sample 8 of 10 | at most 15 | mV | closed_loop |
 | cm_sigma | 5.00 | ss_hot, sigma of 30 samples | at most 3 | mV | closed_loop |
 | cancellation | 0.665 | ff_cold sample 7 of 10 | at most 0.75 | | cancel |
+| model_ugf | 117.3 | tt, from `signoff sim` | at least 50 | MHz | model |
+| model_settling | 35.67 | tt, from `signoff sim` | at most 120 | ns | model |
+
+The model rows were added after that run. Their figures are from `signoff sim
+signoff/lory_split.toml model --corner tt` on the extracted core, and `doc/model.rst` compares the
+model with the transistors at every locked corner. The model's settling is 35.67 ns at tt against
+35.57 ns for the transistor step. The planted fault `cc_decade` (each Cc ten times too large) is
+caught by model_settling but not by model_ugf, and stays on the pending list as a listed miss
+(see `doc/model.rst`).
 
 `make crossings` runs the shortest bench of each block at the fifteen crossings of the
 ranges that the locked corners leave out (slow and cold at 1.32 V, fast and typical at hot,
@@ -177,6 +186,15 @@ be made. `JOBS` sets how many runs go at a time (at most 8):
 make crossings JOBS=3
 ```
 
+Run the Python model's bench at every locked corner and write its records (common mode against
+swing, settling against step size, the trim search over 10,000 offsets and the model against the
+transistors) to `doc/records.rst` with four pictures. Each run takes two cores for part of its
+two to three minutes:
+
+```
+make records JOBS=1
+```
+
 `make netlist` netlists the xschem leaves into `build/netlist/` and joins the core's netlist,
 and `make signoff` runs the whole sign-off. You also need Magic for the core layout:
 
@@ -201,11 +219,12 @@ picture from a clean tree.
 | `layout/core.tcl` | the core layout script and its device table |
 | `benches/` | ngspice decks of every bench, the gain-2 network and drive, and the loop breaks |
 | `lory_split/trim.py` | the trim search, run by signoff as a command bench |
+| `lory_split/model.py`, `lory_split/model_decks.py` | the Python model and its block decks, run by signoff as the command bench `model` |
 | `lory_split/layout_rules.py` | the LU.b and wide-metal spacing measure on the core's GDS (`make rules`) |
 | `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `tools/` | device tables, the typical-corner table and the crossings runs |
-| `doc/` | design review, design notes, device tables, the crossings record and the core layout picture |
+| `tools/` | device tables, the typical-corner table, the crossings runs and the model records |
+| `doc/` | design review, design notes, device tables, the model, the crossings and model records and the core layout picture |
 
 The split-pair common-mode feedback and the loop-breaking method follow the course
 "Analog Circuits and Systems through SPICE Simulation" (Indian Institute of Technology
