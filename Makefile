@@ -7,7 +7,7 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots
+	datasheet-rows datasheet-balance datasheet-plots records
 
 all: netlist
 
@@ -59,6 +59,10 @@ datasheet-balance: netlist
 
 datasheet-plots: netlist layout
 	$(PYTHON) tools/datasheet.py plots --jobs $(JOBS)
+
+# Model records at the locked corners, written to doc/records.rst with their pictures
+records: netlist layout
+	$(PYTHON) tools/records.py --jobs $(JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -31,6 +31,17 @@ meas tran exit_rise when err_rise=0.8m cross=last from=100n to=400n
 meas tran exit_fall when err_fall=0.8m cross=last from=400n to=700n
 let settle_rise_ns = (exit_rise - 100n)*1e9
 let settle_fall_ns = (exit_fall - 400n)*1e9
+
+* An output that still moves by more than the band over its final window has not settled on its
+* plateau, and its final value is wrong, so that edge is given the whole plateau (300 ns)
+meas tran drift_rise pp vod from=350n to=400n
+meas tran drift_fall pp vod from=650n to=700n
+if drift_rise > 0.8m
+  let settle_rise_ns = 300
+end
+if drift_fall > 0.8m
+  let settle_fall_ns = 300
+end
 let settle_ns = settle_rise_ns
 if settle_fall_ns > settle_ns
   let settle_ns = settle_fall_ns

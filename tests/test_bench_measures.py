@@ -138,6 +138,17 @@ def test_step_settling(tmp_path, tau_rise, tau_fall):
     assert figures["settle_ns"] == pytest.approx(settling_ns(max(tau_rise, tau_fall)), rel=0.01)
 
 
+@pytest.mark.parametrize("tau_rise, tau_fall, rise_ns, fall_ns", [(80e-9, 12e-9, 300, None),
+                                                                  (12e-9, 80e-9, None, 300)])
+def test_step_still_moving_on_its_plateau(tmp_path, tau_rise, tau_fall, rise_ns, fall_ns):
+    # 250 ns after the edge a time constant of 80 ns leaves 35 mV still to go, so that edge gets the whole plateau
+    figures = run_bench(tmp_path, "step", "step", {"tau_rise": tau_rise, "tau_fall": tau_fall}).figures
+
+    assert figures["settle_rise_ns"] == pytest.approx(rise_ns or settling_ns(tau_rise), rel=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx(fall_ns or settling_ns(tau_fall), rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(300, rel=0.01)
+
+
 def test_step_stuck_output(tmp_path):
     run = simulate(tmp_path, deck("step", "step_stuck"))
     assert_voided(run, "settle_ns")
