@@ -293,3 +293,24 @@ contributors: the tail reference (XMT0, XMPe0), the cmfb1 mirror (XMNm, XMDs), t
 diode (XMNd) and the replica. The ``cm_sigma`` row stays open. Every sample still meets
 the function limit: the worst of 10 samples at each corner is 13.7 mV (``cm_mismatch``,
 extracted core).
+
+Model fault and the model's unity crossing
+------------------------------------------
+
+The ``cc_decade`` patch draws each Cc ten times too large (w = 182.6 um for 18.26 um). It was
+aimed at ``model_ugf``, but the model's unity crossing rises instead, from 117.3 MHz to
+136.0 MHz at tt (``loop_dm`` reads 139.0 MHz with the fault, extracted core). With ten times
+the Cc the Miller zero falls from 60 MHz to 6 MHz, and above it the gain rests on the
+plateau that Rz sets (gm1 Rz is about 1.9), so the crossing stays above 50 MHz. The slip shows
+in settling instead: the model settles in 279 ns and the transistors in 278 ns. The row
+``model_settling`` (the model's own settling, at most 120 ns at tt) and the entry
+``cc_decade_settling`` catch it. ``cc_decade`` stays as a listed miss in ``signoff/pending``.
+
+Step measured on a moving plateau
+---------------------------------
+
+The step bench takes each final value as the mean of the last 50 ns of its 300 ns plateau.
+Under ``cc_decade`` the output was still moving there, 13 mV short of where it ends up, so the
+final value was wrong and the settling figure was read against it. The bench and the model now give an edge
+the whole plateau (300 ns) when the output moves by more than the 0.8 mV band within the
+window, and bench and model tests cover a first-order edge of 80 ns.

@@ -203,16 +203,38 @@ step bench, extracted core.
 
 ![Step](step.png)
 
+The split pair of ``cmfb2`` senses a cosh-weighted mean of the outputs, so the output common
+mode sags as the swing grows, by about 160 mV at 200 mV per side (800 mV differential) at tt. The
+curve comes from the Python model, whose cmfb2 sensing table is a DC block sweep that the model
+bench runs at each corner on the extracted core (`make records`, [records.rst](records.rst)). At
+200 mV per side the model's sag is within 1 mV of the transistors' closed_loop figure
+(cm_p200_mv) at every corner ([model.rst](model.rst)).
+
+![Output common mode against swing](records_common_mode.png)
+
 Input offset against trim code at the five corners with no mismatch, extracted core, from the
 plot_trim deck that `tools/datasheet.py` writes (the amplifier in the gain-2 network at zero
 input, the offset being the differential output over the noise gain of 3).
 
 ![Offset against trim code](trim.png)
 
+The trim search of the trim bench, run on the model's offset against code over 10,000 offsets
+drawn across 1.25 times the trim range at each corner, trims every offset inside the range to
+within 1 mV, with a worst residual of 0.67 mV at ss_cold (`make records`, model bench,
+extracted core).
+
 Input-referred noise density at tt and ss_hot, from a copy of the noise bench on the schematic,
 as the specification holds noise.
 
 ![Input noise](noise.png)
+
+The model's 0.1 % settling of the 800 mV step against the transistor step that the same model
+bench runs, at the five corners on the extracted core. The row model_agreement (at most 15 %)
+binds at tt, where the two differ by 0.3 %. At ss_cold they differ by 15.6 %, because the
+model's half circuit leaves out the output common-mode swing that follows a large step
+([model.rst](model.rst)).
+
+![Model against transistors](records_agreement.png)
 
 ## Mismatch and crossings
 
