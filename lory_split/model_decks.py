@@ -3,8 +3,6 @@
 import math
 import os
 import re
-import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +16,6 @@ CORE = Path("spice/core.spice")
 NETWORK = Path("benches/inc/gain2_network.spice")
 STEP = Path("benches/step.sp")
 STEP_CORE_LINE = ".include spice/core.spice"
-NGSPICE_MINUTES = 20
 CORE_DEFINITION = re.compile(r"^\s*\.subckt\s+core\s", re.IGNORECASE | re.MULTILINE)
 STAGE1_DEFINITION = re.compile(r"^\s*\.subckt\s+stage1\s", re.IGNORECASE | re.MULTILINE)
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -55,22 +52,11 @@ class DeckError(Exception):
     pass
 
 
-@dataclass
-class Completed:
-    returncode: int
-    stdout: str
-    stderr: str
+Completed = trim.Completed
 
 
 def run_ngspice(deck, root, environment):
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=root, env=environment, capture_output=True, text=True,
-                              errors="replace", stdin=subprocess.DEVNULL, timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError:
-        raise DeckError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"ngspice had not finished after {NGSPICE_MINUTES} minutes") from None
-    return Completed(done.returncode, done.stdout, done.stderr)
+    return trim.run_ngspice(deck, root, environment, error=DeckError)
 
 
 # Reading results

@@ -130,14 +130,14 @@ class Completed:
     stderr: str
 
 
-def run_ngspice(deck, root, environment):
+def run_ngspice(deck, root, environment, error=TrimError):
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=root, env=environment, capture_output=True, text=True,
                               errors="replace", stdin=subprocess.DEVNULL, timeout=NGSPICE_MINUTES * 60)
     except FileNotFoundError:
-        raise TrimError("ngspice is not installed") from None
+        raise error("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise TrimError(f"ngspice had not finished after {NGSPICE_MINUTES} minutes") from None
+        raise error(f"ngspice had not finished after {NGSPICE_MINUTES} minutes") from None
     return Completed(done.returncode, done.stdout, done.stderr)
 
 

@@ -5,7 +5,6 @@ import argparse
 import contextlib
 import io
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -67,22 +66,11 @@ class Record:
 # Running sim
 
 def run_sim(corner, config=CONFIG, out=OUT):
-    folder = out / f"model_{corner}"
-    command = ["signoff", "sim", str(config), "model", "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(folder)]
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace",
-                              stdin=subprocess.DEVNULL, timeout=RUN_MINUTES * 60)
-    except FileNotFoundError:
-        return 127, "", "signoff is not installed", False
-    except subprocess.TimeoutExpired as expired:
-        text = expired.stdout.decode(errors="replace") if isinstance(expired.stdout, bytes) else expired.stdout
-        return None, text or "", "", True
-    return done.returncode, done.stdout, done.stderr, False
+    return crossings.run_sim("model", corner, config, out)
 
 
 def parameter_file(corner, out=OUT):
-    return ROOT / out / f"model_{corner}" / "spec" / "model" / corner / model.PARAMETER_FILE
+    return ROOT / out / "model" / corner / "spec" / "model" / corner / model.PARAMETER_FILE
 
 
 def run_one(corner, runner, out=OUT):
