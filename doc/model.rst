@@ -396,15 +396,17 @@ Limits of the model
 - The common mode of the input does not reach out1 in the model. The cascoded tail rejects it.
 - gL2 has no pole. Its lag is about 4 degrees at 180 MHz in the stage-2 deck.
 - The sensing curve holds the stage-2 loads in saturation (see above).
-- The step is measured with the step bench's window, so a step that has not settled by the end of
-  a plateau reads as its last crossing there.
+- The step is measured as the step bench measures it, so an edge whose output still moves by more
+  than the band in the last 50 ns of its plateau reads as the whole plateau (300 ns).
 
 Planted fault
 -------------
 
 ``tests/faults/cc_decade.patch`` draws each Cc at w = 182.6 um instead of 18.26 um, a slipped
-decimal point. The model bench at tt on a copy with the patch built (``python3 xschem/draw.py
-xschem/src/stage2.cir && make netlist``) reads:
+decimal point. The model bench at tt on a copy with the patch built (``make netlist``) read as
+follows, before the step measure gave an edge that still moves at the end of its plateau the
+whole plateau. With that rule both settling figures read 300 ns under the fault (the faults
+check of ``signoff run signoff/lory_split.toml``).
 
 .. list-table:: Model bench at tt, extracted core
    :header-rows: 1
