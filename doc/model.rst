@@ -403,7 +403,7 @@ Planted fault
 -------------
 
 ``tests/faults/cc_decade.patch`` draws each Cc at w = 182.6 um instead of 18.26 um, a slipped
-decimal point. The model bench at tt on a copy with the patch built (``make netlist``) read as
+decimal point. The model bench at tt on a copy with the patch applied and built read as
 follows, before the step measure gave an edge that still moves at the end of its plateau the
 whole plateau. With that rule both settling figures read 300 ns under the fault (the faults
 check of ``signoff run signoff/lory_split.toml``).
