@@ -294,3 +294,20 @@ def test_balance_bench_closes_every_node(tmp_path, monkeypatch):
     network_ua = (figures["outp_v"] - figures["input_cm_v"]) / 30e3 * 1e6
     assert figures["po_pin_ua"] == pytest.approx(network_ua, rel=0.1)
     assert figures["no_pin_ua"] == pytest.approx(network_ua, rel=0.1)
+
+
+# README and datasheet in step
+
+def section(path, name):
+    text = path.read_text()
+    begin = f"<!-- begin generated: {name} -->"
+    end = f"<!-- end generated: {name} -->"
+    assert text.count(begin) == 1 and text.count(end) == 1, f"{path.name} lacks its {name} section"
+    return text.split(begin)[1].split(end)[0]
+
+
+def test_readme_results_are_the_datasheet_summary():
+    readme = section(datasheet.ROOT / datasheet.README, "results")
+    summary = section(datasheet.ROOT / datasheet.DATASHEET, "summary")
+    assert "| dc_gain |" in summary
+    assert readme == summary
