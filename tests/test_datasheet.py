@@ -125,7 +125,7 @@ def test_report_without_spec_check_fails(tmp_path):
 def test_worst_figures_come_from_the_table():
     rows = datasheet.load_rows(CASES / "config.toml", CASES / "limits.toml")
     worst, statuses, verdict = datasheet.read_statuses(rows, CASES / "table.md", CASES / "report.json")
-    text = datasheet.summary_section(rows, worst, statuses, {"trim_residual", "cm_sigma"})
+    text = datasheet.summary_section(rows, worst, statuses)
     print(text)
     lines = text.splitlines()
     assert lines[2] == "| dc_gain | 65.90 | ff_hot | at least 60 | dB | loop_dm | specification | met on the schematic |"
