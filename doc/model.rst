@@ -2,9 +2,10 @@ Amplifier model
 ===============
 
 The Python model in ``lory_split/model.py`` describes Lory-split by the nodal equations of a
-differential half circuit and of the two common-mode loops. Every value in those equations comes
-from small block simulations that the ``model`` bench runs at the same corner, through signoff's
-own models and cells. The bench then simulates the transistor step in the same run and prints the
+differential half circuit and of the two common-mode loops. That file holds the equations alone and
+runs no simulator. Every value in those equations comes from small block simulations that the
+``model`` bench (``lory_split/model_decks.py``) runs at the same corner, through signoff's own
+models and cells. The bench then simulates the transistor step in the same run and prints the
 two settling times side by side.
 
 Run the bench at one corner with:

@@ -3,7 +3,6 @@
 import bisect
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import asdict, dataclass, field, fields
@@ -11,11 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from lory_split import trim
-
-ROOT = Path(__file__).resolve().parent.parent
-PARAMETER_FILE = "model_parameters.json"
-REQUIRED_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+# Trim DAC codes, offset binary, and the gain-2 bench's noise gain, by which the offset is read from
+# the output
+BITS = 5
+CODES = range(2**BITS)
+ZERO_CODE = 16
+END_CODES = (0, 31)
+NOISE_GAIN = 3.0
 
 # Step of benches/step.sp: the source steps by 400 mV at 100 ns and back at 400 ns, with 1 ns
 # edges, and the final value of each edge is the mean over the last 50 ns of its plateau
@@ -639,7 +640,7 @@ def output_offset(half, current):
     injection = np.zeros(len(space.names))
     injection[space.at["va"]] = current
     state = np.linalg.solve(space.stiffness, -injection)
-    return 2 * state[space.at["vo"]] / trim.NOISE_GAIN
+    return 2 * state[space.at["vo"]] / NOISE_GAIN
 
 
 class TrimModel:
@@ -647,11 +648,11 @@ class TrimModel:
     current, taken against code 16."""
 
     def __init__(self, half, trim_currents):
-        if len(trim_currents) != len(trim.CODES):
-            raise ModelError(f"the trim table needs {len(trim.CODES)} codes, not {len(trim_currents)}")
+        if len(trim_currents) != len(CODES):
+            raise ModelError(f"the trim table needs {len(CODES)} codes, not {len(trim_currents)}")
         if not all(math.isfinite(value) for value in trim_currents):
             raise ModelError("the trim table holds a value that is not finite")
-        zero = trim_currents[trim.ZERO_CODE]
+        zero = trim_currents[ZERO_CODE]
         unit = output_offset(half, 1.0)
         self.shifts = [unit * (value - zero) for value in trim_currents]
 
@@ -662,13 +663,13 @@ class TrimModel:
 
     @property
     def lsb(self):
-        low, high = trim.END_CODES
+        low, high = END_CODES
         return (self.shifts[high] - self.shifts[low]) / (high - low)
 
     @property
     def range(self):
         """Offsets that codes 0 and 31 can cancel, as (lowest, highest)."""
-        low, high = trim.END_CODES
+        low, high = END_CODES
         return sorted((-self.shifts[low], -self.shifts[high]))
 
 
@@ -827,39 +828,3 @@ def figures(model, transistor_settle_ns=None):
         ("trim_high_mv", high * 1e3),
     ]
     return values
-
-
-# Command
-
-def main(environ=None, root=ROOT, runner=None):
-    from lory_split import model_decks
-
-    environ = os.environ if environ is None else environ
-    missing = [name for name in REQUIRED_ENVIRONMENT if not environ.get(name)]
-    if missing:
-        note("the model bench needs " + ", ".join(missing) + " (run it from a signoff command bench)", "Error")
-        return 2
-    corner = environ["SIGNOFF_CORNER"]
-    note(f"model bench at {corner}")
-    try:
-        bench = model_decks.Bench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"],
-                                  root, runner or model_decks.run_ngspice, environ)
-        model, transistors = bench.run(corner)
-        (bench.folder / PARAMETER_FILE).write_text(json.dumps(model.to_dict(), indent=1) + "\n")
-        values = figures(model, transistors["settle_ns"])
-    except (ModelError, model_decks.DeckError, OSError) as error:
-        note(f"model bench at {corner}: {error}", "Error")
-        return 1
-
-    values += [(f"transistor_{name}", value) for name, value in transistors.items()]
-    for name, value in values:
-        if not math.isfinite(value):
-            note(f"model bench at {corner}: {name} is not finite", "Error")
-            return 1
-    for name, value in values:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

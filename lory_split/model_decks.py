@@ -1,16 +1,20 @@
 # Block decks of the amplifier model
 
+import json
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from lory_split import trim
-from lory_split.model import CommonMode, HalfCircuit, Model, ModelError, Sensing, note
+from lory_split.model import CommonMode, HalfCircuit, Model, ModelError, Sensing, figures, note
 
 ROOT = Path(__file__).resolve().parent.parent
+PARAMETER_FILE = "model_parameters.json"
+REQUIRED_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
 TOP_LEVEL = Path("spice/lory_split.spice")
 CORE = Path("spice/core.spice")
 NETWORK = Path("benches/inc/gain2_network.spice")
@@ -764,3 +768,37 @@ def pole_checked(name, value):
     if math.isfinite(value):
         checked(name, value, 1e5, 1e11)
     return value
+
+
+# Command
+
+def main(environ=None, root=ROOT, runner=None):
+    environ = os.environ if environ is None else environ
+    missing = [name for name in REQUIRED_ENVIRONMENT if not environ.get(name)]
+    if missing:
+        note("the model bench needs " + ", ".join(missing) + " (run it from a signoff command bench)", "Error")
+        return 2
+    corner = environ["SIGNOFF_CORNER"]
+    note(f"model bench at {corner}")
+    try:
+        bench = Bench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root,
+                      runner or run_ngspice, environ)
+        model, transistors = bench.run(corner)
+        (bench.folder / PARAMETER_FILE).write_text(json.dumps(model.to_dict(), indent=1) + "\n")
+        values = figures(model, transistors["settle_ns"])
+    except (ModelError, DeckError, OSError) as error:
+        note(f"model bench at {corner}: {error}", "Error")
+        return 1
+
+    values += [(f"transistor_{name}", value) for name, value in transistors.items()]
+    for name, value in values:
+        if not math.isfinite(value):
+            note(f"model bench at {corner}: {name} is not finite", "Error")
+            return 1
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,11 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-BITS = 5
-CODES = range(2**BITS)
-ZERO_CODE = 16
-END_CODES = (0, 31)
-NOISE_GAIN = 3.0
+from lory_split.model import BITS, CODES, END_CODES, NOISE_GAIN, ZERO_CODE
+
 REPEAT_TOLERANCE = 10e-6
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = Path("spice/lory_split.spice")

@@ -682,7 +682,7 @@ def printed_figures(text):
 
 def test_bench_builds_the_model_from_its_decks(environ, capsys):
     runner = fake_ngspice()
-    assert model.main(environ, ROOT, runner) == 0
+    assert model_decks.main(environ, ROOT, runner) == 0
     out, err = capsys.readouterr()
     assert "=" not in err
     figures = printed_figures(out)
@@ -690,7 +690,7 @@ def test_bench_builds_the_model_from_its_decks(environ, capsys):
                                            "stage2_error", "noise"])
 
     # Every parameter comes back from its deck
-    built = model.load_parameters(Path(environ["SIGNOFF_DIR"]) / model.PARAMETER_FILE)
+    built = model.load_parameters(Path(environ["SIGNOFF_DIR"]) / model_decks.PARAMETER_FILE)
     t, half, common = TRUTH, built.half, built.common
     assert built.netlist == "extracted core" and built.corner == "tt"
     for value, expected in ((half.input_resistance, t["rin"]), (half.feedback_resistance, t["rf"]),
@@ -757,7 +757,7 @@ def test_bench_fails_on_a_bad_block_result(environ, capsys, case, broken):
             return done
     else:
         runner = fake_ngspice(broken)
-    assert model.main(environ, ROOT, runner) == 1, case
+    assert model_decks.main(environ, ROOT, runner) == 1, case
     out, err = capsys.readouterr()
     assert out == ""
     assert "Error" in err and "=" not in err
@@ -766,7 +766,7 @@ def test_bench_fails_on_a_bad_block_result(environ, capsys, case, broken):
 def test_bench_fails_without_environment(environ, capsys):
     del environ["SIGNOFF_NETLIST"]
     runner = fake_ngspice()
-    assert model.main(environ, ROOT, runner) == 2
+    assert model_decks.main(environ, ROOT, runner) == 2
     assert runner.calls == []
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
 
@@ -774,13 +774,13 @@ def test_bench_fails_without_environment(environ, capsys):
 def test_bench_fails_on_missing_cells(environ, capsys):
     Path(environ["SIGNOFF_NETLIST"]).unlink()
     runner = fake_ngspice()
-    assert model.main(environ, ROOT, runner) == 1
+    assert model_decks.main(environ, ROOT, runner) == 1
     assert runner.calls == []
 
 
 def test_command_without_environment_fails():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "lory_split.model"], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, "-m", "lory_split.model_decks"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert done.stdout == ""
@@ -807,9 +807,25 @@ def test_bench_never_reads_an_earlier_run_s_data(environ, capsys):
         return inner(path, root, environment)
 
     # Leave a whole stage-2 result from an earlier run in the folder
-    assert model.main(environ, ROOT, fake_ngspice()) == 0
+    assert model_decks.main(environ, ROOT, fake_ngspice()) == 0
     assert (folder / "stage2_ac.txt").is_file()
     capsys.readouterr()
-    assert model.main(environ, ROOT, runner) == 1
+    assert model_decks.main(environ, ROOT, runner) == 1
     out, err = capsys.readouterr()
     assert out == "" and "stage2_ac.txt was not written" in err
+
+
+def test_model_equations_import_no_bench_module():
+    import ast
+
+    tree = ast.parse((ROOT / "lory_split" / "model.py").read_text())
+    imported = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported.update(alias.name.split(".")[0] for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            imported.add((node.module or "").split(".")[0])
+    print("model.py imports", sorted(imported))
+    assert "lory_split" not in imported
+    assert "subprocess" not in imported
+    assert not hasattr(model, "main")

@@ -246,7 +246,8 @@ picture from a clean tree.
 | `layout/core.tcl` | the core layout script and its device table |
 | `benches/` | ngspice decks of every bench, the gain-2 network and drive, and the loop breaks |
 | `lory_split/trim.py` | the trim search, run by signoff as a command bench |
-| `lory_split/model.py`, `lory_split/model_decks.py` | the Python model and its block decks, run by signoff as the command bench `model` |
+| `lory_split/model.py` | the Python model's equations, which run no simulator |
+| `lory_split/model_decks.py` | the model's block decks and parameters, run by signoff as the command bench `model` |
 | `lory_split/layout_rules.py` | the LU.b and wide-metal spacing measure on the core's GDS (`make rules`) |
 | `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
