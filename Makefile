@@ -7,9 +7,18 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots records
+	datasheet-rows datasheet-balance datasheet-plots records python-packages
 
 all: netlist
+
+# Python packages that the tools, tests and command benches import, installed once per requirements.txt
+PACKAGES := build/python-packages.stamp
+python-packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # Leaf netlists from the xschem schematics, and the core's
 netlist: $(NETLISTS) build/netlist/core.spice
@@ -37,44 +46,44 @@ build/layout/core.gds: layout/core.tcl
 	@grep "^core:" build/layout.log
 
 # Picture of the core layout for the README
-picture: build/layout/core.gds
+picture: build/layout/core.gds $(PACKAGES)
 	$(PYTHON) doc/core_layout.py build/layout/core.gds doc/core_layout.png
 
 # Typical-corner benches and their table
-typical: netlist
+typical: netlist $(PACKAGES)
 	$(PYTHON) tools/typical.py
 
 # Shortest benches at the crossings outside the locked corners, recorded in doc/crossings.rst
 JOBS ?= 8
-crossings: netlist
+crossings: netlist $(PACKAGES)
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # Datasheet: the row table from the last whole sign-off run, the current balance on the
 # schematic, and the curves
-datasheet-rows:
+datasheet-rows: $(PACKAGES)
 	$(PYTHON) tools/datasheet.py rows
 
-datasheet-balance: netlist
+datasheet-balance: netlist $(PACKAGES)
 	$(PYTHON) tools/datasheet.py balance --jobs $(JOBS)
 
-datasheet-plots: netlist layout
+datasheet-plots: netlist layout $(PACKAGES)
 	$(PYTHON) tools/datasheet.py plots --jobs $(JOBS)
 
 # Model records at the locked corners, written to doc/records.rst with their pictures
-records: netlist layout
+records: netlist layout $(PACKAGES)
 	$(PYTHON) tools/records.py --jobs $(JOBS)
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist $(PACKAGES)
 	signoff run $(CONFIG)
 
-tables:
+tables: $(PACKAGES)
 	$(PYTHON) tools/device_tables.py
 
 # LU.b and wide-metal spacing on the drawn core
-rules:
+rules: $(PACKAGES)
 	$(PYTHON) -m lory_split.layout_rules build/layout/core.gds --cell core
 
 clean:

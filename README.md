@@ -163,9 +163,11 @@ failure.
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, GNU make, Python 3.11 with
-the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every
-figure against the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF
-OPEN means that everything that fails is on the pending list.
+pip, and `signoff`, the sign-off command that judges every figure against the specification.
+Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails
+is on the pending list. Every make target that runs Python installs the packages in
+`requirements.txt` first (`make python-packages`, once for each change of that file), so there
+is no other set-up step.
 
 Run the typical-corner benches and print their table (`build/typical/results.md`):
 
