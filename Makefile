@@ -7,7 +7,7 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots records python-packages
+	datasheet-rows datasheet-balance datasheet-plots records python-packages cm-spread
 
 all: netlist
 
@@ -72,6 +72,10 @@ datasheet-plots: netlist layout $(PACKAGES)
 # Model records at the locked corners, written to doc/records.rst with their pictures
 records: netlist layout $(PACKAGES)
 	$(PYTHON) tools/records.py --jobs $(JOBS)
+
+# Output common-mode spread at ss_hot with mismatch in one block at a time, on the schematic
+cm-spread: netlist $(PACKAGES)
+	$(PYTHON) tools/cm_spread.py --jobs $(JOBS)
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
