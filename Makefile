@@ -7,7 +7,7 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots records python-packages cm-spread
+	datasheet-rows datasheet-balance datasheet-plots records swing python-packages cm-spread
 
 all: netlist
 
@@ -76,6 +76,10 @@ records: netlist layout $(PACKAGES)
 # Output common-mode spread at ss_hot with mismatch in one block at a time, on the schematic
 cm-spread: netlist $(PACKAGES)
 	$(PYTHON) tools/cm_spread.py --jobs $(JOBS)
+
+# Transistor sweep of the output common mode against swing, written into doc/records.rst
+swing: netlist layout $(PACKAGES)
+	$(PYTHON) tools/swing.py --jobs $(JOBS)
 
 test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
