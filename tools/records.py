@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import crossings  # noqa: E402
+import swing  # noqa: E402
 from lory_split import model, model_decks, trim  # noqa: E402
 
 CONFIG = Path("signoff/lory_split.toml")
@@ -41,6 +42,9 @@ OFFSETS = 10000
 SEED = 20240611
 BEYOND = 1.25
 LOW_OUTPUT = 0.15
+
+# Agreement of the model with the transistor sweep at the largest swing, at tt
+AGREEMENT_MV = 5.0
 
 
 @dataclass
@@ -95,6 +99,22 @@ def common_mode_curve(record):
     levels = model.common_mode_at_swing(record.parameters, [2 * swing for swing in SWINGS])
     return [(float(swing), None if level is None else level - record.parameters.reference)
             for swing, level in zip(SWINGS, levels)]
+
+
+def swing_agreement(record, sweep):
+    """Model and transistor common mode less vref at each swing of the transistor sweep, the model taken at
+    the swing that the transistors reached, as (set swing, transistors, model, model less transistors)."""
+    points = []
+    for swing_set in swing.SWINGS:
+        point = sweep.points.get(swing_set)
+        if point is None:
+            points.append((swing_set, None, None, None))
+            continue
+        level = model.common_mode_at_swing(record.parameters, [2 * point["swing_mv"] / 1e3])[0]
+        transistors = point["cm_mv"] / 1e3
+        ours = None if level is None else level - record.parameters.reference
+        points.append((swing_set, transistors, ours, None if ours is None else ours - transistors))
+    return points
 
 
 def settling_curve(record):
@@ -219,7 +239,7 @@ def number(value, digits=3):
     return "failed" if value is None else f"{value:.{digits}g}"
 
 
-def document(records, config=CONFIG, pictures_made=()):
+def document(records, sweeps=(), config=CONFIG, pictures_made=(), swing_picture=False):
     made = [record for record in records if record.made]
     lost = [record for record in records if not record.made]
     lines = [
@@ -233,7 +253,8 @@ def document(records, config=CONFIG, pictures_made=()):
         f"parameters that the bench writes into its run folder ({model_decks.PARAMETER_FILE}), and computes the curves "
         "below from them. Every figure names its run as bench, corner and core netlist. sim simulates the "
         "drawn core from its extracted layout and bias, stage2 and cmfb2 as schematics, as its closing line "
-        "says in the table of runs. These records are not part of CI.",
+        "says in the table of runs. The transistor sweep of common mode against swing at the end is run in the same "
+        "way and can be rewritten alone by ``make swing``. These records are not part of CI.",
         "",
         f"Of {len(records)} runs, {len(made)} were made and {len(lost)} could not be made.",
         "",
@@ -275,6 +296,8 @@ def document(records, config=CONFIG, pictures_made=()):
                                   rows)
     lines += picture(pictures_made, "common_mode", "Output common mode against swing, model bench at the five "
                      "corners")
+    lines += agreement_lines(records, sweeps)
+    lines += [swing.marked(swing.section(sweeps, swing_picture)), ""]
 
     # Settling
     header = ["Output step (mV)"] + [f"{record.corner} (ns)" for record in made]
@@ -311,6 +334,58 @@ def document(records, config=CONFIG, pictures_made=()):
     return "\n".join(lines)
 
 
+def agreement_lines(records, sweeps):
+    """The model's common mode against the transistor sweep of the same run, at every corner that has both."""
+    by_corner = {sweep.corner: sweep for sweep in sweeps}
+    pairs = [(record, by_corner[record.corner]) for record in records
+             if record.made and record.corner in by_corner and by_corner[record.corner].points]
+    lines = ["Model against the transistor sweep", "----------------------------------", "",
+             "The model's common mode less vref against that of the transistor sweep below (swing bench), both "
+             "from the same run of ``make records``. The model is read at the swing that the transistors reached, "
+             "which the gain-2 loop leaves about 0.5 % short of the set swing. A difference is the model's figure "
+             f"less the transistors'. At {swing.SWINGS[-1] * 1e3:.0f} mV per side and tt the two must agree within "
+             f"{AGREEMENT_MV:g} mV.", ""]
+    paired = {record.corner for record, _ in pairs}
+    missing = [record.corner for record in records if record.corner not in paired]
+    if missing:
+        lines += ["Corners without both runs, so not compared: " + ", ".join(missing) + ".", ""]
+    if not pairs:
+        return lines
+    curves = {record.corner: swing_agreement(record, sweep) for record, sweep in pairs}
+    header = ["Swing per side (mV)"] + [f"{record.corner} (mV)" for record, _ in pairs]
+    rows = [[f"{swing_set * 1e3:.0f}"] + [number_mv(curves[record.corner][index][3]) for record, _ in pairs]
+            for index, swing_set in enumerate(swing.SWINGS)]
+    kinds = f"model bench and swing bench, {netlist_of([record for record, _ in pairs])}"
+    lines += crossings.list_table(f"Model less transistors, common mode ({kinds})", header, rows)
+
+    # Largest swing
+    rows = []
+    for record, sweep in pairs:
+        _, transistors, ours, difference = curves[record.corner][-1]
+        verdict = "not compared" if difference is None else (
+            "within" if abs(difference) <= AGREEMENT_MV / 1e3 else "outside") + f" {AGREEMENT_MV:g} mV"
+        rows.append([record.corner, number_mv(transistors), number_mv(ours), number_mv(difference), verdict])
+    lines += crossings.list_table(f"Common mode less vref at {swing.SWINGS[-1] * 1e3:.0f} mV per side ({kinds})",
+                                  ["Corner", "Transistors (mV)", "Model (mV)", "Difference (mV)", "Agreement"],
+                                  rows)
+    return lines
+
+
+def agreement_problems(records, sweeps):
+    """Reasons that the tt comparison at the largest swing could not be made."""
+    record = next((record for record in records if record.corner == "tt" and record.made), None)
+    sweep = next((sweep for sweep in sweeps if sweep.corner == "tt"), None)
+    if record is None or sweep is None or swing.SWINGS[-1] not in sweep.points:
+        return ["the model and the transistor sweep at tt could not be compared"]
+    if swing_agreement(record, sweep)[-1][2] is None:
+        return ["the model finds no common mode at the largest swing at tt"]
+    return []
+
+
+def number_mv(value):
+    return "failed" if value is None else f"{value * 1e3:.1f}"
+
+
 def common_mode_cell(record, index):
     swing, level = record.common_modes[index]
     if level is None:
@@ -327,7 +402,7 @@ def picture(made, key, caption):
 
 # Command
 
-def main(argv=None, runner=run_sim, output=DOCUMENT):
+def main(argv=None, runner=run_sim, output=DOCUMENT, sweep_runner=swing.run_sim):
     parser = argparse.ArgumentParser(description="Run the model bench at the locked corners and write its records")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     arguments = parser.parse_args(argv)
@@ -336,6 +411,8 @@ def main(argv=None, runner=run_sim, output=DOCUMENT):
         return 2
     jobs = min(arguments.jobs, MAX_JOBS)
 
+    print(f"records: {len(CORNERS)} transistor sweeps of common mode against swing", flush=True)
+    sweeps = swing.run_all(CORNERS, jobs, sweep_runner)
     print(f"records: {len(CORNERS)} model runs, {jobs} at a time", flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         records = list(pool.map(lambda corner: run_one(corner, runner), CORNERS))
@@ -354,12 +431,17 @@ def main(argv=None, runner=run_sim, output=DOCUMENT):
 
     # Write the record before judging the exit status
     drawn = pictures(records)
+    swing_drawn = swing.picture(sweeps)
     path = ROOT / output
-    path.write_text(document(records, pictures_made=drawn) + "\n")
+    path.write_text(document(records, sweeps, pictures_made=drawn, swing_picture=swing_drawn) + "\n")
     lost = sum(not record.made for record in records)
-    print(f"records: wrote {output} and {len(drawn)} pictures; {len(records) - lost} runs made, {lost} could not be "
-          "made", flush=True)
-    return 1 if lost else 0
+    lost_sweeps = sum(not sweep.made for sweep in sweeps)
+    unmatched = agreement_problems(records, sweeps)
+    print(f"records: wrote {output} and {len(drawn) + swing_drawn} pictures; {len(records) - lost} model runs and "
+          f"{len(sweeps) - lost_sweeps} sweeps made, {lost + lost_sweeps} could not be made", flush=True)
+    for problem in unmatched:
+        print(f"records: {problem}", flush=True)
+    return 1 if lost or lost_sweeps or unmatched else 0
 
 
 if __name__ == "__main__":
