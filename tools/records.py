@@ -280,8 +280,8 @@ def document(records, sweeps=(), config=CONFIG, pictures_made=(), swing_picture=
     # Common mode
     header = ["Swing per side (mV)"] + [f"{record.corner} (mV)" for record in made]
     rows = []
-    for index, swing in enumerate(SWINGS):
-        rows.append([f"{swing * 1e3:.0f}"] + [common_mode_cell(record, index) for record in made])
+    for index, per_side in enumerate(SWINGS):
+        rows.append([f"{per_side * 1e3:.0f}"] + [common_mode_cell(record, index) for record in made])
     lines += ["Output common mode against swing", "--------------------------------", "",
               "The split pair of cmfb2 senses a cosh-weighted mean of the outputs, so the output common mode sags "
               "as the differential swing grows. Each column is the model's common mode less vref at a "
@@ -387,10 +387,10 @@ def number_mv(value):
 
 
 def common_mode_cell(record, index):
-    swing, level = record.common_modes[index]
+    per_side, level = record.common_modes[index]
     if level is None:
         return "failed"
-    lower = record.parameters.reference + level - swing
+    lower = record.parameters.reference + level - per_side
     return f"{level * 1e3:.1f} ({lower:.3f} V)" + (" *" if lower < LOW_OUTPUT else "")
 
 
