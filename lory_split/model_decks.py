@@ -129,8 +129,10 @@ def parse_columns(path, names, kind):
     return scale, vectors
 
 
-def parse_noise(name, done):
-    """Output noise integrals over the band by group, the total and the spectra at 1 MHz."""
+def parse_noise(name, done, group=None, groups=NOISE_GROUPS):
+    """Output noise densities at 1 MHz by group, from the integrals over the band, and the printed spectra.
+    group names the group of one generator (noise_group by default), or None when no group takes it."""
+    group = group or noise_group
     values = parse_printed(name, ("onoise_1meg", "inoise_1meg", "frequency_1meg"), done)
     total = None
     integrals = {}
@@ -153,27 +155,38 @@ def parse_noise(name, done):
     # prefix are summed
     totals = {other[:at] for other in integrals for at, letter in enumerate(other) if letter in "_ "}
     leaves = [item for item in integrals if item not in totals]
-    groups = {group: 0.0 for group in NOISE_GROUPS}
+    powers = {member: 0.0 for member in groups}
     for item in leaves:
-        group = noise_group(item)
-        if group is None:
+        member = group(item)
+        if member is None:
             raise DeckError(f"{name}: the noise of {item} belongs to no group")
-        groups[group] += sum(value ** 2 for value in integrals[item])
-    summed = sum(groups.values())
+        if member not in powers:
+            raise DeckError(f"{name}: the noise of {item} falls into {member}, which is not a group")
+        powers[member] += sum(value ** 2 for value in integrals[item])
+    summed = sum(powers.values())
     if not summed > 0 or abs(summed - total ** 2) > 1e-3 * total ** 2:
         raise DeckError(f"{name}: the groups add up to {summed:.4g} V2, not the total {total ** 2:.4g} V2")
     if abs(values["frequency_1meg"] - 1e6) > 1:
         raise DeckError(f"{name}: the spectrum was read at {values['frequency_1meg']:g} Hz, not 1 MHz")
     density = values["onoise_1meg"] ** 2
-    return {group: density * value / summed for group, value in groups.items()}, values
+    return {member: density * value / summed for member, value in powers.items()}, values
+
+
+def generator_path(name):
+    """Instance path of one generator, named as ngspice names it after onoise_total_: the subcircuit
+    instances and then the device (n.xdut.xbias.xma.nsg13_lv_nmos_igs gives xdut, xbias, xma and the
+    device), or the deck's own device alone (rsigp_thermal gives rsigp)."""
+    path = re.sub(r"^[a-z]\.", "", name).split(".")
+    if len(path) == 1:
+        return [re.split(r"[_ ]", path[0])[0]]
+    return path
 
 
 def noise_group(name):
-    """Group of one generator, named as ngspice names it after onoise_total_ (n.xdut.xbias.xma.nsg13_lv_nmos_igs,
-    rsigp_thermal)."""
-    path = re.sub(r"^[a-z]\.", "", name).split(".")
+    """Group of one generator by block."""
+    path = generator_path(name)
     if len(path) == 1:
-        return DECK_NOISE.get(re.split(r"[_ ]", path[0])[0])
+        return DECK_NOISE.get(path[0])
     return INSTANCE_NOISE.get(tuple(path[:2])) or INSTANCE_NOISE.get(tuple(path[:1]))
 
 
