@@ -7,7 +7,7 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots records swing python-packages cm-spread
+	datasheet-rows datasheet-balance datasheet-plots datasheet-noise records swing python-packages cm-spread
 
 all: netlist
 
@@ -68,6 +68,9 @@ datasheet-balance: netlist $(PACKAGES)
 
 datasheet-plots: netlist layout $(PACKAGES)
 	$(PYTHON) tools/datasheet.py plots --jobs $(JOBS)
+
+datasheet-noise: netlist $(PACKAGES)
+	$(PYTHON) tools/datasheet.py noise --jobs $(JOBS)
 
 # Model records at the locked corners, written to doc/records.rst with their pictures
 records: netlist layout $(PACKAGES)

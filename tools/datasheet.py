@@ -11,9 +11,14 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from fnmatch import fnmatchcase
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lory_split import model_decks  # noqa: E402
+
 CONFIG = Path("tools/datasheet.toml")
 SIGNOFF_CONFIG = Path("signoff/lory_split.toml")
 LIMITS = Path("signoff/lory_split.limits.toml")
@@ -445,6 +450,7 @@ def write_decks():
     for bench, (source, lines) in PLOT_DECKS.items():
         (ROOT / OUT / f"{bench}.sp").write_text(plot_deck(source, lines))
     (ROOT / OUT / "plot_trim.sp").write_text(trim_deck())
+    (ROOT / OUT / "noise_table.sp").write_text(noise_deck())
 
 
 def read_columns(path, names):
@@ -548,6 +554,144 @@ def make_plots(jobs):
     save(figure, "doc/trim.png")
 
 
+# Noise contributors at 1 MHz
+
+# Device groups of the noise table: each row takes the instances of one leaf that match its patterns
+# (lower case, shell patterns). Edit the patterns when an instance is renamed; a generator that no row
+# takes, or that two rows take, stops the table.
+NOISE_TABLE = (
+    ("input pair", "stage1", "xm1 xm2"),
+    ("fold loads", "stage1", "xmlfp xmlfn"),
+    ("folding cascodes", "stage1", "xmcp xmcn"),
+    ("sinks", "stage1", "xmnp xmnn xmncp xmncn"),
+    ("cmfb1 controlled loads", "stage1", "xmlcp xmlcn"),
+    ("tail", "stage1", "xmt xmtc"),
+    ("out1 common-mode load", "stage1", "xmdp? xmdn? xmxp? xmxn?"),
+    ("DAC units and common-part sinks", "trimdac", "xmu? xmuf xmuq xmqd xmqp xmqn"),
+    ("DAC switches and inverters", "trimdac", "xmsp? xmsn? xmsf xmip? xmin?"),
+    ("rest of cmfb1", "cmfb1", "*"),
+    ("bias", "bias", "*"),
+    ("cmfb2", "cmfb2", "*"),
+    ("stage2", "stage2", "*"),
+    ("gain-2 network", "network", "*"),
+    ("source resistors", "deck", "rsigp rsign"),
+    ("trim pin resistors", "deck", "rtrim?"),
+)
+
+# Leaves by their instance path in the noise bench
+NOISE_LEAVES = {
+    ("xdut", "xcore", "xstage1"): "stage1", ("xdut", "xcore", "xcmfb1"): "cmfb1",
+    ("xdut", "xcore", "xtrimdac"): "trimdac", ("xdut", "xbias"): "bias", ("xdut", "xstage2"): "stage2",
+    ("xdut", "xcmfb2"): "cmfb2", ("xnet",): "network",
+}
+NOISE_CORNERS = ("tt", "ss_hot")
+NOISE_FILE = "noise_table.txt"
+
+NOISE_CONTROL = f"""
+.control
+set num_threads=1
+op
+noise v(outp,outn) vsig lin 3 {model_decks.NOISE_BAND[0]:g} {model_decks.NOISE_BAND[1]:g} 1
+
+* Spectra at 1 MHz and every generator's integral over the narrow band, for tools/datasheet.py
+setplot noise1
+let onoise_1meg = onoise_spectrum[1]
+let inoise_1meg = inoise_spectrum[1]
+let frequency_1meg = frequency[1]
+print onoise_1meg inoise_1meg frequency_1meg > {NOISE_FILE}
+setplot noise2
+print all >> {NOISE_FILE}
+setplot noise1
+let noise_1meg_nv = inoise_1meg*1e9
+print noise_1meg_nv
+.endc
+.end
+"""
+
+
+def noise_deck(source="benches/noise.sp"):
+    text = (ROOT / source).read_text()
+    if text.count("\n.control") != 1:
+        raise DatasheetError(f"{source} must open its control block exactly once")
+    title, rest = text.split("\n", 1)
+    head = rest.split("\n.control")[0]
+    return f"{title} (contributors at 1 MHz)\n{head}\n" + NOISE_CONTROL.lstrip("\n")
+
+
+def leaf_instance(name):
+    """Leaf and instance of one noise generator, or None for a path that holds no leaf."""
+    path = model_decks.generator_path(name)
+    if len(path) == 1:
+        return "deck", path[0]
+    for prefix, leaf in NOISE_LEAVES.items():
+        if tuple(path[:len(prefix)]) == prefix and len(path) > len(prefix) + 1:
+            return leaf, path[len(prefix)]
+    return None
+
+
+def contributor_group(name, table=NOISE_TABLE):
+    """Row of the noise table that takes one generator, or None when no row takes it."""
+    found = leaf_instance(name)
+    if found is None:
+        return None
+    leaf, instance = found
+    rows = [group for group, owner, patterns in table
+            if owner == leaf and any(fnmatchcase(instance, pattern) for pattern in patterns.split())]
+    if len(rows) > 1:
+        raise DatasheetError(f"the noise of {name} falls into {' and '.join(rows)}")
+    return rows[0] if rows else None
+
+
+def read_contributors(path, table=NOISE_TABLE):
+    """Input-referred density (V/rtHz) of each row and in total, from the file that the noise deck writes."""
+    if not Path(path).is_file():
+        raise DatasheetError(f"no noise file {path}")
+    done = model_decks.Completed(0, Path(path).read_text(), "")
+    try:
+        densities, values = model_decks.parse_noise(Path(path).name, done, contributor_group,
+                                                    [group for group, _, _ in table])
+    except model_decks.DeckError as error:
+        raise DatasheetError(str(error)) from None
+    if not values["inoise_1meg"] > 0 or not values["onoise_1meg"] > 0:
+        raise DatasheetError(f"{path}: the noise at 1 MHz is not positive")
+    gain = values["onoise_1meg"] / values["inoise_1meg"]
+    return {group: math.sqrt(density) / gain for group, density in densities.items()}, values["inoise_1meg"]
+
+
+def noise_section(results):
+    """results: (corner, netlist, {group: V/rtHz}, total V/rtHz) for each corner."""
+    if {netlist for _, netlist, _, _ in results} != {"schematic"}:
+        raise DatasheetError("the noise table must run on the schematic, since it names device instances")
+    header = ["Group"]
+    for corner, _, _, _ in results:
+        header += [f"{corner} (nV/rtHz)", f"{corner} (% of power)"]
+    rows = []
+    for group, _, _ in NOISE_TABLE:
+        cells = [group]
+        for _, _, groups, total in results:
+            cells += [number(groups[group] * 1e9, 3), number(100 * groups[group] ** 2 / total ** 2, 3)]
+        rows.append(cells)
+    rows.append(["total", *[cell for _, _, _, total in results for cell in (number(total * 1e9), "100")]])
+    intro = ("Generated by `tools/datasheet.py noise` from `signoff sim tools/datasheet.toml noise_table --corner "
+             "CORNER --schematic` (`build/datasheet/noise_table.sp`, the circuit of the noise bench, schematic of "
+             "every block). Do not edit by hand. Each density is referred to the input through the amplifier's "
+             "gain at 1 MHz, and the shares of power add up to 100 %.")
+    return intro + "\n\n" + table(header, rows)
+
+
+def make_noise(jobs):
+    runs = run_all(jobs, [("noise_table", corner, True) for corner in NOISE_CORNERS])
+    results = []
+    for run in runs:
+        groups, total = read_contributors(run.folder / NOISE_FILE)
+        if not math.isclose(total * 1e9, run.figures["noise_1meg_nv"], rel_tol=1e-3):
+            raise DatasheetError(f"noise_table at {run.corner}: the file and the printed noise_1meg_nv differ")
+        progress(f"noise at {run.corner}: {total * 1e9:.2f} nV/rtHz, input pair "
+                 f"{groups['input pair'] * 1e9:.2f} nV/rtHz")
+        results.append((run.corner, run.netlist, groups, total))
+    write_section("noise", noise_section(results))
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(ROOT / name)
@@ -556,7 +700,7 @@ def save(figure, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", choices=("rows", "balance", "plots"))
+    parser.add_argument("part", choices=("rows", "balance", "plots", "noise"))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--values", type=Path, default=VALUES)
     parser.add_argument("--report", type=Path, default=REPORT)
@@ -567,6 +711,8 @@ def main(argv=None):
             make_rows(args.values, args.report)
         elif args.part == "balance":
             make_balance(args.jobs)
+        elif args.part == "noise":
+            make_noise(args.jobs)
         else:
             make_plots(args.jobs)
     except (DatasheetError, OSError, KeyError) as error:
