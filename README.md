@@ -190,10 +190,21 @@ be made. `JOBS` sets how many runs go at a time (at most 8):
 make crossings JOBS=3
 ```
 
+Sweep the output common mode against swing on transistors (0 to 200 mV per side in 25 mV steps,
+extracted core) at every locked corner. The target runs `signoff sim tools/swing.toml swing
+--at vid=...` once per corner, writes its table into `doc/records.rst` and its curve to
+`doc/records_swing.png`, and exits non-zero when a corner could not be run. It takes under a
+minute on three cores:
+
+```
+make swing JOBS=3
+```
+
 Run the Python model's bench at every locked corner and write its records (common mode against
 swing, settling against step size, the trim search over 10,000 offsets and the model against the
-transistors) to `doc/records.rst` with four pictures. Each run takes one core for two to three
-minutes, and `JOBS` sets how many corners run at a time:
+transistors) to `doc/records.rst` with five pictures. The same target runs the transistor sweep
+of common mode against swing and compares the model with it. Each model run takes one core for
+two to three minutes, and `JOBS` sets how many corners run at a time:
 
 ```
 make records JOBS=3
@@ -204,11 +215,13 @@ Rebuild the datasheet's tables and curves. `make datasheet-rows` writes the row 
 signoff/lory_split.toml` in `build/signoff/lory_split`. `make datasheet-balance` runs the
 operating-point and current-balance deck `tools/balance.sp` on the schematic at every corner, and
 `make datasheet-plots` runs copies of the loop, step and noise benches and a trim-code sweep
-through `signoff sim tools/datasheet.toml` and redraws the curves:
+through `signoff sim tools/datasheet.toml` and redraws the curves. `make datasheet-noise` runs a
+copy of the noise bench on the schematic at tt and ss_hot and writes the table of noise
+contributors by device group:
 
 ```
 make signoff
-make datasheet-rows datasheet-balance datasheet-plots JOBS=3
+make datasheet-rows datasheet-balance datasheet-plots datasheet-noise JOBS=3
 ```
 
 `make netlist` netlists the xschem leaves into `build/netlist/` and joins the core's netlist,
