@@ -366,6 +366,47 @@ def test_common_mode_sags_with_the_sensed_swing():
         assert level == pytest.approx(expected, abs=2e-5)
 
 
+
+def linear_sensing(built, gs, curve, start=0.6):
+    """Sensed current gs (vcm - start) + gs curve vd^2 into the held vcmfb2 node, with cmfb2_gm = gs."""
+    swings = np.arange(0, 0.81, 0.02)
+    levels = np.arange(0.1, 0.8001, 0.005)
+    table = [[gs * (level - start) + gs * curve * swing ** 2 for level in levels] for swing in swings]
+    sensing = model.Sensing(tuple(swings), tuple(levels), tuple(map(tuple, table))).check()
+    return replace(built, common=replace(built.common, cmfb2_gm=gs), sensing=sensing)
+
+
+@pytest.mark.parametrize("conductance", [5e-4, 1e-10])
+def test_common_mode_at_swing_follows_the_loop_of_the_nodal_model(conductance):
+    # The swing adds gs curve vd^2 to the current into vcmfb2, so the output moves by that current
+    # times the output's DC response to a current into vcmfb2 in the common-mode network; a diode
+    # (5e-4 S) and a high-impedance node (1e-10 S) must both follow it
+    gs, curve = 5e-4, 0.5
+    built = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=conductance),
+                           gs, curve)
+    voltages, _, _ = model.common_mode_network(built, 1e-3, loop=2, injection="current")
+    response = voltages["o"].real
+    assert response < 0
+    swings = [0.1, 0.2, 0.4]
+    for swing, level in zip(swings, model.common_mode_at_swing(built, swings)):
+        expected = 0.6 + response * gs * curve * swing ** 2
+        print(f"{conductance:g} S, swing {swing:.1f} V: common mode {level:.5f} V, {expected:.5f} V expected")
+        assert level == pytest.approx(expected, abs=2e-5)
+
+
+def test_high_impedance_vcmfb2_leaves_the_sensing_alone():
+    # With no conductance at vcmfb2 the loop holds the sensed current, so the level is where the sensing
+    # gives back its zero-swing current; a diode at vcmfb2 leaves part of the sag to the loads
+    gs, curve = 5e-4, 0.5
+    high = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=1e-10), gs, curve)
+    diode = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=5e-3), gs, curve)
+    [sensed] = model.common_mode_at_swing(high, [0.4])
+    [loaded] = model.common_mode_at_swing(diode, [0.4])
+    print(f"sag at 0.4 V: {(sensed - 0.6) * 1e3:.2f} mV high impedance, {(loaded - 0.6) * 1e3:.2f} mV diode")
+    assert sensed - 0.6 == pytest.approx(-curve * 0.4 ** 2, rel=1e-3)
+    assert -curve * 0.4 ** 2 < loaded - 0.6 < 0
+
+
 # Noise
 
 def test_noise_is_referred_through_the_model_gain():
