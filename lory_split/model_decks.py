@@ -41,6 +41,7 @@ POLE_LAG = (3.0, 60.0)
 STAGE1_SWEEP = (-0.6, 0.6, 0.01)
 SENSING_SWINGS = (0.0, 0.8, 0.02)
 SENSING_LEVELS = (0.1, 0.8, 0.005)
+SENSING_TOLERANCE = 0.1
 
 # ngspice gives each generator's noise only as an integral over the sweep, so the band is kept narrow
 NOISE_BAND = (0.99e6, 1.01e6)
@@ -748,7 +749,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
                                   1e-16, 2e-11),
         cmfb2_gm=checked("cmfb2 transconductance", cmfb2["gmc2"][low].real, 1e-7, 1e-1),
         cmfb2_pole_hz=pole_checked("cmfb2 pole", single_pole(frequencies, cmfb2["gmc2"])),
-        cmfb2_conductance=checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-9, 1e-1),
+        cmfb2_conductance=checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-12, 1e-1),
         cmfb2_capacitance=checked("vcmfb2 capacitance", capacitance(frequencies, cmfb2["yc2"]), 1e-16, 2e-11),
         load2_gm=checked("stage-2 load transconductance", stage2["gl2"][low].real, -1, -1e-7),
         load2_capacitance=checked("stage-2 load gate capacitance", capacitance(frequencies, stage2["yl2"]),
@@ -766,6 +767,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     if len(points) != len(swings) * len(levels) or not np.allclose(points, np.tile(swings, len(levels)), atol=1e-9):
         raise DeckError("the sensing sweep does not match its grid")
     table = np.asarray(sensing).reshape(len(levels), len(swings)).T
+    sensing_checked(levels, table[0], (op["op_outp"] + op["op_outn"]) / 2, common.cmfb2_gm)
     for group, value in noise_groups.items():
         checked(f"{group} noise", value, 0, 1e-9)
 
@@ -775,6 +777,17 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
                      dict(noise_groups), REFERENCE, corner, netlist)
     except ModelError as error:
         raise DeckError(str(error)) from None
+
+
+def sensing_checked(levels, currents, level, transconductance, tolerance=SENSING_TOLERANCE):
+    """The slope of the sensing table over common mode at zero swing, which sets the sag, against the
+    cmfb2 transconductance of the AC deck, which sets the loop gain. Both read the current into the held
+    vcmfb2 node, so a table that disagrees reads another node or another bias."""
+    slope = float(np.interp(level, levels, np.gradient(np.asarray(currents), np.asarray(levels))))
+    if not abs(slope - transconductance) <= tolerance * abs(transconductance):
+        raise DeckError(f"the sensing table rises by {slope:.4g} S with the common mode at zero swing, against "
+                        f"the cmfb2 transconductance of {transconductance:.4g} S")
+    return slope
 
 
 def pole_checked(name, value):

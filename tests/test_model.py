@@ -407,6 +407,25 @@ def test_high_impedance_vcmfb2_leaves_the_sensing_alone():
     assert -curve * 0.4 ** 2 < loaded - 0.6 < 0
 
 
+
+@pytest.mark.parametrize("scale", [1.0, 1.08, 0.93])
+def test_sensing_table_that_agrees_with_the_ac_deck_passes(scale):
+    levels = np.arange(0.1, 0.8001, 0.005)
+    currents = 5e-4 * scale * (levels - 0.6) + 1e-3 * (levels - 0.6) ** 2
+    slope = model_decks.sensing_checked(levels, currents, 0.597, 5e-4)
+    assert slope == pytest.approx(5e-4 * scale - 6e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_sensing_table_that_disagrees_with_the_ac_deck_fails(scale):
+    # Twice, half or the opposite of the AC deck's transconductance, in both orders of size
+    levels = np.arange(0.1, 0.8001, 0.005)
+    with pytest.raises(model_decks.DeckError, match="sensing table rises by"):
+        model_decks.sensing_checked(levels, 5e-4 * scale * (levels - 0.6), 0.597, 5e-4)
+    with pytest.raises(model_decks.DeckError, match="sensing table rises by"):
+        model_decks.sensing_checked(levels, 5e-4 * (levels - 0.6), 0.597, 5e-4 * scale)
+
+
 # Noise
 
 def test_noise_is_referred_through_the_model_gain():
@@ -765,6 +784,21 @@ def test_bench_builds_the_model_from_its_decks(environ, capsys):
     assert figures["noise_nv"] == pytest.approx(2e-6 / model.noise_gain(half) * 1e9, rel=1e-5)
     for name in ("settle_ns", "gain_db", "pm_deg", "pm_cm1_deg", "pm_cm2_deg", "cm_err_mv", "cm_200_mv"):
         assert name in figures
+
+
+
+def test_bench_takes_a_high_impedance_vcmfb2(environ, capsys, monkeypatch):
+    # A cmfb2 that drives vcmfb2 from a cascoded node instead of a diode shows a conductance of nS or less
+    monkeypatch.setitem(TRUTH, "gc2", 1e-10)
+    assert model_decks.main(environ, ROOT, fake_ngspice()) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    built = model.load_parameters(Path(environ["SIGNOFF_DIR"]) / model_decks.PARAMETER_FILE)
+    assert built.common.cmfb2_conductance == pytest.approx(1e-10, rel=1e-3)
+
+    # The sensing stand-in gives 5e-4 (vcm - 0.597) + 2.5e-4 vd^2, so the loop holds 2.5e-4 vd^2 / 5e-4 of sag
+    start = built.reference + model.common_mode_error(built)
+    print(f"start {start:.5f} V, cm_200_mv {figures['cm_200_mv']:.3f}")
+    assert figures["cm_200_mv"] / 1e3 + 0.6 - start == pytest.approx(-0.5 * 0.4 ** 2, rel=2e-3)
 
 
 def spoil(deck, change):
