@@ -132,6 +132,30 @@ mode at which that current equals its zero-swing value, less the current that th
 need at the new level. The model holds the stage-2 loads in saturation, so its curve is the
 sensing alone once the lower output falls within about 0.15 V of ground.
 
+With the vcmfb2 node free, a sensed current change dI moves vcmfb2 by dI/Gc2, and the loads move
+the output by gL2 dI/(Gc2 Go). The common mode at a swing vd is therefore the level v at which::
+
+    I(vd, v) - I(0, v0) = (Gc2 Go / gL2) (v - v0)
+
+where I is the sensing table, v0 the common mode at zero swing and Go the output common-mode
+conductance with the network. Gc2, Go and gL2 are the DC values of the cmfb2, stage-2 and network
+decks, the same values that set the loop gain of ``loop_cm2`` in the model. With a diode at vcmfb2
+(Gc2 of 0.57 mS at tt) the right side takes part of the sag. With a high-impedance vcmfb2, as in a
+cmfb2 with voltage gain after its diode loads, Gc2 falls to nS or less, the right side vanishes,
+and the level is where the sensed current returns to its zero-swing value. The bench accepts a
+vcmfb2 conductance down to 1 pS. It also checks that the table's slope over common mode at zero
+swing is within 10 % of the cmfb2 transconductance of the AC deck (0.5130 mS against 0.5128 mS at
+tt), because the sag and the loop gain must come from the same current into vcmfb2.
+``tests/test_model.py`` holds the law against the DC solution of the common-mode equations above
+for a diode and for a high-impedance node.
+
+``make records`` compares this curve with a transistor sweep of the closed-loop circuit on the
+extracted core at 0 mV to 200 mV per side (:doc:`records`, section "Model against the transistor
+sweep"). The model is read at the swing that the transistors reach, about 0.5 % below the set swing. At
+200 mV per side and tt the model gives -162.4 mV and the transistors -163.5 mV, so the two agree
+within 1.1 mV, inside the 5 mV that the model must hold there. The difference grows with the swing
+at every corner, and it stays below 2 mV at every corner and swing.
+
 Offset, trim and noise
 ----------------------
 

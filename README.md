@@ -266,7 +266,7 @@ picture from a clean tree.
 | `lory_split/layout_rules.py` | the LU.b and wide-metal spacing measure on the core's GDS (`make rules`) |
 | `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `tools/` | device tables, the typical-corner table, the crossings runs, the model records, and the datasheet's tables and curves (`tools/datasheet.py` with its balance deck) |
+| `tools/` | device tables, the typical-corner table, the crossings runs, the model records, the transistor sweep of common mode against swing (`tools/swing.py` with its deck and configuration), and the datasheet's tables and curves (`tools/datasheet.py` with its balance deck) |
 | `doc/` | the datasheet and its curves, design review, design notes, device tables, the model, the crossings and model records and the core layout picture |
 
 The split-pair common-mode feedback and the loop-breaking method follow the course
