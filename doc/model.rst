@@ -151,10 +151,10 @@ for a diode and for a high-impedance node.
 
 ``make records`` compares this curve with a transistor sweep of the closed-loop circuit on the
 extracted core at 0 mV to 200 mV per side (:doc:`records`, section "Model against the transistor
-sweep"). The model is read at the swing that the transistors reach, about 0.5 % below the set swing. At
-200 mV per side and tt the model gives -162.4 mV and the transistors -163.5 mV, so the two agree
-within 1.1 mV, inside the 5 mV that the model must hold there. The difference grows with the swing
-at every corner, and it stays below 2 mV at every corner and swing.
+sweep"). The model is read at the swing that the transistors reach, about 0.5 % below the set
+swing. At 200 mV per side and tt the model gives -162.4 mV and the transistors -163.5 mV, so the
+two agree within 1.1 mV, inside the 5 mV that the model must hold there. The difference grows with
+the swing at every corner, and it stays below 2 mV at every corner and swing.
 
 Offset, trim and noise
 ----------------------

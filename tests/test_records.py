@@ -11,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import records  # noqa: E402
 from lory_split import model  # noqa: E402
-from test_model import linear_trim, one_pole, synthetic_model  # noqa: E402
+import swing  # noqa: E402
+from test_model import linear_sensing, linear_trim, one_pole, synthetic_model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "records"
 
@@ -124,3 +125,66 @@ def test_document_lists_the_runs_that_were_not_made(tmp_path):
     assert "- model bench at ss_cold: sim exited with code 2" in text
     assert "- tt, 800 mV: never settles" in text
     assert "Model settling, model bench (extracted core)" in text
+
+
+# Model against the transistor sweep
+
+def sensed_record(corner="tt"):
+    """A model whose high-impedance vcmfb2 leaves the sensing alone: 0.5 vd^2 of sag at a differential vd."""
+    built = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=1e-10), 5e-4, 0.5)
+    record = records.Record(corner)
+    record.parameters = replace(built, netlist="extracted core", corner=corner)
+    return record
+
+
+def transistor_sweep(offset_mv, corner="tt", reached=0.995):
+    """Transistors offset_mv away from the model, at reached times the set swing."""
+    sweep = swing.Sweep(corner, netlist="extracted core")
+    for per_side in swing.SWINGS:
+        model_mv = -0.5 * (2 * reached * per_side) ** 2 * 1e3
+        sweep.points[per_side] = {"swing_mv": reached * per_side * 1e3, "cm_mv": model_mv - offset_mv,
+                                  "low_v": 0.6 + (model_mv - offset_mv) / 1e3 - reached * per_side}
+    return sweep
+
+
+@pytest.mark.parametrize("offset_mv", [3.0, -3.0])
+def test_model_is_read_at_the_swing_the_transistors_reached(offset_mv):
+    points = records.swing_agreement(sensed_record(), transistor_sweep(offset_mv))
+    swing_set, transistors, ours, difference = points[-1]
+    print(f"{swing_set * 1e3:.0f} mV: transistors {transistors * 1e3:.2f}, model {ours * 1e3:.2f} mV")
+    assert swing_set == 0.2
+    assert ours == pytest.approx(-0.5 * (2 * 0.995 * 0.2) ** 2, abs=2e-5)
+    assert difference == pytest.approx(offset_mv / 1e3, abs=2e-5)
+    # The sensing table is linear between its swings, 20 mV apart, which costs up to 50 uV of vd^2
+    assert all(point[3] == pytest.approx(offset_mv / 1e3, abs=6e-5) for point in points)
+
+
+@pytest.mark.parametrize("offset_mv, verdict", [(4.0, "within"), (-4.0, "within"), (8.0, "outside"),
+                                                (-8.0, "outside")])
+def test_agreement_at_the_largest_swing_is_judged_in_both_directions(offset_mv, verdict):
+    lines = records.agreement_lines([sensed_record()], [transistor_sweep(offset_mv)])
+    text = "\n".join(lines)
+    print(text)
+    row = text.split("   * - tt\n")[-1].split("\n\n")[0].splitlines()
+    assert row[2:] == [f"     - {offset_mv:.1f}", f"     - {verdict} 5 mV"]
+
+
+def test_point_missing_from_the_sweep_is_not_compared():
+    sweep = transistor_sweep(1.0)
+    del sweep.points[0.1]
+    points = records.swing_agreement(sensed_record(), sweep)
+    assert points[4] == (0.1, None, None, None)
+    assert "   * - 100\n     - failed" in "\n".join(records.agreement_lines([sensed_record()], [sweep]))
+
+
+def test_agreement_that_cannot_be_made_at_tt_is_a_problem():
+    record, sweep = sensed_record(), transistor_sweep(1.0)
+    assert records.agreement_problems([record], [sweep]) == []
+    assert records.agreement_problems([record], []) != []
+    assert records.agreement_problems([sensed_record("ss_hot")], [transistor_sweep(1.0, "ss_hot")]) != []
+    del sweep.points[0.2]
+    assert records.agreement_problems([record], [sweep]) != []
+    lost = records.Record("tt", problems=["sim exited with code 2"])
+    assert records.agreement_problems([lost], [transistor_sweep(1.0)]) != []
+    text = "\n".join(records.agreement_lines([lost], [transistor_sweep(1.0)]))
+    assert "Corners without both runs, so not compared: tt." in text
