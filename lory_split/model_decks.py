@@ -43,7 +43,8 @@ SENSING_SWINGS = (0.0, 0.8, 0.02)
 SENSING_LEVELS = (0.1, 0.8, 0.005)
 SENSING_TOLERANCE = 0.1
 
-# ngspice gives each generator's noise only as an integral over the sweep, so the band is kept narrow
+# Each generator's noise is read as its integral over the sweep (noise2), so the band is kept narrow. noise1
+# holds each generator's density too, but only with pts_per_summary set
 NOISE_BAND = (0.99e6, 1.01e6)
 
 # Noise groups: instances of the amplifier and network by their path, and the deck's own source resistors
