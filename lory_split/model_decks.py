@@ -41,8 +41,10 @@ POLE_LAG = (3.0, 60.0)
 STAGE1_SWEEP = (-0.6, 0.6, 0.01)
 SENSING_SWINGS = (0.0, 0.8, 0.02)
 SENSING_LEVELS = (0.1, 0.8, 0.005)
+SENSING_TOLERANCE = 0.1
 
-# ngspice gives each generator's noise only as an integral over the sweep, so the band is kept narrow
+# Each generator's noise is read as its integral over the sweep (noise2), so the band is kept narrow. noise1
+# holds each generator's density too, but only with pts_per_summary set
 NOISE_BAND = (0.99e6, 1.01e6)
 
 # Noise groups: instances of the amplifier and network by their path, and the deck's own source resistors
@@ -129,8 +131,10 @@ def parse_columns(path, names, kind):
     return scale, vectors
 
 
-def parse_noise(name, done):
-    """Output noise integrals over the band by group, the total and the spectra at 1 MHz."""
+def parse_noise(name, done, group=None, groups=NOISE_GROUPS):
+    """Output noise densities at 1 MHz by group, from the integrals over the band, and the printed spectra.
+    group names the group of one generator (noise_group by default), or None when no group takes it."""
+    group = group or noise_group
     values = parse_printed(name, ("onoise_1meg", "inoise_1meg", "frequency_1meg"), done)
     total = None
     integrals = {}
@@ -153,27 +157,38 @@ def parse_noise(name, done):
     # prefix are summed
     totals = {other[:at] for other in integrals for at, letter in enumerate(other) if letter in "_ "}
     leaves = [item for item in integrals if item not in totals]
-    groups = {group: 0.0 for group in NOISE_GROUPS}
+    powers = {member: 0.0 for member in groups}
     for item in leaves:
-        group = noise_group(item)
-        if group is None:
+        member = group(item)
+        if member is None:
             raise DeckError(f"{name}: the noise of {item} belongs to no group")
-        groups[group] += sum(value ** 2 for value in integrals[item])
-    summed = sum(groups.values())
+        if member not in powers:
+            raise DeckError(f"{name}: the noise of {item} falls into {member}, which is not a group")
+        powers[member] += sum(value ** 2 for value in integrals[item])
+    summed = sum(powers.values())
     if not summed > 0 or abs(summed - total ** 2) > 1e-3 * total ** 2:
         raise DeckError(f"{name}: the groups add up to {summed:.4g} V2, not the total {total ** 2:.4g} V2")
     if abs(values["frequency_1meg"] - 1e6) > 1:
         raise DeckError(f"{name}: the spectrum was read at {values['frequency_1meg']:g} Hz, not 1 MHz")
     density = values["onoise_1meg"] ** 2
-    return {group: density * value / summed for group, value in groups.items()}, values
+    return {member: density * value / summed for member, value in powers.items()}, values
+
+
+def generator_path(name):
+    """Instance path of one generator, named as ngspice names it after onoise_total_: the subcircuit
+    instances and then the device (n.xdut.xbias.xma.nsg13_lv_nmos_igs gives xdut, xbias, xma and the
+    device), or the deck's own device alone (rsigp_thermal gives rsigp)."""
+    path = re.sub(r"^[a-z]\.", "", name).split(".")
+    if len(path) == 1:
+        return [re.split(r"[_ ]", path[0])[0]]
+    return path
 
 
 def noise_group(name):
-    """Group of one generator, named as ngspice names it after onoise_total_ (n.xdut.xbias.xma.nsg13_lv_nmos_igs,
-    rsigp_thermal)."""
-    path = re.sub(r"^[a-z]\.", "", name).split(".")
+    """Group of one generator by block."""
+    path = generator_path(name)
     if len(path) == 1:
-        return DECK_NOISE.get(re.split(r"[_ ]", path[0])[0])
+        return DECK_NOISE.get(path[0])
     return INSTANCE_NOISE.get(tuple(path[:2])) or INSTANCE_NOISE.get(tuple(path[:1]))
 
 
@@ -735,7 +750,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
                                   1e-16, 2e-11),
         cmfb2_gm=checked("cmfb2 transconductance", cmfb2["gmc2"][low].real, 1e-7, 1e-1),
         cmfb2_pole_hz=pole_checked("cmfb2 pole", single_pole(frequencies, cmfb2["gmc2"])),
-        cmfb2_conductance=checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-9, 1e-1),
+        cmfb2_conductance=checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-12, 1e-1),
         cmfb2_capacitance=checked("vcmfb2 capacitance", capacitance(frequencies, cmfb2["yc2"]), 1e-16, 2e-11),
         load2_gm=checked("stage-2 load transconductance", stage2["gl2"][low].real, -1, -1e-7),
         load2_capacitance=checked("stage-2 load gate capacitance", capacitance(frequencies, stage2["yl2"]),
@@ -753,6 +768,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     if len(points) != len(swings) * len(levels) or not np.allclose(points, np.tile(swings, len(levels)), atol=1e-9):
         raise DeckError("the sensing sweep does not match its grid")
     table = np.asarray(sensing).reshape(len(levels), len(swings)).T
+    sensing_checked(levels, table[0], (op["op_outp"] + op["op_outn"]) / 2, common.cmfb2_gm)
     for group, value in noise_groups.items():
         checked(f"{group} noise", value, 0, 1e-9)
 
@@ -762,6 +778,17 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
                      dict(noise_groups), REFERENCE, corner, netlist)
     except ModelError as error:
         raise DeckError(str(error)) from None
+
+
+def sensing_checked(levels, currents, level, transconductance, tolerance=SENSING_TOLERANCE):
+    """The slope of the sensing table over common mode at zero swing, which sets the sag, against the
+    cmfb2 transconductance of the AC deck, which sets the loop gain. Both read the current into the held
+    vcmfb2 node, so a table that disagrees reads another node or another bias."""
+    slope = float(np.interp(level, levels, np.gradient(np.asarray(currents), np.asarray(levels))))
+    if not abs(slope - transconductance) <= tolerance * abs(transconductance):
+        raise DeckError(f"the sensing table rises by {slope:.4g} S with the common mode at zero swing, against "
+                        f"the cmfb2 transconductance of {transconductance:.4g} S")
+    return slope
 
 
 def pole_checked(name, value):

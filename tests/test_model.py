@@ -366,6 +366,66 @@ def test_common_mode_sags_with_the_sensed_swing():
         assert level == pytest.approx(expected, abs=2e-5)
 
 
+
+def linear_sensing(built, gs, curve, start=0.6):
+    """Sensed current gs (vcm - start) + gs curve vd^2 into the held vcmfb2 node, with cmfb2_gm = gs."""
+    swings = np.arange(0, 0.81, 0.02)
+    levels = np.arange(0.1, 0.8001, 0.005)
+    table = [[gs * (level - start) + gs * curve * swing ** 2 for level in levels] for swing in swings]
+    sensing = model.Sensing(tuple(swings), tuple(levels), tuple(map(tuple, table))).check()
+    return replace(built, common=replace(built.common, cmfb2_gm=gs), sensing=sensing)
+
+
+@pytest.mark.parametrize("conductance", [5e-4, 1e-10])
+def test_common_mode_at_swing_follows_the_loop_of_the_nodal_model(conductance):
+    # The swing adds gs curve vd^2 to the current into vcmfb2, so the output moves by that current
+    # times the output's DC response to a current into vcmfb2 in the common-mode network; a diode
+    # (5e-4 S) and a high-impedance node (1e-10 S) must both follow it
+    gs, curve = 5e-4, 0.5
+    built = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=conductance),
+                           gs, curve)
+    voltages, _, _ = model.common_mode_network(built, 1e-3, loop=2, injection="current")
+    response = voltages["o"].real
+    assert response < 0
+    swings = [0.1, 0.2, 0.4]
+    for swing, level in zip(swings, model.common_mode_at_swing(built, swings)):
+        expected = 0.6 + response * gs * curve * swing ** 2
+        print(f"{conductance:g} S, swing {swing:.1f} V: common mode {level:.5f} V, {expected:.5f} V expected")
+        assert level == pytest.approx(expected, abs=2e-5)
+
+
+def test_high_impedance_vcmfb2_leaves_the_sensing_alone():
+    # With no conductance at vcmfb2 the loop holds the sensed current, so the level is where the sensing
+    # gives back its zero-swing current; a diode at vcmfb2 leaves part of the sag to the loads
+    gs, curve = 5e-4, 0.5
+    high = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=1e-10), gs, curve)
+    diode = linear_sensing(synthetic_model(stage2_error=0.0, out1_error=0.0, cmfb2_conductance=5e-3), gs, curve)
+    [sensed] = model.common_mode_at_swing(high, [0.4])
+    [loaded] = model.common_mode_at_swing(diode, [0.4])
+    print(f"sag at 0.4 V: {(sensed - 0.6) * 1e3:.2f} mV high impedance, {(loaded - 0.6) * 1e3:.2f} mV diode")
+    assert sensed - 0.6 == pytest.approx(-curve * 0.4 ** 2, rel=1e-3)
+    assert -curve * 0.4 ** 2 < loaded - 0.6 < 0
+
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.08, 0.93])
+def test_sensing_table_that_agrees_with_the_ac_deck_passes(scale):
+    levels = np.arange(0.1, 0.8001, 0.005)
+    currents = 5e-4 * scale * (levels - 0.6) + 1e-3 * (levels - 0.6) ** 2
+    slope = model_decks.sensing_checked(levels, currents, 0.597, 5e-4)
+    assert slope == pytest.approx(5e-4 * scale - 6e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0])
+def test_sensing_table_that_disagrees_with_the_ac_deck_fails(scale):
+    # Twice, half or the opposite of the AC deck's transconductance, in both orders of size
+    levels = np.arange(0.1, 0.8001, 0.005)
+    with pytest.raises(model_decks.DeckError, match="sensing table rises by"):
+        model_decks.sensing_checked(levels, 5e-4 * scale * (levels - 0.6), 0.597, 5e-4)
+    with pytest.raises(model_decks.DeckError, match="sensing table rises by"):
+        model_decks.sensing_checked(levels, 5e-4 * (levels - 0.6), 0.597, 5e-4 * scale)
+
+
 # Noise
 
 def test_noise_is_referred_through_the_model_gain():
@@ -724,6 +784,21 @@ def test_bench_builds_the_model_from_its_decks(environ, capsys):
     assert figures["noise_nv"] == pytest.approx(2e-6 / model.noise_gain(half) * 1e9, rel=1e-5)
     for name in ("settle_ns", "gain_db", "pm_deg", "pm_cm1_deg", "pm_cm2_deg", "cm_err_mv", "cm_200_mv"):
         assert name in figures
+
+
+
+def test_bench_takes_a_high_impedance_vcmfb2(environ, capsys, monkeypatch):
+    # A cmfb2 that drives vcmfb2 from a cascoded node instead of a diode shows a conductance of nS or less
+    monkeypatch.setitem(TRUTH, "gc2", 1e-10)
+    assert model_decks.main(environ, ROOT, fake_ngspice()) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    built = model.load_parameters(Path(environ["SIGNOFF_DIR"]) / model_decks.PARAMETER_FILE)
+    assert built.common.cmfb2_conductance == pytest.approx(1e-10, rel=1e-3)
+
+    # The sensing stand-in gives 5e-4 (vcm - 0.597) + 2.5e-4 vd^2, so the loop holds 2.5e-4 vd^2 / 5e-4 of sag
+    start = built.reference + model.common_mode_error(built)
+    print(f"start {start:.5f} V, cm_200_mv {figures['cm_200_mv']:.3f}")
+    assert figures["cm_200_mv"] / 1e3 + 0.6 - start == pytest.approx(-0.5 * 0.4 ** 2, rel=2e-3)
 
 
 def spoil(deck, change):
