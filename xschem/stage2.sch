@@ -7,10 +7,11 @@ E {}
 T {stage2: PMOS common-source output stage with RC Miller compensation} -200 -420 0 0 0.4 0.4 {}
 T {Driver, 20 x the replica, 200 uA. VSG2 must
 leave the folding stack 0.45 V at ff_hot.} 390 -260 0 0 0.2 0.2 {layer=8}
-T {Whole load controlled, 3.6 x the cmfb2 diode,
-so the loop transconductance is set by the
-full 200 uA. The ratio is trimmed to centre
-the output common mode.} 420 185 0 0 0.2 0.2 {layer=8}
+T {Whole load controlled, its gates driven by the
+high-impedance node of cmfb2. W/L = 10 at
+L = 2 um lifts vcmfb2 to 0.49 V to 0.63 V over
+the corners, which leaves the cmfb2 NMOS
+cascode at least 0.09 V.} 420 185 0 0 0.2 0.2 {layer=8}
 T {Miller network, 0.5 pF. Rz of about 5.3 kohm
 puts the left-half-plane zero near 70 MHz,
 which wins back the phase that the drawn
@@ -84,8 +85,8 @@ C {opin.sym} 2000 -200 0 0 {name=p6 lab=outp}
 C {opin.sym} 2000 -170 0 0 {name=p7 lab=outn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=MPp model=sg13_lv_pmos spiceprefix=X w=60u l=0.4u ng=6 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MPn model=sg13_lv_pmos spiceprefix=X w=60u l=0.4u ng=6 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MCp model=sg13_lv_nmos spiceprefix=X w=57.2u l=1u ng=8 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MCn model=sg13_lv_nmos spiceprefix=X w=57.2u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MCp model=sg13_lv_nmos spiceprefix=X w=20u l=2u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MCn model=sg13_lv_nmos spiceprefix=X w=20u l=2u ng=4 m=1}
 C {sg13g2_pr/rppd.sym} 100 -60 0 0 {name=Rzp model=rppd spiceprefix=X w=1u l=20u m=1 b=0 body=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=Ccp model=cap_cmim spiceprefix=X w=18.26u l=18.26u m=1}
 C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=Rzn model=rppd spiceprefix=X w=1u l=20u m=1 b=0 body=vss}
