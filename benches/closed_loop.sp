@@ -37,6 +37,12 @@ if abs(cm_zero_mv) > out_err_mv
 end
 let cm_m200_mv = $cm_-0.2
 let cm_p200_mv = $cm_0.2
-print out_err_mv cm_zero_mv cm_zero_abs_mv cm_m200_mv cm_p200_mv
+
+* Larger common-mode error of the two swings
+let cm_swing_mv = abs(cm_m200_mv)
+if abs(cm_p200_mv) > cm_swing_mv
+  let cm_swing_mv = abs(cm_p200_mv)
+end
+print out_err_mv cm_zero_mv cm_zero_abs_mv cm_m200_mv cm_p200_mv cm_swing_mv
 .endc
 .end

@@ -239,6 +239,7 @@ def test_closed_loop_worst(tmp_path, differential, common, worst):
     assert figures["cm_zero_abs_mv"] == pytest.approx(abs(common[1]), abs=1e-3)
     assert figures["cm_m200_mv"] == pytest.approx(common[0], abs=1e-3)
     assert figures["cm_p200_mv"] == pytest.approx(common[2], abs=1e-3)
+    assert figures["cm_swing_mv"] == pytest.approx(max(abs(common[0]), abs(common[2])), abs=1e-3)
 
 
 def test_closed_loop_missing_output(tmp_path):
