@@ -12,10 +12,10 @@ gate at 0.4 V, leaves its sink 0.1 V.} 700 -40 0 0 0.2 0.2 {layer=8}
 T {One sink for each sensing device, L = 8 um. A sink
 error reaches the output multiplied by R, so each half
 sink has 128 um2 and the reference sink 256 um2.} 700 260 0 0 0.2 0.2 {layer=8}
-T {Sources joined only through rppd units of about 21 kohm: two in series (2R)
-from each half, one (R) from the reference, so no quiescent current flows in
-them. R times the reference current is about 0.3 V, so the sensed current
-follows the mean of outp and outn linearly up to +/-200 mV per side.} -300 440 0 0 0.2 0.2 {layer=8}
+T {Sources joined only through rppd units of 25 kohm: two in series (2R) from
+each half, one (R) from the reference, so no quiescent current flows in them.
+R times the reference current is 0.32 V to 0.49 V over the corners, so the
+sensed current follows the mean of outp and outn linearly at +/-200 mV per side.} -300 440 0 0 0.2 0.2 {layer=8}
 T {Diode loads, 128 um2 for matching. They run near threshold, so that
 the upper half keeps 0.1 V of VDS with its gate at 0.8 V and vdd at 1.08 V.} -300 -480 0 0 0.2 0.2 {layer=8}
 T {Half copies at L = 4 um, cascoded.
