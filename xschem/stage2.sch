@@ -8,10 +8,9 @@ T {stage2: PMOS common-source output stage with RC Miller compensation} -200 -42
 T {Driver, 20 x the replica, 200 uA. VSG2 must
 leave the folding stack 0.45 V at ff_hot.} 390 -260 0 0 0.2 0.2 {layer=8}
 T {Whole load controlled, its gates driven by the
-high-impedance node of cmfb2. W/L = 10 at
-L = 2 um lifts vcmfb2 to 0.49 V to 0.63 V over
-the corners, which leaves the cmfb2 NMOS
-cascode at least 0.09 V.} 420 185 0 0 0.2 0.2 {layer=8}
+high-impedance node of cmfb2. W/L = 10 at L = 2 um
+lifts vcmfb2 to 0.49 V to 0.63 V, which leaves
+the cmfb2 NMOS cascode at least 0.09 V.} 420 185 0 0 0.2 0.2 {layer=8}
 T {Miller network, 0.5 pF. Rz of about 5.3 kohm
 puts the left-half-plane zero near 70 MHz,
 which wins back the phase that the drawn
