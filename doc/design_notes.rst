@@ -314,3 +314,92 @@ Under ``cc_decade`` the output was still moving there, 13 mV short of where it e
 final value was wrong and the settling figure was read against it. The bench and the model now give an edge
 the whole plateau (300 ns) when the output moves by more than the 0.8 mV band within the
 window, and bench and model tests cover a first-order edge of 80 ns.
+
+Output common mode at full swing
+--------------------------------
+
+The first ``cmfb2`` was a split pair of 20 um halves in weak inversion on one tail. Such a
+pair senses a cosh-weighted mean of the outputs, so at +/-200 mV per side the output common
+mode sat 163.5 mV below vref at tt and 148 mV to 174 mV below it over the five corners
+(``closed_loop`` cm_m200_mv, extracted core).
+
+Each sensing device now has its own sink, and the sources are joined only through rppd
+units: two in series (2R) from each half to a star node and one (R) from the reference
+device. No quiescent current flows in the units, so the source of the lower half stays at
+its gate voltage less one VGS. Above that knee the split side carries
+((v(outp) + v(outn))/2 - v(vref))/R more current than the reference side, whatever the
+swing.
+The degenerated pair has little transconductance, so the loop gain comes after the diode
+loads: copies of the split and the reference side meet at a cascoded high-impedance node,
+which drives the stage-2 load gates as vcmfb2. ``closed_loop`` reads -4.3 mV to 12.1 mV at
++/-200 mV per side (ff_hot and ss_cold, extracted core), and ``loop_cm2`` a loop gain of
+65 dB to 71 dB.
+
+Current mismatch behind the degeneration
+----------------------------------------
+
+The first degenerated version (20 um halves, sinks of 32 um2, diode loads of 64 um2, PMOS
+copies of 16 um2 and an NMOS copy of 16 um2, R I of about 0.5 V at tt) held the swing, but the
+output common mode at zero input spread with a sigma of 8.33 mV, and sample 7 read 19.6 mV
+(``closed_loop``, ss_hot, 30 samples, extracted core). A current error dI in a sink, a
+diode load or a copy reaches the output as dI R, which is the relative error times R I,
+so each of these pairs weighs several times more than a pair of sensing devices. The
+diode loads must run near threshold for headroom, which makes their gm/I and their share
+larger still.
+
+These steps were measured the same way:
+
+#. Halves of 40 um, R I of 0.45 V, sinks at L = 8 um (128 um2 for a half), diode loads
+   of 128 um2, PMOS copies of 64 um2 and an NMOS copy of 100 um2: 3.68 mV.
+#. R I of 0.38 V, and the stacked NMOS diodes of the next entry with stage-2 loads of
+   20 um: 3.22 mV.
+#. PMOS copies at L = 4 um (128 um2) and an NMOS copy of 200 um2: 2.50 mV. This is the
+   final circuit, and ``cm_sigma`` is met.
+
+The worst of 10 samples at each corner is now 11.6 mV (``cm_mismatch``, ss_cold sample 10,
+extracted core), against 13.7 mV with the weak-inversion pair.
+
+Offset of the NMOS copy
+-----------------------
+
+With the stage-2 loads at 28.6 um and L = 2 um, vcmfb2 rose to about 0.49 V at tt, and the
+output common mode at zero input moved to +12.5 mV at tt and +18.3 mV at ss_hot
+(``closed_loop``, extracted core). The NMOS copy into vcmfb2 sat at a VDS of 0.09 V, below
+its saturation voltage, and its cascode drain was 0.13 V above that of the diode side, so
+the copy gave 0.5 % more current than the diode. A cascode gate from a separate
+low-density diode did not track: at ff_hot the NMOS diode has only 0.26 V of VGS, its own
+cascode went into triode, and the error was +7.2 mV there.
+
+The cascode gate now comes from the top of two stacked diodes (MNrc over MNr), so the copy
+works at exactly the VDS of the diode. That needs vcmfb2 to lie a saturation voltage above
+one VGS, and the stage-2 loads are 20 um at L = 2 um, which puts vcmfb2 at 0.49 V to
+0.63 V over the corners. The error at zero input is now -1.5 mV to 0.5 mV.
+
+Miller capacitors at the outputs
+--------------------------------
+
+The cmfb2 loop is compensated by Miller capacitance onto vcmfb2, whose differential parts
+cancel there. With 0.3 pF from each output to vcmfb2, each output still carried the
+0.3 pF as a differential load, and ``loop_dm`` fell from 67.9 to 62.1 degrees at ff_cold
+(extracted core). The capacitors now start at the sources of the split halves, which follow
+the outputs in common mode, so the outputs carry only the gates of the halves. ``loop_dm``
+reads 66.1 degrees at ff_cold and ``loop_cm2`` 70.2 degrees or more.
+
+Lower sink at ss_cold
+---------------------
+
+At ss_cold and -200 mV per side the lower half's source sits at 0.105 V, against a
+saturation voltage of 0.146 V for its sink, and the sink gives about 10 % less current.
+The common mode moves from -1.5 mV at zero input to 12.1 mV at full swing (``closed_loop``,
+ss_cold, extracted core), the largest of the five corners and inside the 30 mV limit. A
+sink gate from a lower-density diode would lift the lower half out of this, at the price of
+sink matching.
+
+Planted fault on the sensing resistors
+--------------------------------------
+
+A fault that gave each half one unit (R) in place of two left the swing inside the limit:
+``closed_loop`` read at most 22.3 mV (ff_hot, extracted core), and ``cm_swing`` did not
+fail. The planted fault ``cmfb2_parallel_halves`` wires the two units of each half in
+parallel (R/2), and ``cm_swing`` fails at every corner, with 43.4 mV to 83.7 mV
+(``closed_loop``, extracted core), while the error at zero input stays within 1.1 mV.
