@@ -403,3 +403,19 @@ A fault that gave each half one unit (R) in place of two left the swing inside t
 fail. The planted fault ``cmfb2_parallel_halves`` wires the two units of each half in
 parallel (R/2), and ``cm_swing`` fails at every corner, with 43.4 mV to 83.7 mV
 (``closed_loop``, extracted core), while the error at zero input stays within 1.1 mV.
+
+Model bench and the Miller capacitors
+-------------------------------------
+
+The model reads ``cmfb2`` as a transconductance with one lagging pole, from a deck that
+drives the outputs and holds vcmfb2. The Miller capacitors carry current from the sensing
+sources straight into the held vcmfb2, which leads, and the model bench stops at tt with
+"the transconductance leads instead of lagging" (model, extracted core). Without the
+capacitors the deck is read, so the capacitors are the cause.
+
+The capacitors were tried in ``stage2``, from each output to vcmfb2, where the model's
+cmfb2 deck does not see them. The model then read an agreement of 1.9 %, a unity crossing
+of 109.3 MHz and a settling time of 34.3 ns at tt, but ``loop_cm2``, which breaks vcmfb2
+between the two leaves, read 31.2 degrees at ff_hot, and ``loop_dm`` 61.9 degrees at ff_cold
+(extracted core). The capacitors stay in ``cmfb2``, and the three model rows stay open
+until the model's cmfb2 block takes a capacitive feed-forward term.
