@@ -74,3 +74,18 @@ def test_table_of_no_spread_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(cm_spread.SpreadError):
         cm_spread.write_netlists("stage2", tmp_path / "out", netlists=tmp_path / "none")
+
+
+def test_one_device_keeps_its_mismatch():
+    lines = device_lines(cm_spread.quiet_netlist((CASES / "leaves.spice").read_text(), {"first/xr1"}))
+    assert "mm_ok" not in lines["XR1"]
+    assert lines["XM1"].endswith(" mm_ok=0")
+    assert lines["XM2"].endswith(" mm_ok=0")
+
+
+def test_instances_of_a_leaf(tmp_path):
+    (tmp_path / "first.spice").write_text((CASES / "leaves.spice").read_text())
+    assert cm_spread.instances("first", netlists=tmp_path) == ["first/XM1", "first/XR1"]
+    (tmp_path / "empty.spice").write_text(".subckt empty a\n.ends\n")
+    with pytest.raises(cm_spread.SpreadError):
+        cm_spread.instances("empty", netlists=tmp_path)

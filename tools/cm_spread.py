@@ -33,7 +33,8 @@ class SpreadError(Exception):
 # Netlists with mismatch in one block
 
 def quiet_netlist(text, keep):
-    """The netlist with mm_ok=0 on every kit device outside the subcircuits named in keep."""
+    """The netlist with mm_ok=0 on every kit device that keep does not name, by its subcircuit or as
+    subcircuit/instance."""
     lines, inside = [], None
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -51,7 +52,7 @@ def quiet_netlist(text, keep):
         elif words and words[0][0] in "xX" and any(model in words for model in MISMATCH_MODELS):
             if inside is None:
                 raise SpreadError(f"line {number}: a device outside a subcircuit")
-            if inside not in keep:
+            if inside not in keep and f"{inside}/{words[0].lower()}" not in keep:
                 line += " mm_ok=0"
         lines.append(line)
     if inside is not None:
@@ -60,7 +61,7 @@ def quiet_netlist(text, keep):
 
 
 def write_netlists(block, folder, netlists=NETLISTS):
-    keep = set(BLOCKS) if block == "all" else {block}
+    keep = set(BLOCKS) if block == "all" else {block.lower()}
     folder.mkdir(parents=True, exist_ok=True)
     for name in CELLS:
         source = ROOT / netlists / f"{name}.spice"
@@ -98,8 +99,27 @@ def read_sigma(values, row=ROW):
         raise SpreadError(f"{values}: {row} value {found[0]['value']!r} is not a number") from None
 
 
+def instances(block, netlists=NETLISTS):
+    """The kit devices of one leaf that draw a mismatch sample, as block/instance."""
+    source = ROOT / netlists / f"{block}.spice"
+    if not source.is_file():
+        raise SpreadError(f"no netlist {source}; run make netlist")
+    found, inside = [], None
+    for line in source.read_text().splitlines():
+        match = SUBCKT.match(line)
+        if match:
+            inside = match[1].lower()
+        elif ENDS.match(line):
+            inside = None
+        elif inside == block and line[:1] in "xX" and any(model in line.split() for model in MISMATCH_MODELS):
+            found.append(line.split()[0])
+    if not found:
+        raise SpreadError(f"{source} holds no device that draws a mismatch sample")
+    return [f"{block}/{name}" for name in found]
+
+
 def run_block(block, corner=CORNER, jobs=1, out=OUT):
-    folder = ROOT / out / block
+    folder = ROOT / out / block.replace("/", "_")
     write_netlists(block, folder / "netlist")
     config = write_config(folder / "netlist")
     run = folder / "run"
@@ -121,19 +141,20 @@ def run_block(block, corner=CORNER, jobs=1, out=OUT):
 
 # Table
 
-def table(sigmas, corner=CORNER):
-    """Each block's sigma and its share of the summed variance, largest first, then the sum and the whole."""
+def table(sigmas, corner=CORNER, part="Block"):
+    """Each part's sigma and its share of the summed variance, largest first, then the sum and the whole."""
     blocks = sorted((name for name in sigmas if name != "all"), key=lambda name: -sigmas[name])
     variance = sum(sigmas[name] ** 2 for name in blocks)
     if variance <= 0:
         raise SpreadError("every block gives zero spread")
-    lines = [f"Mismatch in one block at a time, {ROW} at {corner} over 30 samples (closed_loop, schematic).", "",
-             ".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Sigma (mV)", "     - Share"]
+    lines = [f"Mismatch in one {part.lower()} at a time, {ROW} at {corner} over 30 samples (closed_loop, "
+             "schematic).", "", ".. list-table::", "   :header-rows: 1", "", f"   * - {part}", "     - Sigma (mV)",
+             "     - Share"]
     for name in blocks:
         lines += [f"   * - {name}", f"     - {sigmas[name]:.2f}", f"     - {100 * sigmas[name] ** 2 / variance:.0f} %"]
     lines += ["   * - root sum of squares", f"     - {variance ** 0.5:.2f}", "     - "]
     if "all" in sigmas:
-        lines += ["   * - every block at once", f"     - {sigmas['all']:.2f}", "     - "]
+        lines += ["   * - every device at once", f"     - {sigmas['all']:.2f}", "     - "]
     return "\n".join(lines) + "\n"
 
 
@@ -141,21 +162,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Output common-mode spread with mismatch in one block at a time")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--devices-of", choices=BLOCKS, help="one device of this leaf at a time, not one block")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= 8:
         parser.error("--jobs must lie between 1 and 8")
 
-    blocks = BLOCKS + ("all",)
     try:
+        parts = tuple(instances(args.devices_of)) if args.devices_of else BLOCKS
+        parts += ("all",)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            sigmas = dict(zip(blocks, pool.map(lambda block: run_block(block, args.corner), blocks)))
-        text = table(sigmas, args.corner)
+            sigmas = dict(zip(parts, pool.map(lambda part: run_block(part, args.corner), parts)))
+        text = table(sigmas, args.corner, "Device" if args.devices_of else "Block")
     except SpreadError as error:
         print(f"cm_spread: {error}", file=sys.stderr)
         return 1
-    (ROOT / OUT / "table.rst").write_text(text)
+    name = f"table_{args.devices_of}.rst" if args.devices_of else "table.rst"
+    (ROOT / OUT / name).write_text(text)
     print(text, end="")
-    print(f"cm_spread: wrote {OUT / 'table.rst'}", flush=True)
+    print(f"cm_spread: wrote {OUT / name}", flush=True)
     return 0
 
 
