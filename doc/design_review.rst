@@ -216,3 +216,70 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
      - Rows ``cm_mismatch`` (10 samples at each corner) and ``cm_sigma`` (30 at ss_hot)
      - ``cm_mismatch`` met, worst sample 13.7 mV (ss_hot). ``cm_sigma`` missed, 5.0 mV on
        the extracted core (3.3 mV on the schematic), and pending.
+
+The built specification was then reviewed as a whole, with runs outside CI between the corners,
+and the plan for the work beyond the specification was read once more (cases 21 to 26, in the
+third table). Cases 24 to 26 belong to the programmable-gain version, which is not built yet.
+Figures in the third table are from ``signoff run signoff/lory_split.toml`` with the extracted
+core inside the amplifier (bias, stage2 and cmfb2 as schematics), unless a status names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 21
+     - The output common mode followed the swing: 148 to 174 mV below vref at +/-200 mV per
+       side, because the cmfb2 halves in weak inversion sensed a cosh-weighted mean.
+     - Costs the swing that dropping the divider was meant to save
+     - A sensing law that is linear above its knee: each sensing device with its own sink, and
+       rppd units that only bridge the sources (2R per half, R for the reference).
+     - Row ``cm_swing`` (``closed_loop``, every corner); ``make crossings``; ``make swing``
+     - STATUS21
+   * - 22
+     - Degeneration takes most of the cmfb2 loop gain away (Gm/I from about 14 to about 2
+       per volt), so every current error at the output would grow four to six times.
+     - Blocks ``function`` and the mismatch rows
+     - Voltage gain after the diode loads: cascoded PMOS copies into an NMOS mirror whose
+       high-impedance node drives the stage-2 load gates, with Miller capacitors from the
+       half sources to that node.
+     - Row ``cm2_loop_gain`` (``loop_cm2``, every corner); ``closed_loop``; ``cm_sigma``;
+       ``make cm-spread``
+     - STATUS22
+   * - 23
+     - A degenerated split pair on one tail has no tail that works at ss_cold, and sources
+       returned to vss through their own resistors drop vref out of the comparison.
+     - Blocks the swing row at ss_cold, or ``function`` at every corner but one
+     - One sink for each sensing device; the resistors carry no quiescent current, and the
+       devices sit near threshold at L = 1 um, sized at ss_cold with body effect.
+     - ``closed_loop`` at +/-200 mV per side at ss_cold
+     - STATUS23
+   * - 24
+     - Gain 8 of the programmable-gain version settles in about 130 ns at ss_hot, because
+       settling follows the low-frequency gain-bandwidth, not the unity-gain frequency.
+     - Blocks the version's settling row at gain 8
+     - Settling budgeted per code from the measured gain-2 crossover; Cc switched with the
+       code.
+     - The version's step at gain 8, ss_hot
+     - Not built yet.
+   * - 25
+     - The version's pm_dm at gains 1 and 2 falls below 60 degrees at ff_cold once the tap
+       tree sits on the inputs, and gain 1 puts the stage-1 tail cascode into triode.
+     - Blocks the version's pm_dm and function at gains 1 and 2
+     - An input-pole budget per code; more Cc or a lead capacitor at gains 1 and 2; the tail
+       cascode sized for a 0.75 V input at ss_hot.
+     - The version's loop and closed-loop benches at every code and corner
+     - Not built yet.
+   * - 26
+     - Contact resistance of one rppd instance per string section fills the gain-error
+       budget (gains 0.69 to 0.96 % low before the loop gain's share).
+     - Blocks the version's gain-error row
+     - Strings of equal 0.5 kohm units at w of at least 2 um.
+     - The version's gain-error row at every corner and over mismatch samples
+     - Not built yet.
