@@ -126,10 +126,15 @@ class HalfCircuit:
         return -self.gm1 / (1 + 1j * frequency / pole) if math.isfinite(pole) else -self.gm1 + 0j
 
 
+CMFB2_MAY_BE_ZERO = ("cmfb2_feedforward_capacitance", "cmfb2_miller_capacitance", "cmfb2_miller_resistance")
+
+
 @dataclass(frozen=True)
 class CommonMode:
     """Both sides joined: node a is out1 (both), o the outputs (both), c1 the cmfb1 output and load gates,
-    c2 the cmfb2 output and the stage-2 load gates. Values are for both sides together."""
+    c2 the cmfb2 output and the stage-2 load gates. Values are for both sides together. The cmfb2 Miller
+    capacitors load vcmfb2 as cmfb2_miller_capacitance in series with cmfb2_miller_resistance, and feed
+    the outputs forward into it as cmfb2_feedforward_capacitance."""
 
     out1_conductance: float
     out1_capacitance: float
@@ -144,8 +149,11 @@ class CommonMode:
     load1_capacitance: float
     cmfb2_gm: float
     cmfb2_pole_hz: float
+    cmfb2_feedforward_capacitance: float
     cmfb2_conductance: float
     cmfb2_capacitance: float
+    cmfb2_miller_capacitance: float
+    cmfb2_miller_resistance: float
     load2_gm: float
     load2_capacitance: float
     out1_error: float = 0.0
@@ -160,9 +168,20 @@ class CommonMode:
                 if not value < 0:
                     raise ModelError(f"{item.name} must be negative (more gate voltage, less load current), "
                                      f"not {value}")
+            elif item.name in CMFB2_MAY_BE_ZERO:
+                if value < 0:
+                    raise ModelError(f"{item.name} must not be negative, not {value}")
             elif not item.name.endswith("_error") and not value > 0:
                 raise ModelError(f"{item.name} must be positive, not {value}")
         return self
+
+    def cmfb2_transconductance(self, frequency):
+        """Current into the held vcmfb2 per volt of output common mode: the sensing path with its pole,
+        and the Miller capacitors fed from the sensing sources."""
+        s = 2j * math.pi * frequency
+        pole = self.cmfb2_pole_hz
+        sensed = self.cmfb2_gm / (1 + 1j * frequency / pole) if math.isfinite(pole) else self.cmfb2_gm + 0j
+        return sensed + s * self.cmfb2_feedforward_capacitance
 
 
 @dataclass(frozen=True)
@@ -679,7 +698,7 @@ def common_mode_network(model, frequency, loop=None, injection=None, out1_drive=
     """Both sides joined. loop is 1 or 2 for the break at vcmfb1 or vcmfb2; out1_drive forces out1."""
     half, common = model.half, model.common
     s = 2j * math.pi * frequency
-    nodes = ["x", "a", "o", "c1x", "c1y", "c2x", "c2y"] + (["z"] if half.miller_resistance > 0 else [])
+    nodes = ["x", "a", "o", "c1x", "c1y", "c2x", "c2y", "c2m"] + (["z"] if half.miller_resistance > 0 else [])
     net = Nodal(nodes)
 
     # Network, both sides: Rin to the source and Rf to the outputs
@@ -704,9 +723,14 @@ def common_mode_network(model, frequency, loop=None, injection=None, out1_drive=
     net.admittance("c1y", None, s * common.load1_capacitance)
     net.transconductance("a", "c1y", common.load1_gm / (1 + 1j * frequency / common.load1_pole_hz))
 
-    # cmfb2: split pair into vcmfb2, which sets the stage-2 loads
-    net.transconductance("c2x", "o", common.cmfb2_gm / (1 + 1j * frequency / common.cmfb2_pole_hz))
+    # cmfb2: split pair and Miller capacitors into vcmfb2, which sets the stage-2 loads
+    net.transconductance("c2x", "o", common.cmfb2_transconductance(frequency))
     net.admittance("c2x", None, common.cmfb2_conductance + s * common.cmfb2_capacitance)
+    net.admittance("c2x", "c2m", s * common.cmfb2_miller_capacitance)
+    if common.cmfb2_miller_resistance > 0:
+        net.admittance("c2m", None, 1 / common.cmfb2_miller_resistance)
+    else:
+        net.voltage("c2m", None, 0.0)
     net.admittance("c2y", None, s * common.load2_capacitance)
     net.transconductance("o", "c2y", common.load2_gm)
 

@@ -36,6 +36,10 @@ AC_SWEEP = "ac dec 20 1k 3g"
 CAPACITANCE_BAND = (1e6, 100e6)
 MILLER_BAND = (1e6, 1e9)
 POLE_LAG = (3.0, 60.0)
+FEEDFORWARD_BAND = (1e3, 10e6)
+VCMFB2_BAND = (1e4, 30e6)
+FEEDFORWARD_POLES = (1e5, 1e11)
+FEEDFORWARD_TOLERANCE = 0.1
 
 # DC sweeps
 STAGE1_SWEEP = (-0.6, 0.6, 0.01)
@@ -237,6 +241,52 @@ def single_pole(frequencies, values):
     omega = 2 * np.pi * frequencies[chosen]
     inverse = np.sum(omega * ratio[chosen].imag) / np.sum(omega ** 2)
     return float(1 / inverse / (2 * np.pi))
+
+
+def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance=FEEDFORWARD_TOLERANCE):
+    """(pole in Hz, C) of g0/(1 + s/p) + s C fitted over a band, with g0 the value at the lowest frequency
+    and C not negative. The pole is infinite when a constant g0 fits better than any pole in
+    FEEDFORWARD_POLES."""
+    g0 = values[0].real
+    if not g0 > 0:
+        raise DeckError(f"the transconductance is {g0:.4g} S at {frequencies[0]:g} Hz, not positive")
+    chosen = band(frequencies, limits)
+    scale = frequencies[chosen]
+    target = values[chosen]
+    weight = 1 / np.abs(target)
+    basis = 2j * np.pi * scale * weight
+
+    def fit(pole):
+        sensed = g0 / (1 + 1j * scale / pole) if math.isfinite(pole) else g0
+        rest = (target - sensed) * weight
+        feedforward = max(0.0, float(np.sum((basis.conj() * rest).real) / np.sum(np.abs(basis) ** 2)))
+        return float(np.sum(np.abs(rest - basis * feedforward) ** 2)), feedforward
+
+    # Search a coarse grid of poles, then refine the best by golden section on log(pole)
+    grid = np.linspace(math.log(FEEDFORWARD_POLES[0]), math.log(FEEDFORWARD_POLES[1]), 121)
+    errors = [fit(math.exp(point))[0] for point in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    first, second = high - ratio * (high - low), low + ratio * (high - low)
+    for _ in range(60):
+        if fit(math.exp(first))[0] < fit(math.exp(second))[0]:
+            high, second = second, first
+            first = high - ratio * (high - low)
+        else:
+            low, first = first, second
+            second = low + ratio * (high - low)
+    pole = math.exp((low + high) / 2)
+    error, feedforward = fit(pole)
+    flat_error, flat_feedforward = fit(math.inf)
+    if flat_error <= error:
+        pole, error, feedforward = math.inf, flat_error, flat_feedforward
+
+    spread = math.sqrt(error / chosen.sum())
+    if not spread <= tolerance:
+        raise DeckError(f"the transconductance departs from one pole and a feed-forward capacitance by "
+                        f"{spread * 100:.1f} % (rms) from {limits[0]:g} to {limits[1]:g} Hz")
+    return pole, feedforward
 
 
 def miller_fit(frequencies, admittance, limits=MILLER_BAND):
@@ -733,6 +783,10 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     )
 
     # Common-mode loops, both sides together
+    cmfb2_pole, cmfb2_feedforward = pole_and_feedforward(frequencies, cmfb2["gmc2"])
+    cmfb2_conductance = checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-12, 1e-1)
+    cmfb2_capacitance, cmfb2_miller, cmfb2_miller_resistance = miller_fit(
+        frequencies, -cmfb2["yc2"] - cmfb2_conductance, VCMFB2_BAND)
     out1_error = (op["op_out1p"] + op["op_out1n"]) / 2 - op["op_vrep"]
     common = CommonMode(
         out1_conductance=checked("out1 common-mode conductance", -core["y1cm"][low].real, 1e-9, 1e-2),
@@ -749,9 +803,12 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
         load1_capacitance=checked("stage-1 load gate capacitance", capacitance(frequencies, core["yl1"]),
                                   1e-16, 2e-11),
         cmfb2_gm=checked("cmfb2 transconductance", cmfb2["gmc2"][low].real, 1e-7, 1e-1),
-        cmfb2_pole_hz=pole_checked("cmfb2 pole", single_pole(frequencies, cmfb2["gmc2"])),
-        cmfb2_conductance=checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-12, 1e-1),
-        cmfb2_capacitance=checked("vcmfb2 capacitance", capacitance(frequencies, cmfb2["yc2"]), 1e-16, 2e-11),
+        cmfb2_pole_hz=pole_checked("cmfb2 pole", cmfb2_pole),
+        cmfb2_feedforward_capacitance=checked("cmfb2 feed-forward capacitance", cmfb2_feedforward, 0, 4e-12),
+        cmfb2_conductance=cmfb2_conductance,
+        cmfb2_capacitance=checked("vcmfb2 capacitance", cmfb2_capacitance, 1e-16, 2e-11),
+        cmfb2_miller_capacitance=checked("cmfb2 Miller capacitance at vcmfb2", cmfb2_miller, 1e-14, 4e-12),
+        cmfb2_miller_resistance=checked("cmfb2 Miller resistance at vcmfb2", cmfb2_miller_resistance, 0, 1e7),
         load2_gm=checked("stage-2 load transconductance", stage2["gl2"][low].real, -1, -1e-7),
         load2_capacitance=checked("stage-2 load gate capacitance", capacitance(frequencies, stage2["yl2"]),
                                   1e-16, 2e-11),

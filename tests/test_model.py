@@ -297,8 +297,8 @@ def synthetic_model(**common_changes):
         out1_conductance=1.0, out1_capacitance=1e-12, output_conductance=1e-4, output_capacitance=10e-12,
         cmfb1_gm=1e-4, cmfb1_pole_hz=math.inf, cmfb1_conductance=1e-4, cmfb1_capacitance=1e-14,
         load1_gm=-1e-3, load1_pole_hz=math.inf, load1_capacitance=1e-14,
-        cmfb2_gm=5e-4, cmfb2_pole_hz=math.inf, cmfb2_conductance=5e-4, cmfb2_capacitance=1e-15,
-        load2_gm=-4e-3, load2_capacitance=1e-14, out1_error=6e-3, stage2_error=2.5e-3,
+        cmfb2_gm=5e-4, cmfb2_pole_hz=math.inf, cmfb2_feedforward_capacitance=0.0, cmfb2_conductance=5e-4,
+        cmfb2_capacitance=1e-15, cmfb2_miller_capacitance=0.0, cmfb2_miller_resistance=0.0, load2_gm=-4e-3, load2_capacitance=1e-14, out1_error=6e-3, stage2_error=2.5e-3,
     )
     values.update(common_changes)
     return model.Model(half, model.CommonMode(**values).check(), tuple(linear_trim(half, 1.1e-3)))
@@ -337,6 +337,58 @@ def test_cmfb2_pole_costs_phase():
     _, slowed_margin, _ = model.common_mode_loop(slowed, 2)
     print(f"cmfb2 pole at the crossover: {margin:.1f} deg becomes {slowed_margin:.1f} deg")
     assert slowed_margin < margin - 30
+
+
+def test_cmfb2_transconductance_adds_the_feedforward_current():
+    built = synthetic_model(cmfb2_pole_hz=20e6, cmfb2_feedforward_capacitance=0.6e-12)
+    frequency = 20e6
+    expected = 5e-4 / (1 + 1j) + 2j * math.pi * frequency * 0.6e-12
+    assert built.common.cmfb2_transconductance(frequency) == pytest.approx(expected, rel=1e-12)
+
+
+def test_cmfb2_feedforward_returns_phase_to_a_slow_pole():
+    # A high-impedance vcmfb2 with a sensing pole near the crossover: the Miller feed-forward from the
+    # outputs must win back the margin that the pole costs
+    slow = synthetic_model(cmfb2_conductance=1e-8, cmfb2_capacitance=1e-12, cmfb2_gm=2e-5, cmfb2_pole_hz=5e6)
+    crossover, margin, _ = model.common_mode_loop(slow, 2)
+    fed = replace(slow, common=replace(slow.common, cmfb2_feedforward_capacitance=1e-12))
+    fed_crossover, fed_margin, _ = model.common_mode_loop(fed, 2)
+    print(f"cmfb2 loop: {margin:.1f} deg at {crossover / 1e6:.2f} MHz, with 1 pF of feed-forward "
+          f"{fed_margin:.1f} deg at {fed_crossover / 1e6:.2f} MHz")
+    assert fed_margin > margin + 10
+
+
+def test_cmfb2_miller_branch_without_resistance_is_a_plain_capacitance():
+    lumped = synthetic_model(cmfb2_conductance=1e-8, cmfb2_gm=2e-5, cmfb2_capacitance=0.9e-12)
+    branch = synthetic_model(cmfb2_conductance=1e-8, cmfb2_gm=2e-5, cmfb2_capacitance=0.3e-12,
+                             cmfb2_miller_capacitance=0.6e-12, cmfb2_miller_resistance=0.0)
+    assert model.common_mode_loop(branch, 2) == pytest.approx(model.common_mode_loop(lumped, 2), rel=1e-9)
+
+
+def test_cmfb2_miller_branch_behind_a_large_resistance_drops_out():
+    bare = synthetic_model(cmfb2_conductance=1e-8, cmfb2_gm=2e-5, cmfb2_capacitance=0.3e-12)
+    branch = replace(bare, common=replace(bare.common, cmfb2_miller_capacitance=0.6e-12,
+                                          cmfb2_miller_resistance=1e12))
+    crossover, margin, loop_db = model.common_mode_loop(bare, 2)
+    print(f"bare vcmfb2: {crossover / 1e6:.3f} MHz, {margin:.2f} deg, {loop_db:.2f} dB")
+    assert model.common_mode_loop(branch, 2) == pytest.approx((crossover, margin, loop_db), rel=1e-3)
+
+
+def test_cmfb2_miller_branch_sets_the_crossover_of_a_high_impedance_node():
+    # The integrator gm gL2 / (Go s C) crosses unity where C counts the node and the whole branch
+    built = synthetic_model(cmfb2_conductance=1e-9, cmfb2_gm=2e-8, cmfb2_capacitance=0.3e-12,
+                            cmfb2_miller_capacitance=0.6e-12, cmfb2_miller_resistance=1e3, load2_capacitance=1e-15)
+    common = built.common
+    total = common.cmfb2_capacitance + common.cmfb2_miller_capacitance + common.load2_capacitance
+    expected = common.cmfb2_gm * -common.load2_gm / output_load(built) / (2 * math.pi * total)
+    crossover, margin, _ = model.common_mode_loop(built, 2)
+    print(f"cmfb2 loop crosses at {crossover / 1e6:.3f} MHz against {expected / 1e6:.3f} MHz, {margin:.1f} deg")
+    assert crossover == pytest.approx(expected, rel=0.02)
+
+
+def test_negative_feedforward_capacitance_is_refused():
+    with pytest.raises(model.ModelError, match="cmfb2_feedforward_capacitance"):
+        synthetic_model(cmfb2_feedforward_capacitance=-1e-15)
 
 
 def test_out1_error_reaches_the_output_through_the_cmfb2_loop():
@@ -536,6 +588,45 @@ def test_leading_transconductance_fails():
         model_decks.single_pole(FREQUENCIES, -3.6e-4 * (1 + 1j * FREQUENCIES / 100e6))
 
 
+@pytest.mark.parametrize("pole, feedforward", [(45e6, 0.6e-12), (8e6, 0.3e-12), (20e6, 0.0), (math.inf, 0.6e-12)])
+def test_pole_and_feedforward_are_found(pole, feedforward):
+    s = 2j * np.pi * FREQUENCIES
+    sensed = 1.73e-5 / (1 + s / (2 * np.pi * pole)) if math.isfinite(pole) else 1.73e-5
+    fitted_pole, fitted_feedforward = model_decks.pole_and_feedforward(FREQUENCIES, sensed + s * feedforward)
+    print(f"pole {fitted_pole:.4g} Hz, feed-forward {fitted_feedforward:.4g} F")
+    assert fitted_pole == pytest.approx(pole, rel=1e-3)
+    assert fitted_feedforward == pytest.approx(feedforward, rel=1e-3, abs=1e-18)
+
+
+def test_feedforward_of_the_wrong_sign_fails():
+    s = 2j * np.pi * FREQUENCIES
+    with pytest.raises(model_decks.DeckError, match="departs"):
+        model_decks.pole_and_feedforward(FREQUENCIES, 1.73e-5 / (1 + s / (2 * np.pi * 45e6)) - s * 0.6e-12)
+
+
+def test_negative_transconductance_with_feedforward_fails():
+    s = 2j * np.pi * FREQUENCIES
+    with pytest.raises(model_decks.DeckError, match="not positive"):
+        model_decks.pole_and_feedforward(FREQUENCIES, -1.73e-5 / (1 + s / (2 * np.pi * 45e6)) + s * 0.6e-12)
+
+
+def test_two_poles_are_not_read_as_one_pole_and_a_feedforward():
+    s = 2j * np.pi * FREQUENCIES
+    values = 1.73e-5 / (1 + s / (2 * np.pi * 1e6)) ** 2 + s * 0.6e-12
+    with pytest.raises(model_decks.DeckError, match="departs"):
+        model_decks.pole_and_feedforward(FREQUENCIES, values)
+
+
+def test_garbled_transconductance_fails():
+    s = 2j * np.pi * FREQUENCIES
+    values = 1.73e-5 / (1 + s / (2 * np.pi * 45e6)) + s * 0.6e-12
+    values[40] = complex(math.nan, 0)
+    with pytest.raises(model_decks.DeckError):
+        model_decks.pole_and_feedforward(FREQUENCIES, values)
+    with pytest.raises(model_decks.DeckError, match="too few points"):
+        model_decks.pole_and_feedforward(FREQUENCIES[100:], values[100:])
+
+
 @pytest.mark.parametrize("resistance", [5.3e3, 10.6e3])
 def test_miller_network_is_recovered(resistance):
     s = 2j * np.pi * FREQUENCIES
@@ -641,7 +732,8 @@ TRUTH = dict(
     rin=15e3, rf=30e3, cnet=10e-15, cload=1.05e-12, cin=36e-15, gm1=364e-6, fold=130e6, g1=2e-6, c1=390e-15,
     limit=21e-6, cgate=190e-15, gm2=1.88e-3, g2=98e-6, co2=70e-15, cc=0.5e-12, rz=5.3e3, cgd=25e-15,
     c2dm=30e-15, c2cm=60e-15, g1cm=17.7e-6, c1cm=600e-15, gmc1=135e-6, pc1=80e6, gc1=146e-6, cc1=80e-15,
-    gl1=-297e-6, pl1=130e6, cl1=283e-15, gmc2=513e-6, pc2=35e6, gc2=573e-6, cc2=140e-15, gl2=-4.667e-3,
+    gl1=-297e-6, pl1=130e6, cl1=283e-15, gmc2=513e-6, pc2=35e6, cff2=600e-15, gc2=573e-6, cc2=140e-15, cm2=590e-15,
+    rm2=16e3, gl2=-4.667e-3,
     cl2=791e-15, lsb_current=-15e-9,
 )
 OP_VALUES = dict(OP, op_out1p=0.6615, op_out1n=0.6615, op_vrep=0.6553)
@@ -657,8 +749,8 @@ def vector(name, frequency):
         "yc1": -(t["gc1"] + s * t["cc1"]), "yl1": -s * t["cl1"], "gl1": t["gl1"] / (1 + 1j * frequency / t["pl1"]),
         "yaa": -(s * t["cgate"] + miller), "yoa": -t["gm2"] + miller, "yao": miller,
         "yoo": -(t["g2"] + s * t["co2"] + miller), "gl2": t["gl2"] + 0 * s, "yl2": -s * t["cl2"],
-        "gmc2": t["gmc2"] / (1 + 1j * frequency / t["pc2"]), "yin2cm": -s * t["c2cm"],
-        "yc2": -(t["gc2"] + s * t["cc2"]), "yin2dm": -s * t["c2dm"],
+        "gmc2": t["gmc2"] / (1 + 1j * frequency / t["pc2"]) + s * t["cff2"], "yin2cm": -s * t["c2cm"],
+        "yc2": -(t["gc2"] + s * t["cc2"] + s * t["cm2"] / (1 + s * t["rm2"] * t["cm2"])), "yin2dm": -s * t["c2dm"],
         "ysum": -(1 / t["rin"] + 1 / t["rf"] + s * t["cnet"]), "yrin": 1 / t["rin"] + 0 * s,
         "yrf": 1 / t["rf"] + 0 * s, "yout": -(1 / t["rf"] + s * t["cload"]),
     }[name]
@@ -765,6 +857,8 @@ def test_bench_builds_the_model_from_its_decks(environ, capsys):
                             (half.miller_capacitance, t["cc"]), (half.gate_drain_capacitance, t["cgd"]),
                             (half.miller_resistance, t["rz"]), (common.load2_capacitance, t["cl2"]),
                             (common.out1_capacitance, t["c1cm"] + 2 * t["cgate"]),
+                            (common.cmfb2_feedforward_capacitance, t["cff2"]), (common.cmfb2_capacitance, t["cc2"]),
+                            (common.cmfb2_miller_capacitance, t["cm2"]), (common.cmfb2_miller_resistance, t["rm2"]),
                             (common.output_capacitance, 2 * (t["co2"] + t["cload"]) + t["c2cm"])):
         assert value == pytest.approx(expected, rel=1e-3)
     for value, expected in ((half.fold_pole_hz, t["fold"]), (common.cmfb1_pole_hz, t["pc1"]),
