@@ -283,8 +283,9 @@ def document(records, sweeps=(), config=CONFIG, pictures_made=(), swing_picture=
     for index, per_side in enumerate(SWINGS):
         rows.append([f"{per_side * 1e3:.0f}"] + [common_mode_cell(record, index) for record in made])
     lines += ["Output common mode against swing", "--------------------------------", "",
-              "The split pair of cmfb2 senses a cosh-weighted mean of the outputs, so the output common mode sags "
-              "as the differential swing grows. Each column is the model's common mode less vref at a "
+              "The degenerated split pair of cmfb2 senses the mean of the outputs while the lower half's sink "
+              "stays in saturation, so the output common mode holds within a few mV as the differential swing "
+              "grows. Each column is the model's common mode less vref at a "
               "differential swing of twice the value per side. The model takes the split-pair current into the "
               "held vcmfb2 node from a DC sweep of cmfb2 over swing and common mode, holds it at its value at zero "
               "swing, and allows for the change of stage-2 load current that the new level needs. The lower "
