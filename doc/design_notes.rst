@@ -419,3 +419,28 @@ of 109.3 MHz and a settling time of 34.3 ns at tt, but ``loop_cm2``, which break
 between the two leaves, read 31.2 degrees at ff_hot, and ``loop_dm`` 61.9 degrees at ff_cold
 (extracted core). The capacitors stay in ``cmfb2``, and the three model rows stay open
 until the model's cmfb2 block takes a capacitive feed-forward term.
+
+cmfb2 in the model with the Miller capacitors
+---------------------------------------------
+
+The model bench stopped with "the transconductance leads instead of lagging" because its
+cmfb2 block was one transconductance with one lagging pole, read from the current into the held
+vcmfb2. The Miller capacitors feed that node from the sensing sources, which follow the output
+common mode, so the current leads by 60 degrees at 10 MHz. They also load vcmfb2 itself, in series
+with the resistance of the sources, so the vcmfb2 admittance gains a real part that grows with
+frequency.
+
+The cmfb2 block now has three parts, each fitted to the cmfb2 deck at the corner:
+
+- The sensing transconductance gmc2 with its pole, and a feed-forward capacitance Cff from the
+  outputs into vcmfb2 (0.58 pF at tt, close to the 0.6 pF of the two capacitors), fitted from 1 kHz
+  to 10 MHz.
+- The conductance and capacitance of vcmfb2 (90 nS and 0.34 pF at tt).
+- The capacitors as seen from vcmfb2, 0.58 pF in series with 16.6 kohm at tt, fitted from 10 kHz
+  to 30 MHz.
+
+With a plain capacitance at vcmfb2 read up to 100 MHz, the model gave 89 degrees at 11.2 MHz at
+tt against 83.9 degrees at 7.3 MHz for ``loop_cm2``. The series branch brings the model to 80.8
+degrees at 6.5 MHz at tt and 93.2 degrees at 8.2 MHz at ss_cold, against 93.7 degrees at 9.3 MHz
+(extracted core). The rows model_agreement, model_ugf and model_settling are measured again:
+3.4 %, 120.2 MHz and 34.3 ns at tt.

@@ -105,12 +105,21 @@ For the common mode the two sides are joined. Node a is out1, o the outputs, c1 
     Y1cm va + 2 Ym (va - vo)                  = gL1(s) vc1
     Yocm vo + 2 Ym (vo - va) + Ynet vo        = -2 gm2 va + gL2 vc2
     (Gc1 + s Cc1 + s CL1) vc1                 = gmc1(s) va
-    (Gc2 + s Cc2 + s CL2) vc2                 = gmc2(s) vo
+    (Gc2 + s Cc2 + Ym2 + s CL2) vc2           = (gmc2(s) + s Cff) vo
+
+    Ym2 = s Cm2 / (1 + s Rm2 Cm2)
 
 Ym is the Miller network with Cgd, Y1cm and Yocm the common-mode admittances of out1 and the
 outputs, Ynet the network's Rf and Rin in series to the source, gmc1 and gmc2 the split pairs'
 transconductances into their output nodes, each with its own pole, gL1 and gL2 the controlled
-loads, and CL1 and CL2 their gate capacitances. Each loop is broken at its output pin (vcmfb1
+loads, and CL1 and CL2 their gate capacitances.
+
+The cmfb2 Miller capacitors (0.3 pF from each half's source node to vcmfb2) enter twice. Seen from
+the outputs, the source nodes follow the output common mode, so the capacitors carry a current
+s Cff vo straight into vcmfb2 that leads the sensing path. Seen from vcmfb2 with the outputs held,
+they load the node as Cm2 in series with Rm2, the resistance of the source nodes. Gc2 and Cc2 are
+what remains of the vcmfb2 node: the cascoded copies and the wiring. At tt Cff is 0.58 pF and Cm2
+0.58 pF behind 16.6 kohm, against 0.34 pF for Cc2 and 0.66 pF for the stage-2 load gates (CL2). Each loop is broken at its output pin (vcmfb1
 against the stage-1 load gates, vcmfb2 against the stage-2 load gates) and solved by Tian's double
 injection, as ``loop_cm1`` and ``loop_cm2`` break it.
 
@@ -123,10 +132,12 @@ held at vrep::
     cm_err = E2 + S Eout1,    S = -2 gm2 / (Go (1 + T2))
 
 where Go is the output common-mode conductance and T2 the DC gain of the cmfb2 loop. At tt E2 is
-2.6 mV, Eout1 is 6.2 mV and S is -0.85, so the chain gives -2.7 mV.
+-0.31 mV, Eout1 is 6.2 mV and S is -0.0086, because the cmfb2 loop has a DC gain of about
+69 dB, so the chain gives -0.37 mV.
 
-The split pair of cmfb2 senses a cosh-weighted mean of the outputs, so the output common mode sags
-at large swing. The model reads the pair's current into the held vcmfb2 node from a DC sweep of
+The degenerated split pair of cmfb2 senses the mean of the outputs as long as the sink of the lower
+half stays in saturation, so the output common mode moves by a few mV at most over the swing. The
+model reads the pair's current into the held vcmfb2 node from a DC sweep of
 cmfb2 over differential swing (0 V to 0.8 V) and common mode (0.1 V to 0.8 V), and finds the common
 mode at which that current equals its zero-swing value, less the current that the stage-2 loads
 need at the new level. The model holds the stage-2 loads in saturation, so its curve is the
@@ -140,12 +151,12 @@ the output by gL2 dI/(Gc2 Go). The common mode at a swing vd is therefore the le
 where I is the sensing table, v0 the common mode at zero swing and Go the output common-mode
 conductance with the network. Gc2, Go and gL2 are the DC values of the cmfb2, stage-2 and network
 decks, the same values that set the loop gain of ``loop_cm2`` in the model. With a diode at vcmfb2
-(Gc2 of 0.57 mS at tt) the right side takes part of the sag. With a high-impedance vcmfb2, as in a
-cmfb2 with voltage gain after its diode loads, Gc2 falls to nS or less, the right side vanishes,
-and the level is where the sensed current returns to its zero-swing value. The bench accepts a
-vcmfb2 conductance down to 1 pS. It also checks that the table's slope over common mode at zero
-swing is within 10 % of the cmfb2 transconductance of the AC deck (0.5130 mS against 0.5128 mS at
-tt), because the sag and the loop gain must come from the same current into vcmfb2.
+the right side would take part of the sag. The cmfb2 of this design drives vcmfb2 from a cascoded
+node (Gc2 of 90 nS at tt), so the right side nearly vanishes, and the level is where the sensed
+current returns to its zero-swing value. The bench accepts a vcmfb2 conductance down to 1 pS. It
+also checks that the table's slope over common mode at zero swing is within 10 % of the cmfb2
+transconductance of the AC deck (17.33 uS for both at tt), because the sag and the loop gain must
+come from the same current into vcmfb2.
 ``tests/test_model.py`` holds the law against the DC solution of the common-mode equations above
 for a diode and for a high-impedance node.
 
@@ -237,10 +248,16 @@ drive, and a capacitance is -Im(Y)/w fitted from 1 MHz to 100 MHz.
      - ``core_ac``, copy e
      - vload1 driven
      - current into out1 and admittance of vload1
-   * - gmc2 and its pole, Gc2, Cc2
-     - ``cmfb2``, copies a and b
-     - outputs in common mode, or vcmfb2 driven
-     - current into vcmfb2 and its admittance
+   * - gmc2 and its pole, Cff
+     - ``cmfb2``, copy a
+     - outputs in common mode, vcmfb2 held
+     - current into vcmfb2, its value at 1 kHz as gmc2, and a fit of gmc2/(1 + jf/fc2) + jw Cff
+       from 1 kHz to 10 MHz, with Cff not negative
+   * - Gc2, Cc2, Cm2, Rm2
+     - ``cmfb2``, copy b
+     - vcmfb2 driven, outputs held
+     - conductance at 1 kHz, and a fit of jw Cc2 + jw Cm2 / (1 + jw Rm2 Cm2) to the rest of the
+       admittance from 10 kHz to 30 MHz
    * - gL2, CL2
      - ``stage2_ac``, copy c
      - vcmfb2 driven, out1 and outputs held
@@ -270,7 +287,9 @@ The bench checks every value it reads: a missing, doubled or garbled line, a val
 finite number, an ngspice error line or a nonzero exit stops the bench with the reason on stderr,
 and so does a parameter outside a wide plausible range, a sign that contradicts the circuit (for
 example a stage-1 transconductance that raises out1n with inp) or a stage-1 transfer whose slope at
-zero lies more than 20 % from gm1.
+zero lies more than 20 % from gm1. The cmfb2 fit stops the bench when the measured current departs
+from gmc2/(1 + jf/fc2) + jw Cff by more than 10 % (rms of the relative error) over its band. At
+tt it departs by 4.4 %.
 
 Model against transistors
 -------------------------
