@@ -439,8 +439,9 @@ The cmfb2 block now has three parts, each fitted to the cmfb2 deck at the corner
 - The capacitors as seen from vcmfb2, 0.58 pF in series with 16.6 kohm at tt, fitted from 10 kHz
   to 30 MHz.
 
-With a plain capacitance at vcmfb2 read up to 100 MHz, the model gave 89 degrees at 11.2 MHz at
-tt against 83.9 degrees at 7.3 MHz for ``loop_cm2``. The series branch brings the model to 80.8
+With a plain capacitance at vcmfb2, the model gave 88.4 degrees at 8.8 MHz at tt when the
+capacitance was read from 1 MHz to 100 MHz, and 71.9 degrees at 6.3 MHz when it was read below
+1 MHz, against 83.9 degrees at 7.3 MHz for ``loop_cm2``. The series branch brings the model to 80.8
 degrees at 6.5 MHz at tt and 93.2 degrees at 8.2 MHz at ss_cold, against 93.7 degrees at 9.3 MHz
 (extracted core). The rows model_agreement, model_ugf and model_settling are measured again:
 3.4 %, 120.2 MHz and 34.3 ns at tt.
