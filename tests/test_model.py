@@ -241,6 +241,17 @@ def test_missing_parameter_file_fails(tmp_path):
         model.load_parameters(tmp_path / "cut.json")
 
 
+@pytest.mark.parametrize("name", ["cmfb2_feedforward_capacitance", "cmfb2_miller_capacitance",
+                                  "cmfb2_miller_resistance"])
+def test_parameters_without_a_cmfb2_term_fail(tmp_path, name):
+    data = synthetic_model().to_dict()
+    del data["common"][name]
+    path = tmp_path / "parameters.json"
+    path.write_text(__import__("json").dumps(data))
+    with pytest.raises(model.ModelError, match="incomplete"):
+        model.load_parameters(path)
+
+
 # Offset and trim
 
 def test_dac_current_gives_the_closed_loop_offset():
@@ -893,6 +904,19 @@ def test_bench_takes_a_high_impedance_vcmfb2(environ, capsys, monkeypatch):
     start = built.reference + model.common_mode_error(built)
     print(f"start {start:.5f} V, cm_200_mv {figures['cm_200_mv']:.3f}")
     assert figures["cm_200_mv"] / 1e3 + 0.6 - start == pytest.approx(-0.5 * 0.4 ** 2, rel=2e-3)
+
+
+# The stand-in's gmc2 is 30 times that of the drawn cmfb2, so a feed-forward of the drawn circuit's weight at
+# 10 MHz is 30 times its 0.6 pF
+@pytest.mark.parametrize("name, value, message", [("cff2", -18e-12, "departs"),
+                                                  ("cm2", 0.0, "Miller capacitance at vcmfb2")])
+def test_bench_fails_on_a_cmfb2_deck_that_the_block_cannot_read(environ, capsys, monkeypatch, name, value, message):
+    # A feed-forward of the wrong sign, or a vcmfb2 node without the Miller capacitors behind it
+    monkeypatch.setitem(TRUTH, name, value)
+    assert model_decks.main(environ, ROOT, fake_ngspice()) == 1
+    out, err = capsys.readouterr()
+    print(err)
+    assert out == "" and message in err
 
 
 def spoil(deck, change):
