@@ -288,22 +288,23 @@ finite number, an ngspice error line or a nonzero exit stops the bench with the 
 and so does a parameter outside a wide plausible range, a sign that contradicts the circuit (for
 example a stage-1 transconductance that raises out1n with inp) or a stage-1 transfer whose slope at
 zero lies more than 20 % from gm1. The cmfb2 fit stops the bench when the measured current departs
-from gmc2/(1 + jf/fc2) + jw Cff by more than 10 % (rms of the relative error) over its band. At
-tt it departs by 4.4 %.
+from gmc2/(1 + jf/fc2) + jw Cff by more than 10 % (rms of the relative error) over its band. Over
+the five corners it departs by 2.7 % to 6.3 % rms, and by 12 % to 29 % at the top of the band
+(10 MHz), where the measured current rises faster than the fit. Because most of the band lies far
+below the pole, a departure confined to its top decade can pass the rms gate.
 
 Model against transistors
 -------------------------
 
 The table gives each figure as model / transistors at the five locked corners. The model's
-figures come from the ``make records`` runs (``signoff sim signoff/lory_split.toml model --corner
-CORNER --samples 0``). The transistor step is the one that each of those runs simulates, with the
-deck and measure of ``benches/step.sp``. The other transistor figures come from runs of
-``signoff sim signoff/lory_split.toml BENCH --corner CORNER --samples 0`` of the benches named in
-the table. signoff simulates the core from its extracted layout because the configuration gives
-the core its ``layout`` key, and every one of these runs closed with "Schematic of bias, stage2,
-cmfb2", so each figure is on the extracted core with bias, stage2 and cmfb2 as schematics. At tt
-the model bench's transistor step gives 35.57 ns, exactly what ``signoff sim
-signoff/lory_split.toml step --corner tt`` prints.
+figures come from runs of ``signoff sim signoff/lory_split.toml model --corner CORNER -j 1``, and
+the transistor step is the one that each of those runs simulates, with the deck and measure of
+``benches/step.sp``. The loop figures come from runs of ``signoff sim signoff/lory_split.toml
+BENCH --corner CORNER -j 1`` of the benches named in the table, and the common mode from the
+transistor sweep of ``make records`` (:doc:`records`). signoff simulates the core from its
+extracted layout because the configuration gives the core its ``layout`` key, and every one of
+these runs closed with "Schematic of bias, stage2, cmfb2", so each figure is on the extracted core
+with bias, stage2 and cmfb2 as schematics.
 
 .. list-table:: Model / transistors, extracted core
    :header-rows: 1
@@ -315,121 +316,88 @@ signoff/lory_split.toml step --corner tt`` prints.
      - ff_hot
      - ff_cold
    * - 0.1 % settling, ns (model)
-     - 35.67 / 35.57
-     - 39.54 / 34.20
-     - 48.04 / 46.02
-     - 32.13 / 30.54
-     - 27.90 / 27.11
+     - 34.33 / 33.20
+     - 38.72 / 39.64
+     - 46.52 / 46.02
+     - 30.74 / 27.10
+     - 27.54 / 28.66
    * - settle_err_pct, % (model)
-     - 0.28
-     - 15.6
-     - 4.37
-     - 5.20
-     - 2.92
+     - 3.42
+     - 2.33
+     - 1.09
+     - 13.4
+     - 3.93
    * - DC gain, dB (loop_dm)
-     - 69.22 / 69.22
-     - 69.08 / 69.08
-     - 67.43 / 67.42
-     - 67.59 / 65.90
-     - 69.95 / 69.94
+     - 72.70 / 72.69
+     - 72.43 / 72.43
+     - 70.57 / 70.57
+     - 70.92 / 69.37
+     - 73.52 / 73.52
    * - UGF, MHz (loop_dm)
-     - 117.3 / 120.2
-     - 143.2 / 145.6
-     - 92.7 / 94.7
-     - 93.9 / 96.4
-     - 145.4 / 149.5
+     - 120.2 / 123.6
+     - 146.1 / 148.4
+     - 95.2 / 97.8
+     - 96.8 / 100.2
+     - 149.1 / 153.4
    * - loop crossover, MHz (loop_dm)
-     - 35.4 / 35.5
-     - 43.8 / 43.8
-     - 25.6 / 25.6
-     - 30.6 / 30.6
-     - 48.2 / 48.5
+     - 37.3 / 37.6
+     - 46.9 / 47.4
+     - 26.7 / 26.9
+     - 31.9 / 32.1
+     - 50.9 / 51.5
    * - phase margin, deg (loop_dm)
-     - 74.9 / 73.8
-     - 77.8 / 76.4
-     - 79.3 / 78.5
-     - 72.0 / 71.1
-     - 69.3 / 67.9
+     - 73.7 / 72.5
+     - 76.1 / 74.4
+     - 78.6 / 77.7
+     - 70.9 / 70.0
+     - 67.8 / 66.1
    * - cmfb1 margin, deg (loop_cm1)
-     - 66.0 / 63.1
-     - 72.0 / 69.3
-     - 72.1 / 69.4
-     - 62.7 / 60.0
-     - 58.6 / 55.3
+     - 74.8 / 73.9
+     - 80.9 / 79.1
+     - 71.8 / 73.3
+     - 64.8 / 68.0
+     - 79.2 / 73.2
    * - cmfb1 crossover, MHz (loop_cm1)
-     - 14.4 / 14.4
-     - 15.6 / 15.7
-     - 10.2 / 10.2
-     - 12.9 / 12.9
-     - 20.5 / 20.5
+     - 6.51 / 7.25
+     - 7.75 / 8.50
+     - 4.76 / 5.09
+     - 5.29 / 5.82
+     - 9.22 / 10.48
    * - cmfb2 margin, deg (loop_cm2)
-     - 87.0 / 83.3
-     - 91.9 / 87.5
-     - 92.2 / 89.0
-     - 83.2 / 80.0
-     - 82.6 / 78.2
+     - 80.8 / 83.9
+     - 93.2 / 93.7
+     - 75.8 / 80.4
+     - 63.7 / 70.2
+     - 88.2 / 85.9
    * - cmfb2 crossover, MHz (loop_cm2)
-     - 29.2 / 29.5
-     - 37.3 / 38.3
-     - 20.9 / 21.1
-     - 23.7 / 23.6
-     - 39.7 / 40.0
-   * - output common-mode error at zero input, mV (closed_loop)
-     - -2.69 / -2.78
-     - 3.67 / 3.65
-     - 3.04 / 2.99
-     - -3.82 / -3.99
-     - -5.10 / -5.17
-   * - output common mode at +/-200 mV per side, mV (closed_loop)
-     - -163.2 / -163.5
-     - -161.9 / -162.8
-     - -147.5 / -148.4
-     - -156.8 / -156.5
-     - -173.7 / -173.6
-   * - input noise at 1 MHz, nV/rtHz (noise)
+     - 6.47 / 7.28
+     - 8.23 / 9.34
+     - 4.72 / 4.95
+     - 5.09 / 5.39
+     - 8.99 / 10.59
+   * - output common mode at zero input, mV (swing sweep)
+     - CMZERO
+   * - output common mode at +/-200 mV per side, mV (swing sweep)
+     - CM200
+   * - input noise at 1 MHz, nV/rtHz (model bench, noise deck)
      - 21.77 / 21.78
-     - 18.28 / 18.29
+     - 18.29 / 18.29
      - 27.17 / 27.18
-     - 26.06 / 26.10
+     - 26.07 / 26.10
      - 17.37 / 17.38
-   * - trim LSB, mV (dac)
-     - 1.203 / 1.208
-     - 1.341 / 1.350
-     - 1.288 / 1.292
-     - 1.136 / 1.139
-     - 1.118 / 1.123
-   * - smaller trim range, mV (dac)
-     - 18.04 / 18.11
-     - 20.12 / 20.25
-     - 19.32 / 19.38
-     - 17.04 / 17.08
-     - 16.77 / 16.84
 
-On the schematic core (``signoff sim signoff/lory_split.toml model --corner tt --schematic``)
-the model settles in 39.68 ns against 38.18 ns for the transistors (3.9 %), with a UGF of
-144.8 MHz and a margin of 84.9 degrees.
-
-The row model_agreement binds at tt, where it is met with 0.28 %. At ss_cold the model is 15.6 %
-slow. The small-signal figures agree within a few percent, except the DC gain at ff_hot, which the
-model gives 1.7 dB high, and the common-mode margins, which it gives 3 to 4 degrees high. The
-common-mode error, the common-mode sag, the noise and the trim range agree closely. The settling
-figures agree less well than the small-signal ones because the transistors' large-signal behaviour
-differs from the model's, as follows.
-
-A transistor step of 50 mV at the output (the step deck with the source step and band scaled by
-1/16, run by hand outside the bench) settles in 30.2 ns at tt and 34.2 ns at ss_cold, against the
-model's 32.4 ns and 34.1 ns, so the model's linear settling holds within 7 %. The model adds a slew
-interval to a large step (3.3 ns at tt and 5.5 ns at ss_cold between 50 mV and 800 mV, see
-:doc:`records`), while the transistors' falling edge takes no longer at 800 mV than at 50 mV. A
-transistor step at tt with its waveforms saved (run by hand) shows why the rising edge does: the
-output common mode is 163 mV low at the start (the split-pair sag at +/-200 mV per side), rises by
-about 100 mV while the outputs cross, and falls back within 20 ns, and out1 moves with it. The
-differential output reaches its final value about 16 ns after the edge, rings by up to 7 mV while
-the common mode settles, and last leaves the 0.8 mV band at 35.6 ns. The model's output approaches
-the band without ringing, on its closed-loop time constant of about 4.5 ns, and enters it for good
-at 35.7 ns, so the two times agree at tt although the waveforms do not. The model leaves out the
-coupling of the common-mode excursion into the differential output at large swing, because its
-half circuit has no common mode.
+The row model_agreement binds at tt, where it is met with 3.4 %. The differential small-signal
+figures agree within 3 %, except the DC gain at ff_hot, which the model gives 1.6 dB high. The
+model reads the cmfb2 loop within 0.5 to 6.5 degrees of ``loop_cm2`` and its crossover 4 % to 15 %
+low: at tt 80.8 against 83.9 degrees and 6.47 against 7.28 MHz, at ss_cold 93.2 against 93.7
+degrees and 8.23 against 9.34 MHz. The model is the more pessimistic of the two at four corners.
+Most of the gap comes from the fit of the cmfb2 transconductance, which ends at 10 MHz. Above that
+the measured current rises faster than one pole and a feed-forward capacitance allow. With the
+measured current in place of the fit (a check run by hand on the same decks) the model reads 83.0
+degrees at 7.06 MHz at tt, 93.5 degrees at 9.10 MHz at ss_cold and 67.6 degrees at 5.28 MHz at
+ff_hot.
+The model's settling is within 4 % of the transistors' at four corners. At ff_hot it is 3.6 ns
+(13.4 %) slow, and the cause has not been traced.
 
 Limits of the model
 -------------------
@@ -439,6 +407,9 @@ Limits of the model
   devices, the start-up devices, are off.
 - The common mode of the input does not reach out1 in the model. The cascoded tail rejects it.
 - gL2 has no pole. Its lag is about 4 degrees at 180 MHz in the stage-2 deck.
+- The cmfb2 transconductance is one pole and a feed-forward capacitance, fitted up to 10 MHz, and
+  the vcmfb2 node one conductance, one capacitance and one series branch, fitted up to 30 MHz.
+  The sensing path's own rise above 10 MHz is left out.
 - The sensing curve holds the stage-2 loads in saturation (see above).
 - The step is measured as the step bench measures it, so an edge whose output still moves by more
   than the band in the last 50 ns of its plateau reads as the whole plateau (300 ns).
@@ -447,10 +418,9 @@ Planted fault
 -------------
 
 ``tests/faults/cc_decade.patch`` draws each Cc at w = 182.6 um instead of 18.26 um, a slipped
-decimal point. The model bench at tt on a copy with the patch applied and built read as
-follows, before the step measure gave an edge that still moves at the end of its plateau the
-whole plateau. With that rule both settling figures read 300 ns under the fault (the faults
-check of ``signoff run signoff/lory_split.toml``).
+decimal point. The model bench at tt on a copy of the sources with the patch applied and the
+netlists rebuilt (``make netlist``) read as follows. Both edges still move at the end of their
+plateaus, so both settling figures read the whole plateau (300 ns).
 
 .. list-table:: Model bench at tt, extracted core
    :header-rows: 1
@@ -459,25 +429,25 @@ check of ``signoff run signoff/lory_split.toml``).
      - Without the fault
      - With the fault
    * - settle_ns (model)
-     - 35.67
-     - 278.85
+     - 34.33
+     - 300
    * - transistor_settle_ns
-     - 35.57
-     - 278.15
+     - 33.20
+     - 300
    * - ugf_mhz (model)
-     - 117.3
-     - 136.0
+     - 120.2
+     - 138.7
    * - fc_mhz (model)
-     - 35.4
-     - 4.21
+     - 37.3
+     - 4.35
    * - pm_deg (model)
-     - 74.9
-     - 117.5
+     - 73.7
+     - 118.2
 
 The row model_settling (the model's settling, at most 120 ns) catches the fault. The row model_ugf
-does not: ``loop_dm`` on the same copy reads 139.0 MHz, so the transistors agree with the model.
+does not: ``loop_dm`` on the same copy reads 141.9 MHz, so the transistors agree with the model.
 Above the Miller zero, which the fault moves from 60 MHz to 6.1 MHz, Cc is a short and the gain
 rests on the plateau that Rz sets, about gm1 Rz (1.9, or 4.3 dB), so the unity crossing stays near
-the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 35.4 MHz to
-4.2 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
+the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 37.3 MHz to
+4.35 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
 ``signoff/pending``, and cc_decade_settling aims the same patch at model_settling.

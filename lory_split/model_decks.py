@@ -244,7 +244,7 @@ def single_pole(frequencies, values):
 
 
 def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance=FEEDFORWARD_TOLERANCE):
-    """(pole in Hz, C) of g0/(1 + s/p) + s C fitted over a band, with g0 the value at the lowest frequency
+    """(p in Hz, C) of g0/(1 + jf/p) + jw C fitted over a band, with g0 the value at the lowest frequency
     and C not negative. The pole is infinite when a constant g0 fits better than any pole in
     FEEDFORWARD_POLES."""
     g0 = values[0].real
