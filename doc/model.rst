@@ -163,9 +163,10 @@ for a diode and for a high-impedance node.
 ``make records`` compares this curve with a transistor sweep of the closed-loop circuit on the
 extracted core at 0 mV to 200 mV per side (:doc:`records`, section "Model against the transistor
 sweep"). The model is read at the swing that the transistors reach, about 0.5 % below the set
-swing. At 200 mV per side and tt the model gives -162.4 mV and the transistors -163.5 mV, so the
-two agree within 1.1 mV, inside the 5 mV that the model must hold there. The difference grows with
-the swing at every corner, and it stays below 2 mV at every corner and swing.
+swing. At 200 mV per side and tt the model and the transistors both give -1.8 mV, inside the 5 mV
+that the model must hold there. The two differ by at most 0.1 mV at every corner and swing. The
+largest common-mode shift is at ss_cold, 12.1 mV at 200 mV per side, where the sink of the lower
+half leaves saturation.
 
 Offset, trim and noise
 ----------------------
@@ -376,9 +377,17 @@ with bias, stage2 and cmfb2 as schematics.
      - 5.09 / 5.39
      - 8.99 / 10.59
    * - output common mode at zero input, mV (swing sweep)
-     - CMZERO
+     - -0.37 / -0.4
+     - -1.53 / -1.5
+     - 0.01 / 0.0
+     - 0.47 / 0.5
+     - -0.51 / -0.5
    * - output common mode at +/-200 mV per side, mV (swing sweep)
-     - CM200
+     - -1.8 / -1.8
+     - 12.2 / 12.1
+     - 0.3 / 0.3
+     - -4.3 / -4.3
+     - -2.7 / -2.7
    * - input noise at 1 MHz, nV/rtHz (model bench, noise deck)
      - 21.77 / 21.78
      - 18.29 / 18.29
