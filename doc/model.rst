@@ -105,12 +105,21 @@ For the common mode the two sides are joined. Node a is out1, o the outputs, c1 
     Y1cm va + 2 Ym (va - vo)                  = gL1(s) vc1
     Yocm vo + 2 Ym (vo - va) + Ynet vo        = -2 gm2 va + gL2 vc2
     (Gc1 + s Cc1 + s CL1) vc1                 = gmc1(s) va
-    (Gc2 + s Cc2 + s CL2) vc2                 = gmc2(s) vo
+    (Gc2 + s Cc2 + Ym2 + s CL2) vc2           = (gmc2(s) + s Cff) vo
+
+    Ym2 = s Cm2 / (1 + s Rm2 Cm2)
 
 Ym is the Miller network with Cgd, Y1cm and Yocm the common-mode admittances of out1 and the
 outputs, Ynet the network's Rf and Rin in series to the source, gmc1 and gmc2 the split pairs'
 transconductances into their output nodes, each with its own pole, gL1 and gL2 the controlled
-loads, and CL1 and CL2 their gate capacitances. Each loop is broken at its output pin (vcmfb1
+loads, and CL1 and CL2 their gate capacitances.
+
+The cmfb2 Miller capacitors (0.3 pF from each half's source node to vcmfb2) enter twice. Seen from
+the outputs, the source nodes follow the output common mode, so the capacitors carry a current
+s Cff vo straight into vcmfb2 that leads the sensing path. Seen from vcmfb2 with the outputs held,
+they load the node as Cm2 in series with Rm2, the resistance of the source nodes. Gc2 and Cc2 are
+what remains of the vcmfb2 node: the cascoded copies and the wiring. At tt Cff is 0.58 pF and Cm2
+0.58 pF behind 16.6 kohm, against 0.34 pF for Cc2 and 0.66 pF for the stage-2 load gates (CL2). Each loop is broken at its output pin (vcmfb1
 against the stage-1 load gates, vcmfb2 against the stage-2 load gates) and solved by Tian's double
 injection, as ``loop_cm1`` and ``loop_cm2`` break it.
 
@@ -123,10 +132,12 @@ held at vrep::
     cm_err = E2 + S Eout1,    S = -2 gm2 / (Go (1 + T2))
 
 where Go is the output common-mode conductance and T2 the DC gain of the cmfb2 loop. At tt E2 is
-2.6 mV, Eout1 is 6.2 mV and S is -0.85, so the chain gives -2.7 mV.
+-0.31 mV, Eout1 is 6.2 mV and S is -0.0086, because the cmfb2 loop has a DC gain of about
+69 dB, so the chain gives -0.37 mV.
 
-The split pair of cmfb2 senses a cosh-weighted mean of the outputs, so the output common mode sags
-at large swing. The model reads the pair's current into the held vcmfb2 node from a DC sweep of
+The degenerated split pair of cmfb2 senses the mean of the outputs as long as the sink of the lower
+half stays in saturation, so the output common mode moves by a few mV at most over the swing. The
+model reads the pair's current into the held vcmfb2 node from a DC sweep of
 cmfb2 over differential swing (0 V to 0.8 V) and common mode (0.1 V to 0.8 V), and finds the common
 mode at which that current equals its zero-swing value, less the current that the stage-2 loads
 need at the new level. The model holds the stage-2 loads in saturation, so its curve is the
@@ -140,21 +151,22 @@ the output by gL2 dI/(Gc2 Go). The common mode at a swing vd is therefore the le
 where I is the sensing table, v0 the common mode at zero swing and Go the output common-mode
 conductance with the network. Gc2, Go and gL2 are the DC values of the cmfb2, stage-2 and network
 decks, the same values that set the loop gain of ``loop_cm2`` in the model. With a diode at vcmfb2
-(Gc2 of 0.57 mS at tt) the right side takes part of the sag. With a high-impedance vcmfb2, as in a
-cmfb2 with voltage gain after its diode loads, Gc2 falls to nS or less, the right side vanishes,
-and the level is where the sensed current returns to its zero-swing value. The bench accepts a
-vcmfb2 conductance down to 1 pS. It also checks that the table's slope over common mode at zero
-swing is within 10 % of the cmfb2 transconductance of the AC deck (0.5130 mS against 0.5128 mS at
-tt), because the sag and the loop gain must come from the same current into vcmfb2.
+the right side would take part of the sag. The cmfb2 of this design drives vcmfb2 from a cascoded
+node (Gc2 of 90 nS at tt), so the right side nearly vanishes, and the level is where the sensed
+current returns to its zero-swing value. The bench accepts a vcmfb2 conductance down to 1 pS. It
+also checks that the table's slope over common mode at zero swing is within 10 % of the cmfb2
+transconductance of the AC deck (17.33 uS for both at tt), because the sag and the loop gain must
+come from the same current into vcmfb2.
 ``tests/test_model.py`` holds the law against the DC solution of the common-mode equations above
 for a diode and for a high-impedance node.
 
 ``make records`` compares this curve with a transistor sweep of the closed-loop circuit on the
 extracted core at 0 mV to 200 mV per side (:doc:`records`, section "Model against the transistor
 sweep"). The model is read at the swing that the transistors reach, about 0.5 % below the set
-swing. At 200 mV per side and tt the model gives -162.4 mV and the transistors -163.5 mV, so the
-two agree within 1.1 mV, inside the 5 mV that the model must hold there. The difference grows with
-the swing at every corner, and it stays below 2 mV at every corner and swing.
+swing. At 200 mV per side and tt the model and the transistors both give -1.8 mV, inside the 5 mV
+that the model must hold there. The two differ by at most 0.1 mV at every corner and swing. The
+largest common-mode shift is at ss_cold, 12.1 mV at 200 mV per side, where the sink of the lower
+half leaves saturation.
 
 Offset, trim and noise
 ----------------------
@@ -237,10 +249,16 @@ drive, and a capacitance is -Im(Y)/w fitted from 1 MHz to 100 MHz.
      - ``core_ac``, copy e
      - vload1 driven
      - current into out1 and admittance of vload1
-   * - gmc2 and its pole, Gc2, Cc2
-     - ``cmfb2``, copies a and b
-     - outputs in common mode, or vcmfb2 driven
-     - current into vcmfb2 and its admittance
+   * - gmc2 and its pole, Cff
+     - ``cmfb2``, copy a
+     - outputs in common mode, vcmfb2 held
+     - current into vcmfb2, its value at 1 kHz as gmc2, and a fit of gmc2/(1 + jf/fc2) + jw Cff
+       from 1 kHz to 10 MHz, with Cff not negative
+   * - Gc2, Cc2, Cm2, Rm2
+     - ``cmfb2``, copy b
+     - vcmfb2 driven, outputs held
+     - conductance at 1 kHz, and a fit of jw Cc2 + jw Cm2 / (1 + jw Rm2 Cm2) to the rest of the
+       admittance from 10 kHz to 30 MHz
    * - gL2, CL2
      - ``stage2_ac``, copy c
      - vcmfb2 driven, out1 and outputs held
@@ -270,21 +288,24 @@ The bench checks every value it reads: a missing, doubled or garbled line, a val
 finite number, an ngspice error line or a nonzero exit stops the bench with the reason on stderr,
 and so does a parameter outside a wide plausible range, a sign that contradicts the circuit (for
 example a stage-1 transconductance that raises out1n with inp) or a stage-1 transfer whose slope at
-zero lies more than 20 % from gm1.
+zero lies more than 20 % from gm1. The cmfb2 fit stops the bench when the measured current departs
+from gmc2/(1 + jf/fc2) + jw Cff by more than 10 % (rms of the relative error) over its band. Over
+the five corners it departs by 2.7 % to 6.3 % rms, and by 12 % to 29 % at the top of the band
+(10 MHz), where the measured current rises faster than the fit. Because most of the band lies far
+below the pole, a departure confined to its top decade can pass the rms gate.
 
 Model against transistors
 -------------------------
 
 The table gives each figure as model / transistors at the five locked corners. The model's
-figures come from the ``make records`` runs (``signoff sim signoff/lory_split.toml model --corner
-CORNER --samples 0``). The transistor step is the one that each of those runs simulates, with the
-deck and measure of ``benches/step.sp``. The other transistor figures come from runs of
-``signoff sim signoff/lory_split.toml BENCH --corner CORNER --samples 0`` of the benches named in
-the table. signoff simulates the core from its extracted layout because the configuration gives
-the core its ``layout`` key, and every one of these runs closed with "Schematic of bias, stage2,
-cmfb2", so each figure is on the extracted core with bias, stage2 and cmfb2 as schematics. At tt
-the model bench's transistor step gives 35.57 ns, exactly what ``signoff sim
-signoff/lory_split.toml step --corner tt`` prints.
+figures come from runs of ``signoff sim signoff/lory_split.toml model --corner CORNER -j 1``, and
+the transistor step is the one that each of those runs simulates, with the deck and measure of
+``benches/step.sp``. The loop figures come from runs of ``signoff sim signoff/lory_split.toml
+BENCH --corner CORNER -j 1`` of the benches named in the table, and the common mode from the
+transistor sweep of ``make records`` (:doc:`records`). signoff simulates the core from its
+extracted layout because the configuration gives the core its ``layout`` key, and every one of
+these runs closed with "Schematic of bias, stage2, cmfb2", so each figure is on the extracted core
+with bias, stage2 and cmfb2 as schematics.
 
 .. list-table:: Model / transistors, extracted core
    :header-rows: 1
@@ -296,121 +317,96 @@ signoff/lory_split.toml step --corner tt`` prints.
      - ff_hot
      - ff_cold
    * - 0.1 % settling, ns (model)
-     - 35.67 / 35.57
-     - 39.54 / 34.20
-     - 48.04 / 46.02
-     - 32.13 / 30.54
-     - 27.90 / 27.11
+     - 34.33 / 33.20
+     - 38.72 / 39.64
+     - 46.52 / 46.02
+     - 30.74 / 27.10
+     - 27.54 / 28.66
    * - settle_err_pct, % (model)
-     - 0.28
-     - 15.6
-     - 4.37
-     - 5.20
-     - 2.92
+     - 3.42
+     - 2.33
+     - 1.09
+     - 13.4
+     - 3.93
    * - DC gain, dB (loop_dm)
-     - 69.22 / 69.22
-     - 69.08 / 69.08
-     - 67.43 / 67.42
-     - 67.59 / 65.90
-     - 69.95 / 69.94
+     - 72.70 / 72.69
+     - 72.43 / 72.43
+     - 70.57 / 70.57
+     - 70.92 / 69.37
+     - 73.52 / 73.52
    * - UGF, MHz (loop_dm)
-     - 117.3 / 120.2
-     - 143.2 / 145.6
-     - 92.7 / 94.7
-     - 93.9 / 96.4
-     - 145.4 / 149.5
+     - 120.2 / 123.6
+     - 146.1 / 148.4
+     - 95.2 / 97.8
+     - 96.8 / 100.2
+     - 149.1 / 153.4
    * - loop crossover, MHz (loop_dm)
-     - 35.4 / 35.5
-     - 43.8 / 43.8
-     - 25.6 / 25.6
-     - 30.6 / 30.6
-     - 48.2 / 48.5
+     - 37.3 / 37.6
+     - 46.9 / 47.4
+     - 26.7 / 26.9
+     - 31.9 / 32.1
+     - 50.9 / 51.5
    * - phase margin, deg (loop_dm)
-     - 74.9 / 73.8
-     - 77.8 / 76.4
-     - 79.3 / 78.5
-     - 72.0 / 71.1
-     - 69.3 / 67.9
+     - 73.7 / 72.5
+     - 76.1 / 74.4
+     - 78.6 / 77.7
+     - 70.9 / 70.0
+     - 67.8 / 66.1
    * - cmfb1 margin, deg (loop_cm1)
-     - 66.0 / 63.1
-     - 72.0 / 69.3
-     - 72.1 / 69.4
-     - 62.7 / 60.0
-     - 58.6 / 55.3
+     - 74.8 / 73.9
+     - 80.9 / 79.1
+     - 71.8 / 73.3
+     - 64.8 / 68.0
+     - 79.2 / 73.2
    * - cmfb1 crossover, MHz (loop_cm1)
-     - 14.4 / 14.4
-     - 15.6 / 15.7
-     - 10.2 / 10.2
-     - 12.9 / 12.9
-     - 20.5 / 20.5
+     - 6.51 / 7.25
+     - 7.75 / 8.50
+     - 4.76 / 5.09
+     - 5.29 / 5.82
+     - 9.22 / 10.48
    * - cmfb2 margin, deg (loop_cm2)
-     - 87.0 / 83.3
-     - 91.9 / 87.5
-     - 92.2 / 89.0
-     - 83.2 / 80.0
-     - 82.6 / 78.2
+     - 80.8 / 83.9
+     - 93.2 / 93.7
+     - 75.8 / 80.4
+     - 63.7 / 70.2
+     - 88.2 / 85.9
    * - cmfb2 crossover, MHz (loop_cm2)
-     - 29.2 / 29.5
-     - 37.3 / 38.3
-     - 20.9 / 21.1
-     - 23.7 / 23.6
-     - 39.7 / 40.0
-   * - output common-mode error at zero input, mV (closed_loop)
-     - -2.69 / -2.78
-     - 3.67 / 3.65
-     - 3.04 / 2.99
-     - -3.82 / -3.99
-     - -5.10 / -5.17
-   * - output common mode at +/-200 mV per side, mV (closed_loop)
-     - -163.2 / -163.5
-     - -161.9 / -162.8
-     - -147.5 / -148.4
-     - -156.8 / -156.5
-     - -173.7 / -173.6
-   * - input noise at 1 MHz, nV/rtHz (noise)
+     - 6.47 / 7.28
+     - 8.23 / 9.34
+     - 4.72 / 4.95
+     - 5.09 / 5.39
+     - 8.99 / 10.59
+   * - output common mode at zero input, mV (swing sweep)
+     - -0.37 / -0.4
+     - -1.53 / -1.5
+     - 0.01 / 0.0
+     - 0.47 / 0.5
+     - -0.51 / -0.5
+   * - output common mode at +/-200 mV per side, mV (swing sweep)
+     - -1.8 / -1.8
+     - 12.2 / 12.1
+     - 0.3 / 0.3
+     - -4.3 / -4.3
+     - -2.7 / -2.7
+   * - input noise at 1 MHz, nV/rtHz (model bench, noise deck)
      - 21.77 / 21.78
-     - 18.28 / 18.29
+     - 18.29 / 18.29
      - 27.17 / 27.18
-     - 26.06 / 26.10
+     - 26.07 / 26.10
      - 17.37 / 17.38
-   * - trim LSB, mV (dac)
-     - 1.203 / 1.208
-     - 1.341 / 1.350
-     - 1.288 / 1.292
-     - 1.136 / 1.139
-     - 1.118 / 1.123
-   * - smaller trim range, mV (dac)
-     - 18.04 / 18.11
-     - 20.12 / 20.25
-     - 19.32 / 19.38
-     - 17.04 / 17.08
-     - 16.77 / 16.84
 
-On the schematic core (``signoff sim signoff/lory_split.toml model --corner tt --schematic``)
-the model settles in 39.68 ns against 38.18 ns for the transistors (3.9 %), with a UGF of
-144.8 MHz and a margin of 84.9 degrees.
-
-The row model_agreement binds at tt, where it is met with 0.28 %. At ss_cold the model is 15.6 %
-slow. The small-signal figures agree within a few percent, except the DC gain at ff_hot, which the
-model gives 1.7 dB high, and the common-mode margins, which it gives 3 to 4 degrees high. The
-common-mode error, the common-mode sag, the noise and the trim range agree closely. The settling
-figures agree less well than the small-signal ones because the transistors' large-signal behaviour
-differs from the model's, as follows.
-
-A transistor step of 50 mV at the output (the step deck with the source step and band scaled by
-1/16, run by hand outside the bench) settles in 30.2 ns at tt and 34.2 ns at ss_cold, against the
-model's 32.4 ns and 34.1 ns, so the model's linear settling holds within 7 %. The model adds a slew
-interval to a large step (3.3 ns at tt and 5.5 ns at ss_cold between 50 mV and 800 mV, see
-:doc:`records`), while the transistors' falling edge takes no longer at 800 mV than at 50 mV. A
-transistor step at tt with its waveforms saved (run by hand) shows why the rising edge does: the
-output common mode is 163 mV low at the start (the split-pair sag at +/-200 mV per side), rises by
-about 100 mV while the outputs cross, and falls back within 20 ns, and out1 moves with it. The
-differential output reaches its final value about 16 ns after the edge, rings by up to 7 mV while
-the common mode settles, and last leaves the 0.8 mV band at 35.6 ns. The model's output approaches
-the band without ringing, on its closed-loop time constant of about 4.5 ns, and enters it for good
-at 35.7 ns, so the two times agree at tt although the waveforms do not. The model leaves out the
-coupling of the common-mode excursion into the differential output at large swing, because its
-half circuit has no common mode.
+The row model_agreement binds at tt, where it is met with 3.4 %. The differential small-signal
+figures agree within 3 %, except the DC gain at ff_hot, which the model gives 1.6 dB high. The
+model reads the cmfb2 loop within 0.5 to 6.5 degrees of ``loop_cm2`` and its crossover 4 % to 15 %
+low: at tt 80.8 against 83.9 degrees and 6.47 against 7.28 MHz, at ss_cold 93.2 against 93.7
+degrees and 8.23 against 9.34 MHz. The model is the more pessimistic of the two at four corners.
+Most of the gap comes from the fit of the cmfb2 transconductance, which ends at 10 MHz. Above that
+the measured current rises faster than one pole and a feed-forward capacitance allow. With the
+measured current in place of the fit (a check run by hand on the same decks) the model reads 83.0
+degrees at 7.06 MHz at tt, 93.5 degrees at 9.10 MHz at ss_cold and 67.6 degrees at 5.28 MHz at
+ff_hot.
+The model's settling is within 4 % of the transistors' at four corners. At ff_hot it is 3.6 ns
+(13.4 %) slow, and the cause has not been traced.
 
 Limits of the model
 -------------------
@@ -420,6 +416,9 @@ Limits of the model
   devices, the start-up devices, are off.
 - The common mode of the input does not reach out1 in the model. The cascoded tail rejects it.
 - gL2 has no pole. Its lag is about 4 degrees at 180 MHz in the stage-2 deck.
+- The cmfb2 transconductance is one pole and a feed-forward capacitance, fitted up to 10 MHz, and
+  the vcmfb2 node one conductance, one capacitance and one series branch, fitted up to 30 MHz.
+  The sensing path's own rise above 10 MHz is left out.
 - The sensing curve holds the stage-2 loads in saturation (see above).
 - The step is measured as the step bench measures it, so an edge whose output still moves by more
   than the band in the last 50 ns of its plateau reads as the whole plateau (300 ns).
@@ -428,10 +427,9 @@ Planted fault
 -------------
 
 ``tests/faults/cc_decade.patch`` draws each Cc at w = 182.6 um instead of 18.26 um, a slipped
-decimal point. The model bench at tt on a copy with the patch applied and built read as
-follows, before the step measure gave an edge that still moves at the end of its plateau the
-whole plateau. With that rule both settling figures read 300 ns under the fault (the faults
-check of ``signoff run signoff/lory_split.toml``).
+decimal point. The model bench at tt on a copy of the sources with the patch applied and the
+netlists rebuilt (``make netlist``) read as follows. Both edges still move at the end of their
+plateaus, so both settling figures read the whole plateau (300 ns).
 
 .. list-table:: Model bench at tt, extracted core
    :header-rows: 1
@@ -440,25 +438,25 @@ check of ``signoff run signoff/lory_split.toml``).
      - Without the fault
      - With the fault
    * - settle_ns (model)
-     - 35.67
-     - 278.85
+     - 34.33
+     - 300
    * - transistor_settle_ns
-     - 35.57
-     - 278.15
+     - 33.20
+     - 300
    * - ugf_mhz (model)
-     - 117.3
-     - 136.0
+     - 120.2
+     - 138.7
    * - fc_mhz (model)
-     - 35.4
-     - 4.21
+     - 37.3
+     - 4.35
    * - pm_deg (model)
-     - 74.9
-     - 117.5
+     - 73.7
+     - 118.2
 
 The row model_settling (the model's settling, at most 120 ns) catches the fault. The row model_ugf
-does not: ``loop_dm`` on the same copy reads 139.0 MHz, so the transistors agree with the model.
+does not: ``loop_dm`` on the same copy reads 141.9 MHz, so the transistors agree with the model.
 Above the Miller zero, which the fault moves from 60 MHz to 6.1 MHz, Cc is a short and the gain
 rests on the plateau that Rz sets, about gm1 Rz (1.9, or 4.3 dB), so the unity crossing stays near
-the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 35.4 MHz to
-4.2 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
+the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 37.3 MHz to
+4.35 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
 ``signoff/pending``, and cc_decade_settling aims the same patch at model_settling.
