@@ -101,7 +101,8 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
        printed for the datasheet.
      - ``step`` and ``hd3`` at every corner; ``closed_loop`` prints the common mode at
        +/-200 mV (``cm_m200_mv``, ``cm_p200_mv``)
-     - Sag of 141 mV to 163 mV over the corners; settling and HD3 met.
+     - Superseded by case 21. The first pair sagged 141 mV to 163 mV over the corners
+       (first cut, schematic); the linear split pair of case 21 replaced it.
    * - R1
      - No bench runs on the extracted core, so the acceptance rows could pass on the
        schematic alone while the drawn input pair and its wiring cost about 5 degrees of
