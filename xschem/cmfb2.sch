@@ -9,20 +9,28 @@ T {Split halves and the reference device near threshold,
 L = 1 um. W/L = 40 at 8 uA keeps VGS near 0.3 V at
 ss_cold with body effect, so the lower half, with its
 gate at 0.4 V, leaves its sink 0.1 V.} 700 -40 0 0 0.2 0.2 {layer=8}
-T {One sink for each sensing device, L = 8 um. A sink
-error reaches the output multiplied by R, so each half
-sink has 128 um2 and the reference sink 256 um2.} 700 260 0 0 0.2 0.2 {layer=8}
-T {Sources joined only through rppd units of 25 kohm: two in series (2R) from
-each half, one (R) from the reference, so no quiescent current flows in them.
-R times the reference current is 0.32 V to 0.49 V over the corners, so the
-sensed current follows the mean of outp and outn linearly at +/-200 mV per side.} -300 440 0 0 0.2 0.2 {layer=8}
-T {Diode loads, 128 um2 for matching. They run near threshold, so that
-the upper half keeps 0.1 V of VDS with its gate at 0.8 V and vdd at 1.08 V.} -300 -480 0 0 0.2 0.2 {layer=8}
-T {Half copies at L = 4 um, cascoded.
+T {One sink for each sensing device. A sink error reaches the
+output multiplied by R, so each half sink has 288 um2 and the
+reference sink 576 um2, at L = 12 um and the W/L of 2 that sets
+their current. The longer channel costs the lower half a little
+headroom at ss_cold (cm_swing 14.7 mV there).} 700 260 0 0 0.2 0.2 {layer=8}
+T {Sources joined only through rppd units of 21 kohm (l = 82 um): two in series (2R)
+from each half, one (R) from the reference, so no quiescent current flows in them.
+R times the reference current is 0.27 V to 0.47 V over the corners, so the sensed
+current follows the mean of outp and outn linearly at +/-200 mV per side. Every
+current error reaches the output as the relative error times R I, so R is held
+15 % below its first value, which the swing allows.} -300 440 0 0 0.2 0.2 {layer=8}
+T {Diode loads, 288 um2 for matching. W/L stays at 32 so that they run near
+threshold and the upper half keeps 0.1 V of VDS with its gate at 0.8 V and
+vdd at 1.08 V. More area would lower the pole at s, which is in the loop.} -300 -480 0 0 0.2 0.2 {layer=8}
+T {Half copies of 576 um2 at L = 6 um for matching,
+with half the W/L of the diodes, cascoded.
 Both sides match, so their ratio error cancels.} 1900 -330 0 0 0.2 0.2 {layer=8}
 T {Stacked diodes set the cascode gate, so MNm
-works at exactly the VDS of MNr. 200 um2 each
-for matching at about 7.5 uA.} 1900 60 0 0 0.2 0.2 {layer=8}
+works at exactly the VDS of MNr. 800 um2 each
+for matching at about 8 uA, at the W/L of 2 that
+keeps VGS and the vcmfb2 range. Neither node of
+the mirror lies in the output loop.} 1900 60 0 0 0.2 0.2 {layer=8}
 T {Cascode gate of the PMOS copies,
 about 1.2 uA from vbn} 2600 -200 0 0 0.2 0.2 {layer=8}
 T {Miller capacitors of 0.3 pF from the sensing sources to vcmfb2.
@@ -140,23 +148,23 @@ C {opin.sym} -500 60 0 0 {name=p7 lab=vcmfb2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSa model=sg13_lv_nmos spiceprefix=X w=40u l=1u ng=8 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MSb model=sg13_lv_nmos spiceprefix=X w=40u l=1u ng=8 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MR model=sg13_lv_nmos spiceprefix=X w=80u l=1u ng=16 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MIa model=sg13_lv_nmos spiceprefix=X w=16u l=8u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MIb model=sg13_lv_nmos spiceprefix=X w=16u l=8u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MIr model=sg13_lv_nmos spiceprefix=X w=32u l=8u ng=8 m=1}
-C {sg13g2_pr/rppd.sym} 180 150 0 0 {name=Ra1 model=rppd spiceprefix=X w=1u l=97u m=1 b=0 body=vss}
-C {sg13g2_pr/rppd.sym} 180 290 0 0 {name=Ra2 model=rppd spiceprefix=X w=1u l=97u m=1 b=0 body=vss}
-C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=Rb1 model=rppd spiceprefix=X w=1u l=97u m=1 b=0 body=vss}
-C {sg13g2_pr/rppd.sym} 620 290 0 0 {name=Rb2 model=rppd spiceprefix=X w=1u l=97u m=1 b=0 body=vss}
-C {sg13g2_pr/rppd.sym} 100 190 0 0 {name=Rr model=rppd spiceprefix=X w=1u l=97u m=1 b=0 body=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 1 {name=MDs model=sg13_lv_pmos spiceprefix=X w=64u l=2u ng=16 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MDr model=sg13_lv_pmos spiceprefix=X w=64u l=2u ng=16 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPs model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=16 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MIa model=sg13_lv_nmos spiceprefix=X w=24u l=12u ng=6 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MIb model=sg13_lv_nmos spiceprefix=X w=24u l=12u ng=6 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MIr model=sg13_lv_nmos spiceprefix=X w=48u l=12u ng=12 m=1}
+C {sg13g2_pr/rppd.sym} 180 150 0 0 {name=Ra1 model=rppd spiceprefix=X w=1u l=82u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 180 290 0 0 {name=Ra2 model=rppd spiceprefix=X w=1u l=82u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 620 150 0 0 {name=Rb1 model=rppd spiceprefix=X w=1u l=82u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 620 290 0 0 {name=Rb2 model=rppd spiceprefix=X w=1u l=82u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 100 190 0 0 {name=Rr model=rppd spiceprefix=X w=1u l=82u m=1 b=0 body=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 1 {name=MDs model=sg13_lv_pmos spiceprefix=X w=96u l=3u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MDr model=sg13_lv_pmos spiceprefix=X w=96u l=3u ng=24 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MPs model=sg13_lv_pmos spiceprefix=X w=96u l=6u ng=24 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=MPsc model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MPr model=sg13_lv_pmos spiceprefix=X w=64u l=4u ng=16 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MPr model=sg13_lv_pmos spiceprefix=X w=96u l=6u ng=24 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 0 0 {name=MPrc model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MNrc model=sg13_lv_nmos spiceprefix=X w=16u l=1u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNr model=sg13_lv_nmos spiceprefix=X w=20u l=10u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNm model=sg13_lv_nmos spiceprefix=X w=20u l=10u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNr model=sg13_lv_nmos spiceprefix=X w=40u l=20u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNm model=sg13_lv_nmos spiceprefix=X w=40u l=20u ng=8 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MNmc model=sg13_lv_nmos spiceprefix=X w=16u l=1u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MBn1 model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -300 0 0 {name=MBp1 model=sg13_lv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
