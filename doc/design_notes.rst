@@ -419,3 +419,129 @@ of 109.3 MHz and a settling time of 34.3 ns at tt, but ``loop_cm2``, which break
 between the two leaves, read 31.2 degrees at ff_hot, and ``loop_dm`` 61.9 degrees at ff_cold
 (extracted core). The capacitors stay in ``cmfb2``, and the three model rows stay open
 until the model's cmfb2 block takes a capacitive feed-forward term.
+
+Common-mode spread of the linear cmfb2
+--------------------------------------
+
+With the circuit of the previous entries, ``cm_sigma`` read 2.50 mV on the extracted core
+but 3.48 mV on the schematic core (``closed_loop``, ss_hot, 30 samples). The two cores
+differ in device count, so ``cmfb2`` draws other samples, and the row passed on one draw
+only. You can attribute the spread with ``make cm-spread JOBS=2``, which leaves the
+mismatch on in one block at a time, and with ``tools/cm_spread.py --jobs 2 --devices-of
+cmfb2``, which does the same for each device of ``cmfb2``. Both run ``closed_loop`` at
+ss_hot on the schematic with 30 samples.
+
+.. list-table:: Sigma of the output common mode with mismatch in one block (mV)
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - After
+   * - cmfb2
+     - 3.06
+     - 1.73
+   * - bias, stage1, cmfb1, trimdac, stage2
+     - 0.03 or less each
+     - 0.02 or less each
+   * - every device at once
+     - 3.48
+     - 2.01
+
+.. list-table:: Sigma of the output common mode with mismatch in one device of cmfb2 (mV)
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - XMDs, XMDr (diode loads)
+     - 1.41, 1.40
+     - 0.86, 0.86
+   * - XMNr, XMNm (NMOS mirror)
+     - 1.42, 1.43
+     - 0.65, 0.65
+   * - XMPs, XMPr (PMOS copies)
+     - 0.99, 0.99
+     - 0.61, 0.61
+   * - XMIr (reference sink)
+     - 1.11
+     - 0.67
+   * - XMIa, XMIb (half sinks)
+     - 0.79, 0.79
+     - 0.48, 0.48
+   * - XMR (reference device)
+     - 0.47
+     - 0.47
+   * - XMSa, XMSb (split halves)
+     - 0.33, 0.33
+     - 0.33, 0.33
+   * - cascodes
+     - below 0.1
+     - below 0.08
+   * - rppd units, capacitors, cascode bias
+     - 0
+     - 0
+
+A current error in a sink, a diode load or a copy reaches the output as the relative error
+times R I of the degeneration (about 0.4 V), so the devices carrying current outweigh the
+sensing devices. The diode loads and the PMOS copies cannot run at a lower gm/Id, because
+the upper half keeps only 0.1 V of VDS at ss_cold, and the NMOS mirror cannot either,
+because its VGS sets the floor of vcmfb2. Each pair therefore got more area at its old
+W/L. The levers were applied one after the other and measured with ``closed_loop`` (ss_hot,
+30 samples, schematic), ``loop_cm2`` (every corner, extracted core) and ``closed_loop`` with
+no samples (every corner, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - cm_sigma (mV)
+     - pm_cm2 at ff_hot (deg)
+     - cm_swing at ss_cold (mV)
+   * - First circuit
+     - 3.48
+     - 70.2
+     - 12.1
+   * - NMOS mirror 40u/20u (800 um2) in place of 20u/10u
+     - 3.08
+     - 84.1
+     - not run
+   * - Diode loads 96u/3u (288 um2) in place of 64u/2u
+     - 2.71
+     - 84.6
+     - 12.4
+   * - PMOS copies 96u/6u (576 um2) in place of 64u/4u
+     - 2.39
+     - 82.7
+     - not run
+   * - Sinks 24u/12u and 48u/12u in place of 16u/8u and 32u/8u
+     - 2.30
+     - 82.8
+     - 17.8
+   * - Sinks as before, rppd units of l = 82 um in place of 97 um
+     - 2.09
+     - 74.7
+     - 9.6
+   * - Both the sinks and the rppd units
+     - 2.01
+     - 74.9
+     - 14.7
+
+The NMOS mirror carries no node of the output loop, and its larger size raised
+``pm_cm2``. The diode loads and the copies load the s node, whose pole is in the loop,
+so they stop at 2.25 times their old area. The longer sinks need a larger saturation
+voltage, so the lower half's sink sits deeper in triode at ss_cold and -200 mV per side.
+A shorter rppd unit scales every current error down with R I, which is now 0.27 V to
+0.47 V over the corners. It costs 8 degrees of ``pm_cm2`` at ff_hot. The swing error
+falls with it, because the current that the lower sink loses in triode is read through R
+as well.
+
+The final circuit is the last step. ``cm_sigma`` reads 2.01 mV on the schematic core and
+1.52 mV on the extracted core, and with ``--seed 2`` 2.04 mV and 2.02 mV on the same two
+cores (``closed_loop``, ss_hot, 30 samples). At the five locked corners (extracted core)
+``pm_cm2`` is 74.9 degrees or more, ``cm_swing`` at most 14.7 mV (ss_cold) and
+``cm_mismatch`` at most 7.5 mV (ss_cold). The longer sinks carry 8 % more current at the
+same W/L, so ``cmfb2`` draws about 51 uA in place of 47 uA at tt, and the power at tt
+rises from 0.818 mW to 0.822 mW (``power``, extracted core). The planted faults
+are still caught (``closed_loop``, every corner, extracted core): ``cmfb2_parallel_halves``
+gives 47.1 mV to 91.8 mV of ``cm_swing``, and ``cmfb2_sign`` fails ``function_typical`` with
+490 mV to 551 mV.
