@@ -38,6 +38,18 @@ part is sunk from both of them again. The drawn core holds ``stage1``, ``cmfb1``
 ``trimdac`` (see Core layout), and brings the ``cmfb1`` loop out as two pins (vcmfb1 and
 vload1) that the top level joins.
 
+``cmfb2`` senses linearly, so the output common mode holds over the whole swing. Each of its
+three NMOS sensing devices (two halves on outp and outn, the full device on vref) has its own
+current sink, and rppd units join their sources in a star, two in series from each half and
+one from the reference device. No quiescent current flows in the resistors, so the current
+that the split side takes from the reference side follows the output common mode less vref,
+whatever the differential swing, as long as the lower half keeps some current. This
+degeneration leaves
+little transconductance, so the loop gain comes after the diode loads: cascoded PMOS copies of
+both sides feed an NMOS mirror whose high-impedance node drives the stage-2 load gates
+(vcmfb2), and 0.3 pF Miller capacitors from the half sources to that node set the loop's
+dominant pole.
+
 The amplifier holds no logic. The trim code arrives on five static pins from outside, so no
 logic bench, synthesis or timing flow applies.
 
