@@ -449,6 +449,44 @@ degrees at 6.5 MHz at tt and 93.2 degrees at 8.2 MHz at ss_cold, against 93.7 de
 Common-mode spread of the linear cmfb2
 --------------------------------------
 
+With the weak-inversion ``cmfb2`` of the first cut, ``cm_sigma`` read 5.00 mV on the
+extracted core and 3.26 mV on the schematic core. Mismatch in one block at a time
+(``make cm-spread``, ``closed_loop``, ss_hot, 30 samples, schematic) put the largest part in
+the bias, through the replica and the tail reference, whose current errors the loop gain of
+23 to 28 dB left at the output:
+
+.. list-table:: Sigma of the output common mode with mismatch in one block, first cut (mV)
+   :header-rows: 1
+
+   * - Block
+     - Sigma
+     - Share of the summed variance
+   * - bias
+     - 2.62
+     - 35 %
+   * - cmfb1
+     - 2.19
+     - 24 %
+   * - cmfb2
+     - 2.07
+     - 22 %
+   * - stage1
+     - 1.69
+     - 15 %
+   * - stage2
+     - 0.81
+     - 3 %
+   * - trimdac
+     - 0.36
+     - 1 %
+   * - every device at once
+     - 3.26
+     -
+
+The linear ``cmfb2`` with 65 dB or more of loop gain (``loop_cm2``) divides every current
+error that reaches the outputs from the other blocks by that gain, which removed the bias,
+``cmfb1`` and ``stage1`` parts together. Its own mismatch then took their place.
+
 With the circuit of the previous entries, ``cm_sigma`` read 2.50 mV on the extracted core
 but 3.48 mV on the schematic core (``closed_loop``, ss_hot, 30 samples). The two cores
 differ in device count, so ``cmfb2`` draws other samples, and the row passed on one draw
