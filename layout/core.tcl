@@ -2,34 +2,34 @@
 
 # Device table: leaf, schematic name, type, total width and length (um), fingers, drain, gate, source
 set devices {
-    stage1  XM1    nmos  8     0.5  4   trimn   inp     tail
-    stage1  XM2    nmos  8     0.5  4   trimp   inn     tail
+    stage1  XM1    nmos  14    0.25 8   trimn   inp     tail
+    stage1  XM2    nmos  14    0.25 8   trimp   inn     tail
     stage1  XMtc   nmos  60.5  0.5  11  tail    vbtc    tx
     stage1  XMt    nmos  121   2    22  tx      vbt     vss
-    stage1  XMLfp  pmos  59    1    5   trimp   vbp     vdd
+    stage1  XMLfp  pmos  47    1    5   trimp   vbp     vdd
     stage1  XMLcp  pmos  18    1    2   trimp   vload1  vdd
-    stage1  XMCp   pmos  20    0.5  4   out1p   vbpc    trimp
-    stage1  XMLfn  pmos  59    1    5   trimn   vbp     vdd
+    stage1  XMCp   pmos  11    0.3  2   out1p   vbpc    trimp
+    stage1  XMLfn  pmos  47    1    5   trimn   vbp     vdd
     stage1  XMLcn  pmos  18    1    2   trimn   vload1  vdd
-    stage1  XMCn   pmos  20    0.5  4   out1n   vbpc    trimn
-    stage1  XMNcp  nmos  8     1    2   out1p   vbnc    np
-    stage1  XMNp   nmos  16    2    4   np      vbn     vss
-    stage1  XMNcn  nmos  8     1    2   out1n   vbnc    nn
-    stage1  XMNn   nmos  16    2    4   nn      vbn     vss
-    stage1  XMDp1  pmos  0.5   8    1   out1p   out1p   vdd
-    stage1  XMDp2  pmos  0.5   8    1   out1p   out1p   vdd
-    stage1  XMDp3  pmos  0.5   8    1   out1p   out1p   vdd
-    stage1  XMDp4  pmos  0.5   8    1   out1p   out1p   vdd
-    stage1  XMXp1  pmos  0.5   8    1   out1p   out1n   vdd
-    stage1  XMXp2  pmos  0.5   8    1   out1p   out1n   vdd
-    stage1  XMXp3  pmos  0.5   8    1   out1p   out1n   vdd
-    stage1  XMDn1  pmos  0.5   8    1   out1n   out1n   vdd
-    stage1  XMDn2  pmos  0.5   8    1   out1n   out1n   vdd
-    stage1  XMDn3  pmos  0.5   8    1   out1n   out1n   vdd
-    stage1  XMDn4  pmos  0.5   8    1   out1n   out1n   vdd
-    stage1  XMXn1  pmos  0.5   8    1   out1n   out1p   vdd
-    stage1  XMXn2  pmos  0.5   8    1   out1n   out1p   vdd
-    stage1  XMXn3  pmos  0.5   8    1   out1n   out1p   vdd
+    stage1  XMCn   pmos  11    0.3  2   out1n   vbpc    trimn
+    stage1  XMNcp  nmos  5     1    1   out1p   vbnc    np
+    stage1  XMNp   nmos  10    2    2   np      vbn     vss
+    stage1  XMNcn  nmos  5     1    1   out1n   vbnc    nn
+    stage1  XMNn   nmos  10    2    2   nn      vbn     vss
+    stage1  XMDp1  pmos  0.3   4.8  1   out1p   out1p   vdd
+    stage1  XMDp2  pmos  0.3   4.8  1   out1p   out1p   vdd
+    stage1  XMDp3  pmos  0.3   4.8  1   out1p   out1p   vdd
+    stage1  XMDp4  pmos  0.3   4.8  1   out1p   out1p   vdd
+    stage1  XMXp1  pmos  0.3   4.8  1   out1p   out1n   vdd
+    stage1  XMXp2  pmos  0.3   4.8  1   out1p   out1n   vdd
+    stage1  XMXp3  pmos  0.3   4.8  1   out1p   out1n   vdd
+    stage1  XMDn1  pmos  0.3   4.8  1   out1n   out1n   vdd
+    stage1  XMDn2  pmos  0.3   4.8  1   out1n   out1n   vdd
+    stage1  XMDn3  pmos  0.3   4.8  1   out1n   out1n   vdd
+    stage1  XMDn4  pmos  0.3   4.8  1   out1n   out1n   vdd
+    stage1  XMXn1  pmos  0.3   4.8  1   out1n   out1p   vdd
+    stage1  XMXn2  pmos  0.3   4.8  1   out1n   out1p   vdd
+    stage1  XMXn3  pmos  0.3   4.8  1   out1n   out1p   vdd
     cmfb1   XMt    pmos  64    1    8   t1      vbpt    vdd
     cmfb1   XMSa   pmos  30    0.5  6   s       out1p   t1
     cmfb1   XMSb   pmos  30    0.5  6   s       out1n   t1

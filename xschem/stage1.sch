@@ -5,29 +5,36 @@ V {}
 S {}
 E {}
 T {stage1: NMOS input pair folded into cascoded PMOS loads} -100 -640 0 0 0.4 0.4 {}
-T {Fixed load part, 3.7 x the PMOS bias unit, netted
+T {Fixed load part, 2.9 x the PMOS bias unit, netted
 against pair, sink and the DAC's cancelled common
 part, and trimmed so that out1 sits on vrep over corners.} 620 -505 0 0 0.2 0.2 {layer=8}
 T {Controlled part, 1.125 x the cmfb1 diode, a quarter
 of the load. More loop transconductance costs
 cmfb1 its margin at ff_cold.} 620 -445 0 0 0.2 0.2 {layer=8}
-T {Folding cascode, wide for a low VSG,
-since VSG2 leaves only 0.45 V at ff_hot} 580 -285 0 0 0.2 0.2 {layer=8}
+T {Folding cascode at L = 0.3 um, so its gate adds
+little to the fold node and the fold pole stays clear
+of the loop. Its VSG still leaves the fixed load
+above saturation at ff_hot.} 580 -285 0 0 0.2 0.2 {layer=8}
 T {Input pair, 27 uA each, drains at the fold
-nodes, so its VDS no longer depends on out1.
-4 um2 sets the offset sigma and keeps Cin
-near 45 fF.} 630 145 0 0 0.2 0.2 {layer=8}
+nodes. Short and wide for gm/Id near 20 at tt,
+which sets most of the input noise. A larger
+gate lowers the input pole and costs pm_dm
+at ff_cold.} 630 145 0 0 0.2 0.2 {layer=8}
 T {Cascoded tail, 2.75 x the vbt unit at low
 density. Its output conductance would
 otherwise close a positive loop through the
 gain-2 network's input common mode.} 1100 230 0 0 0.2 0.2 {layer=8}
-T {Cascoded NMOS sinks, 2 x the bias
-unit, 20 uA out of each out1} 490 265 0 0 0.2 0.2 {layer=8}
+T {Cascoded NMOS sinks, 1.25 x the bias
+unit, 12.5 uA out of each out1. Less sink
+current lowers the fixed-load current and
+the noise of both.} 490 265 0 0 0.2 0.2 {layer=8}
 T {Common-mode load: four diode units against three
 cross-coupled units, all at VSG2, so the cancellation
 is 3/4 of the diodes by geometry at every corner.
 It lowers the out1 common-mode impedance about
-tenfold for a few dB of gain.} 2160 -245 0 0 0.2 0.2 {layer=8}
+tenfold for a few dB of gain. Units of 0.3u/4.8u
+keep W/L = 1/16 with a third of the gate area on
+out1, for pm_dm.} 2160 -245 0 0 0.2 0.2 {layer=8}
 N -100 -520 4060 -520 {lab=vdd}
 N -100 460 1540 460 {lab=vss}
 N 220 -450 220 -520 {lab=vdd}
@@ -193,34 +200,34 @@ C {ipin.sym} -100 -240 0 0 {name=p12 lab=vbpc}
 C {ipin.sym} -100 -100 0 0 {name=p13 lab=vcmfb1}
 C {iopin.sym} 4240 -40 0 0 {name=p14 lab=trimp}
 C {iopin.sym} 4240 -10 0 0 {name=p15 lab=trimn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 60 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 60 0 1 {name=M2 model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=4 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 60 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=14u l=0.25u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 60 0 1 {name=M2 model=sg13_lv_nmos spiceprefix=X w=14u l=0.25u ng=8 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 220 0 0 {name=Mtc model=sg13_lv_nmos spiceprefix=X w=60.5u l=0.5u ng=11 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 340 0 0 {name=Mt model=sg13_lv_nmos spiceprefix=X w=121u l=2u ng=22 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -420 0 1 {name=MLfp model=sg13_lv_pmos spiceprefix=X w=59u l=1u ng=5 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -420 0 1 {name=MLfp model=sg13_lv_pmos spiceprefix=X w=47u l=1u ng=5 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -420 0 1 {name=MLcp model=sg13_lv_pmos spiceprefix=X w=18u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 1 {name=MCp model=sg13_lv_pmos spiceprefix=X w=20u l=0.5u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=MLfn model=sg13_lv_pmos spiceprefix=X w=59u l=1u ng=5 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 1 {name=MCp model=sg13_lv_pmos spiceprefix=X w=11u l=0.3u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -420 0 0 {name=MLfn model=sg13_lv_pmos spiceprefix=X w=47u l=1u ng=5 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -420 0 0 {name=MLcn model=sg13_lv_pmos spiceprefix=X w=18u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -240 0 0 {name=MCn model=sg13_lv_pmos spiceprefix=X w=20u l=0.5u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 1 {name=MNcp model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 1 {name=MNp model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=MNcn model=sg13_lv_nmos spiceprefix=X w=8u l=1u ng=2 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=MNn model=sg13_lv_nmos spiceprefix=X w=16u l=2u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -420 0 0 {name=MDp1 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -420 0 0 {name=MDp2 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -420 0 0 {name=MDp3 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -420 0 0 {name=MDp4 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -420 0 0 {name=MXp1 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -420 0 0 {name=MXp2 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -420 0 0 {name=MXp3 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -420 0 0 {name=MDn1 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -420 0 0 {name=MDn2 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -420 0 0 {name=MDn3 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -420 0 0 {name=MDn4 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3760 -420 0 0 {name=MXn1 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -420 0 0 {name=MXn2 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -420 0 0 {name=MXn3 model=sg13_lv_pmos spiceprefix=X w=0.5u l=8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -240 0 0 {name=MCn model=sg13_lv_pmos spiceprefix=X w=11u l=0.3u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 1 {name=MNcp model=sg13_lv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 1 {name=MNp model=sg13_lv_nmos spiceprefix=X w=10u l=2u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=MNcn model=sg13_lv_nmos spiceprefix=X w=5u l=1u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 200 0 0 {name=MNn model=sg13_lv_nmos spiceprefix=X w=10u l=2u ng=2 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -420 0 0 {name=MDp1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -420 0 0 {name=MDp2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -420 0 0 {name=MDp3 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 -420 0 0 {name=MDp4 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2720 -420 0 0 {name=MXp1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -420 0 0 {name=MXp2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -420 0 0 {name=MXp3 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -420 0 0 {name=MDn1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 -420 0 0 {name=MDn2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3480 -420 0 0 {name=MDn3 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 -420 0 0 {name=MDn4 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 -420 0 0 {name=MXn1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -420 0 0 {name=MXn2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -420 0 0 {name=MXn3 model=sg13_lv_pmos spiceprefix=X w=0.3u l=4.8u ng=1 m=1}
 C {lab_wire.sym} 700 -340 0 0 {name=l1 sig_type=std_logic lab=trimn}
 C {lab_wire.sym} 1300 -340 0 0 {name=l2 sig_type=std_logic lab=trimp}
 C {lab_wire.sym} 460 -100 0 0 {name=l3 sig_type=std_logic lab=out1n}
