@@ -314,3 +314,356 @@ Under ``cc_decade`` the output was still moving there, 13 mV short of where it e
 final value was wrong and the settling figure was read against it. The bench and the model now give an edge
 the whole plateau (300 ns) when the output moves by more than the 0.8 mV band within the
 window, and bench and model tests cover a first-order edge of 80 ns.
+
+Input noise of the folded stage
+-------------------------------
+
+The noise row read 21.8 nV/rtHz at tt, 27.2 at ss_hot and 26.1 at ff_hot (``noise``,
+schematic), above the 20 nV/rtHz stretch limit at three corners. The input-referred
+contribution of each device group at 1 MHz comes from ``noise`` on the schematic with one
+point per decade and a summary at every point (``noise v(outp,outn) vsig dec 1 1meg 1meg 1``,
+then ``print all`` in the ``noise1`` plot). ngspice lists every noise source of every device
+as output noise, and each figure below is the root of the summed squares of its group,
+divided by the gain at 1 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (instances)
+     - tt, before
+     - ss_hot, before
+     - tt, after
+     - ss_hot, after
+   * - Input pair (XM1, XM2)
+     - 12.79
+     - 15.73
+     - 10.45
+     - 13.08
+   * - Fixed fold loads (XMLfp, XMLfn)
+     - 12.96
+     - 16.50
+     - 8.47
+     - 10.48
+   * - cmfb1-controlled fold loads (XMLcp, XMLcn)
+     - 7.50
+     - 9.47
+     - 5.50
+     - 6.73
+   * - Folding cascodes (XMCp, XMCn)
+     - 1.15
+     - 1.60
+     - 1.56
+     - 2.35
+   * - Sinks (XMNp, XMNn, XMNcp, XMNcn)
+     - 7.42
+     - 9.18
+     - 4.71
+     - 5.79
+   * - Out1 common-mode load (XMD, XMX units)
+     - 1.74
+     - 2.17
+     - 1.42
+     - 1.73
+   * - DAC units and switches (``trimdac``)
+     - 4.51
+     - 5.39
+     - 3.64
+     - 4.29
+   * - DAC common-part sinks (XMUQ, XMQd, XMQp, XMQn)
+     - 2.56
+     - 2.96
+     - 2.03
+     - 2.29
+   * - ``cmfb1``, ``bias``, ``cmfb2``, tail
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.01
+   * - ``stage2``
+     - 0.23
+     - 0.35
+     - 0.16
+     - 0.25
+   * - Total
+     - 21.78
+     - 27.18
+     - 15.98
+     - 19.79
+
+All figures are in nV/rtHz. The tail, the bias and both common-mode loops reach the output
+only in common mode. Flicker noise is the largest part of the pair's own noise at 1 MHz
+(8.5 of 11.1 nV/rtHz per device at ss_hot before, 7.1 of 9.2 after), and the loads and
+sinks carry the pair current plus the sink current, so their noise falls with gm1 squared.
+
+A larger gm1 raises the loop crossover almost in proportion, because the Miller zero of Rz
+and Cc sits just above it, and a larger gate lowers the input pole that Rin and Rf form with
+the pair. Both cost ``pm_dm`` at ff_cold and ss_cold, and the drawn core costs another
+11 to 14 degrees there. A run with 20 fF more on each input took 3.4 degrees at ff_cold,
+100 fF more on each fold node 5 degrees and 60 fF more on each out1 2 degrees (``loop_dm``,
+ff_cold, schematic). Each lever was therefore weighed at ss_hot for noise and at ff_cold
+for margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever, from the first cut
+     - Noise at ss_hot
+     - ``pm_dm`` at ff_cold
+   * - None (pair 8u/0.5u, sinks at 20 uA)
+     - 27.2
+     - 78.9 (67.9 extracted)
+   * - Pair 16u/0.5u
+     - 21.5
+     - not run
+   * - Pair 28u/0.35u
+     - 17.2
+     - 48.7 (43.1 at ss_cold)
+   * - Pair 12u/0.5u
+     - 23.6
+     - 71.7
+   * - Pair 8u/0.35u
+     - 26.1
+     - 78.6
+   * - Tail 80 uA, pair 12u/0.5u, fixed loads 80u
+     - 21.4
+     - 62.9 (58.1 at ss_cold)
+   * - Sinks at 10 uA, fixed loads 42u
+     - 24.9
+     - 76.0
+   * - Sinks at 10 uA with the pair at 10u/0.4u
+     - 22.5
+     - 72.3 (58.3 extracted)
+   * - As above, common-mode load units 0.25u/4u
+     - 22.5
+     - 77.1
+
+Noise is in nV/rtHz and ``pm_dm`` in degrees, both on the schematic unless marked. With
+the sinks at 15 uA and the common-mode load units at 0.3u/4.8u, a sweep of the pair length
+at 12 um width gave (``noise`` at ss_hot, ``loop_dm`` at ff_cold, operating point at
+ss_cold, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair length
+     - Noise at ss_hot
+     - ``pm_dm`` at ff_cold
+     - Tail cascode above saturation at ss_cold
+   * - 0.5 um
+     - 22.6
+     - 74.7
+     - not run
+   * - 0.3 um
+     - 21.3
+     - 74.4
+     - 43 mV
+   * - 0.2 um
+     - 20.4
+     - 75.0
+     - 13 mV
+   * - 0.13 um
+     - 19.2
+     - 78.3
+     - -60 mV (triode)
+
+A short pair reaches a higher gm/Id for its gate capacitance, but its threshold is higher,
+so the tail node falls and the tail cascode leaves saturation at the slow corners below
+0.25 um. The pair is now 14u/0.25u, at gm/Id 19.7 at tt and 16.5 at ss_hot against 14.4 and
+11.7 before, and its lower VGS keeps the tail cascode 41 mV above saturation at ss_hot
+(25 mV before) and 30 mV at ss_cold (operating point of ``noise``, schematic). The other
+changes buy back the margin that the pair takes or cut the noise of the loads:
+
+- Sinks at 12.5 uA (10u/2u with 5u/1u cascodes) and fixed loads at 47u, so the loads carry
+  about 41 uA instead of 48 uA. At ff_hot the fixed load now sits 33 mV above saturation
+  instead of 22 mV, and the controlled part 26 mV instead of 14 mV.
+- Folding cascodes at 11u/0.3u, which put less gate on the fold node (about 3 degrees at
+  ff_cold, schematic).
+- Common-mode load units at 0.3u/4.8u, the same W/L with a third of the gate area on out1
+  (5 degrees at ff_cold, schematic). Units 0.25 um wide fail the layout script's
+  finger-pitch check, because the generator widens their diffusion around the contacts.
+- The pair in 8 fingers, so each unit of the cross-quad has two fingers on one shared
+  drain, which takes junction capacitance off the fold node (0.7 degrees at ff_cold,
+  extracted core).
+
+The figures with these sizes come from every bench on the extracted core, except the noise
+row, which is judged on the schematic. The mismatch rows take the worst of 10 samples, and
+the DAC step its sigma over 30:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+     - Unit
+   * - Noise at 1 MHz (schematic)
+     - ``noise``
+     - 15.98
+     - 13.87
+     - 19.79
+     - 18.44
+     - 12.94
+     - nV/rtHz
+   * - Power
+     - ``power``
+     - 0.833
+     - 0.785
+     - 0.747
+     - 0.931
+     - 0.933
+     - mW
+   * - DC gain
+     - ``loop_dm``
+     - 70.3
+     - 70.3
+     - 68.6
+     - 67.2
+     - 70.9
+     - dB
+   * - UGF
+     - ``loop_dm``
+     - 148.5
+     - 177.9
+     - 119.2
+     - 122.1
+     - 181.6
+     - MHz
+   * - pm_dm
+     - ``loop_dm``
+     - 68.6
+     - 67.4
+     - 75.0
+     - 65.7
+     - 61.4
+     - deg
+   * - pm_cm1
+     - ``loop_cm1``
+     - 61.2
+     - 69.1
+     - 68.0
+     - 56.6
+     - 52.4
+     - deg
+   * - Settling
+     - ``step``
+     - 42.9
+     - 47.5
+     - 40.4
+     - 35.6
+     - 40.1
+     - ns
+   * - Output error, nominal
+     - ``closed_loop``
+     - 2.0
+     - 5.8
+     - 3.6
+     - 5.6
+     - 4.8
+     - mV
+   * - Output common mode, worst of 10 samples
+     - ``closed_loop``
+     - 5.5
+     - 12.2
+     - 10.5
+     - 9.1
+     - 8.3
+     - mV
+   * - Start-up, cmfb1
+     - ``startup``
+     - 5.2
+     - 4.9
+     - 3.8
+     - 10.1
+     - 5.1
+     - mV
+   * - Start-up, cmfb2
+     - ``startup``
+     - 2.0
+     - 5.8
+     - 3.6
+     - 5.6
+     - 4.8
+     - mV
+   * - Trim range left, worst sample
+     - ``trim``
+     - 11.1
+     - 12.6
+     - 12.5
+     - 11.0
+     - 9.9
+     - mV
+   * - Trim residual, worst sample
+     - ``trim``
+     - 0.54
+     - 0.58
+     - 0.54
+     - 0.54
+     - 0.49
+     - mV
+   * - Trim span
+     - ``dac``
+     - 17.3
+     - 19.5
+     - 18.5
+     - 16.7
+     - 16.4
+     - mV
+   * - DAC step sigma
+     - ``dac_step``
+     - 0.087
+     - 0.093
+     - 0.075
+     - 0.077
+     - 0.099
+     - LSB
+   * - Cancellation, worst sample
+     - ``cancel``
+     - 0.632
+     - 0.647
+     - 0.583
+     - 0.589
+     - 0.661
+     - ratio
+   * - HD3
+     - ``hd3``
+     - -82.4
+     - -88.6
+     - -81.5
+     - -79.5
+     - -83.0
+     - dBc
+
+The spread of the output common mode over mismatch (``cm_sigma``) reads 4.13 mV at ss_hot
+(``closed_loop``, 30 samples, extracted core) against 5.00 mV before, and stays open.
+
+Trim span with the faster pair
+------------------------------
+
+The first wider pair raised gm1 by about 40 %, and the trim span fell to 10.5 mV at ff_cold
+(``dac``, schematic), because the LSB is the unit current over gm1. The DAC reference
+(XMA, XMB in ``bias``) is now 40u/2u, at the new pair's inversion level at 10 uA, and Rd is
+6.4 um (about 27 mV of gate step), so the LSB is 1.09 mV to 1.30 mV over the corners and the
+span 16.4 mV to 19.5 mV (``dac``, extracted core).
+
+Output common mode with more stage-2 current
+--------------------------------------------
+
+A replica sink of 36 um (45 uA, so about 225 uA per stage-2 side) gave 1.2 degrees more
+``pm_dm`` at ff_cold, but the output common-mode error rose to 15.9 mV at ss_hot and 13.6 mV
+at ss_cold (``loop_dm`` and ``closed_loop``, extracted core), because the stage-2 loads are
+set for 200 uA and ``cmfb2`` makes up the rest with its finite gain. The replica sink is
+back at 32 um.
+
+Common-mode mismatch with a shorter cmfb1 split pair
+----------------------------------------------------
+
+The ``cmfb1`` split halves and reference at L = 0.3 um gave 1.5 degrees more ``pm_dm`` at
+ff_cold (``loop_dm``, extracted core), because their gates load out1 less, but the output common-mode error of mismatch
+sample 4 rose to 16.8 mV at ss_cold and 15.5 mV at ss_hot (``closed_loop``, extracted core),
+against 13.9 mV and 12.1 mV with the split pair at L = 0.5 um. The offset of the split pair
+against its reference moves out1 off vrep, and the shorter devices have 40 % less gate area.
+The split pair stays at 30u/0.5u and 60u/0.5u.
