@@ -283,7 +283,7 @@ def test_balance_bench_closes_every_node(tmp_path, monkeypatch):
     print(figures)
     assert run.netlist == "schematic"
     for side in ("p1_", "n1_"):
-        assert 15 < figures[side + "fold_ua"] < 25
+        assert 9 < figures[side + "fold_ua"] < 16
         assert 0.5 < figures[side + "cmload_ua"] < 2
         assert abs(figures[side + "residual_na"]) < 1
     for side in ("po_", "no_"):

@@ -11,7 +11,7 @@ T {Whole load controlled, its gates driven by the
 high-impedance node of cmfb2. W/L = 10 at L = 2 um
 lifts vcmfb2 to 0.49 V to 0.63 V, which leaves
 the cmfb2 NMOS cascode at least 0.09 V.} 420 185 0 0 0.2 0.2 {layer=8}
-T {Miller network, 0.5 pF. Rz of about 5.3 kohm
+T {Miller network, 0.55 pF for pm_dm at ff_cold. Rz of about 5.3 kohm
 puts the left-half-plane zero near 70 MHz,
 which wins back the phase that the drawn
 core's fold and out1 wiring costs.} -190 180 0 0 0.2 0.2 {layer=8}
@@ -87,9 +87,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MPn model=sg13_lv_pmos spicepr
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MCp model=sg13_lv_nmos spiceprefix=X w=20u l=2u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MCn model=sg13_lv_nmos spiceprefix=X w=20u l=2u ng=4 m=1}
 C {sg13g2_pr/rppd.sym} 100 -60 0 0 {name=Rzp model=rppd spiceprefix=X w=1u l=20u m=1 b=0 body=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=Ccp model=cap_cmim spiceprefix=X w=18.26u l=18.26u m=1}
+C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=Ccp model=cap_cmim spiceprefix=X w=19.2u l=19.2u m=1}
 C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=Rzn model=rppd spiceprefix=X w=1u l=20u m=1 b=0 body=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=Ccn model=cap_cmim spiceprefix=X w=18.26u l=18.26u m=1}
+C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=Ccn model=cap_cmim spiceprefix=X w=19.2u l=19.2u m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 2 1 {name=MSp1 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 2 1 {name=MSp2 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -60 2 1 {name=MSn1 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
