@@ -554,17 +554,6 @@ W/L. The levers were applied one after the other and measured with ``closed_loop
 30 samples, schematic), ``loop_cm2`` (every corner, extracted core) and ``closed_loop`` with
 no samples (every corner, extracted core):
 
-Input noise of the folded stage
--------------------------------
-
-The noise row read 21.8 nV/rtHz at tt, 27.2 at ss_hot and 26.1 at ff_hot (``noise``,
-schematic), above the 20 nV/rtHz stretch limit at three corners. The input-referred
-contribution of each device group at 1 MHz comes from ``noise`` on the schematic with one
-point per decade and a summary at every point (``noise v(outp,outn) vsig dec 1 1meg 1meg 1``,
-then ``print all`` in the ``noise1`` plot). ngspice lists every noise source of every device
-as output noise, and each figure below is the root of the summed squares of its group,
-divided by the gain at 1 MHz:
-
 .. list-table::
    :header-rows: 1
 
@@ -620,6 +609,20 @@ rises from 0.818 mW to 0.822 mW (``power``, extracted core). The planted faults
 are still caught (``closed_loop``, every corner, extracted core): ``cmfb2_parallel_halves``
 gives 47.1 mV to 91.8 mV of ``cm_swing``, and ``cmfb2_sign`` fails ``function_typical`` with
 490 mV to 551 mV.
+
+Input noise of the folded stage
+-------------------------------
+
+The noise row read 21.8 nV/rtHz at tt, 27.2 at ss_hot and 26.1 at ff_hot (``noise``,
+schematic), above the 20 nV/rtHz stretch limit at three corners. The input-referred
+contribution of each device group at 1 MHz comes from ``noise`` on the schematic with one
+point per decade and a summary at every point (``noise v(outp,outn) vsig dec 1 1meg 1meg 1``,
+then ``print all`` in the ``noise1`` plot). ngspice lists every noise source of every device
+as output noise, and each figure below is the root of the summed squares of its group,
+divided by the gain at 1 MHz:
+
+.. list-table::
+   :header-rows: 1
 
    * - Group (instances)
      - tt, before
@@ -777,9 +780,10 @@ changes buy back the margin that the pair takes or cut the noise of the loads:
   drain, which takes junction capacitance off the fold node (0.7 degrees at ff_cold,
   extracted core).
 
-The figures with these sizes come from every bench on the extracted core, except the noise
-row, which is judged on the schematic. The mismatch rows take the worst of 10 samples, and
-the DAC step its sigma over 30:
+The figures with these sizes, still with the weak-inversion ``cmfb2`` of the first cut and
+0.5 pF Miller capacitors, come from every bench on the extracted core, except the noise row,
+which is judged on the schematic. The mismatch rows take the worst of 10 samples, and the DAC
+step its sigma over 30:
 
 .. list-table::
    :header-rows: 1
@@ -929,8 +933,9 @@ the DAC step its sigma over 30:
      - -83.0
      - dBc
 
-The spread of the output common mode over mismatch (``cm_sigma``) reads 4.13 mV at ss_hot
-(``closed_loop``, 30 samples, extracted core) against 5.00 mV before, and stays open.
+The spread of the output common mode over mismatch (``cm_sigma``) read 4.13 mV at ss_hot
+(``closed_loop``, 30 samples, extracted core) against 5.00 mV before, with that ``cmfb2``.
+The linear ``cmfb2`` of the entries above met it.
 
 Trim span with the faster pair
 ------------------------------
@@ -959,3 +964,16 @@ sample 4 rose to 16.8 mV at ss_cold and 15.5 mV at ss_hot (``closed_loop``, extr
 against 13.9 mV and 12.1 mV with the split pair at L = 0.5 um. The offset of the split pair
 against its reference moves out1 off vrep, and the shorter devices have 40 % less gate area.
 The split pair stays at 30u/0.5u and 60u/0.5u.
+
+Differential margin with the faster pair and the linear cmfb2
+-------------------------------------------------------------
+
+The faster input pair and the linear ``cmfb2`` were sized apart, each with about 66 degrees
+of ``pm_dm`` left at ff_cold. Together they gave 59.1 degrees at ff_cold (``loop_dm``,
+extracted core), below the 60 degree limit, with the loop crossing at 67 MHz. The pair raised
+gm1 and so the crossover, and the stage-2 loads of 20u/2u changed the output node that the
+Miller zero is set against. The Miller capacitors are now 19.2 um square (0.55 pF) in place
+of 18.26 um (0.5 pF), with Rz unchanged, so the left-half-plane zero moves down by 10 % and
+the crossover by 5 %. ``pm_dm`` reads 64.8 degrees at ff_cold and 68.9 degrees at ss_cold,
+and the noise row is unchanged at 19.8 nV/rtHz at ss_hot (``loop_dm`` on the extracted core,
+``noise`` on the schematic).
