@@ -108,11 +108,14 @@ For the common mode the two sides are joined. Node a is out1, o the outputs, c1 
     (Gc2 + s Cc2 + Ym2 + s CL2) vc2           = (gmc2(s) + s Cff) vo
 
     Ym2 = s Cm2 / (1 + s Rm2 Cm2)
+    gmc2(s) = gmc2 (1 + 1/(1 + s/wm2)) / (2 (1 + s/wc2))
 
 Ym is the Miller network with Cgd, Y1cm and Yocm the common-mode admittances of out1 and the
 outputs, Ynet the network's Rf and Rin in series to the source, gmc1 and gmc2 the split pairs'
 transconductances into their output nodes, each with its own pole, gL1 and gL2 the controlled
-loads, and CL1 and CL2 their gate capacitances.
+loads, and CL1 and CL2 their gate capacitances. Both sides of the cmfb2 split pair share the pole
+wc2 of their diode loads, and the reference side's half reaches vcmfb2 through the NMOS mirror as
+well, whose large gates give it the pole wm2 near 1 MHz. Together they form a pole-zero doublet.
 
 The cmfb2 Miller capacitors (0.3 pF from each half's source node to vcmfb2) enter twice. Seen from
 the outputs, the source nodes follow the output common mode, so the capacitors carry a current
@@ -249,11 +252,13 @@ drive, and a capacitance is -Im(Y)/w fitted from 1 MHz to 100 MHz.
      - ``core_ac``, copy e
      - vload1 driven
      - current into out1 and admittance of vload1
-   * - gmc2 and its pole, Cff
+   * - gmc2, its poles, Cff
      - ``cmfb2``, copy a
      - outputs in common mode, vcmfb2 held
-     - current into vcmfb2, its value at 1 kHz as gmc2, and a fit of gmc2/(1 + jf/fc2) + jw Cff
-       from 1 kHz to 10 MHz, with Cff not negative
+     - current into vcmfb2, its value at 1 kHz as gmc2, and a fit of gmc2(s) + jw Cff from 1 kHz
+       to 10 MHz, with Cff not negative. The mirror pole is kept only where one pole misses by
+       more than 1 % (rms) and the two halve the error, because a pole above the band can stand
+       in for another
    * - Gc2, Cc2, Cm2, Rm2
      - ``cmfb2``, copy b
      - vcmfb2 driven, outputs held
@@ -289,20 +294,22 @@ finite number, an ngspice error line or a nonzero exit stops the bench with the 
 and so does a parameter outside a wide plausible range, a sign that contradicts the circuit (for
 example a stage-1 transconductance that raises out1n with inp) or a stage-1 transfer whose slope at
 zero lies more than 20 % from gm1. The cmfb2 fit stops the bench when the measured current departs
-from gmc2/(1 + jf/fc2) + jw Cff by more than 10 % (rms of the relative error) over its band. Over
-the five corners it departs by 2.7 % to 6.3 % rms, and by 12 % to 29 % at the top of the band
-(10 MHz), where the measured current rises faster than the fit. Because most of the band lies far
-below the pole, a departure confined to its top decade can pass the rms gate.
+from gmc2(s) + jw Cff by more than 10 % (rms of the relative error) over its band. With the
+mirror devices of the final cmfb2 (40u/20u) one pole missed by 14.7 % at tt, and the two poles fit
+within 3.5 % to 7.6 % rms over the five corners, and within 14 % to 27 % at the top of the band
+(10 MHz), where the measured current rises faster than the fit (model bench, extracted core). The
+mirror pole reads 0.87 MHz to 1.55 MHz and the shared pole 7.3 MHz to 211 MHz. A departure
+confined to the top decade can pass the rms gate.
 
 Model against transistors
 -------------------------
 
 The table gives each figure as model / transistors at the five locked corners. The model's
-figures come from runs of ``signoff sim signoff/lory_split.toml model --corner CORNER -j 1``, and
+figures come from runs of ``signoff sim signoff/lory_split.toml model --corner CORNER``, and
 the transistor step is the one that each of those runs simulates, with the deck and measure of
 ``benches/step.sp``. The loop figures come from runs of ``signoff sim signoff/lory_split.toml
-BENCH --corner CORNER -j 1`` of the benches named in the table, and the common mode from the
-transistor sweep of ``make records`` (:doc:`records`). signoff simulates the core from its
+BENCH --corner CORNER`` of the benches named in the table, and the common mode from the
+transistor sweep of ``make swing`` (:doc:`records`). signoff simulates the core from its
 extracted layout because the configuration gives the core its ``layout`` key, and every one of
 these runs closed with "Schematic of bias, stage2, cmfb2", so each figure is on the extracted core
 with bias, stage2 and cmfb2 as schematics.
@@ -317,96 +324,93 @@ with bias, stage2 and cmfb2 as schematics.
      - ff_hot
      - ff_cold
    * - 0.1 % settling, ns (model)
-     - 34.33 / 33.20
-     - 38.72 / 39.64
-     - 46.52 / 46.02
-     - 30.74 / 27.10
-     - 27.54 / 28.66
+     - 37.28 / 37.89
+     - 42.04 / 45.83
+     - 49.17 / 43.04
+     - 33.21 / 34.77
+     - 31.15 / 38.21
    * - settle_err_pct, % (model)
-     - 3.42
-     - 2.33
-     - 1.09
-     - 13.4
-     - 3.93
+     - 1.61
+     - 8.26
+     - 14.2
+     - 4.49
+     - 18.5
    * - DC gain, dB (loop_dm)
-     - 72.70 / 72.69
-     - 72.43 / 72.43
-     - 70.57 / 70.57
-     - 70.92 / 69.37
-     - 73.52 / 73.52
+     - 73.81 / 73.80
+     - 73.70 / 73.70
+     - 71.73 / 71.73
+     - 72.09 / 70.66
+     - 74.45 / 74.44
    * - UGF, MHz (loop_dm)
-     - 120.2 / 123.6
-     - 146.1 / 148.4
-     - 95.2 / 97.8
-     - 96.8 / 100.2
-     - 149.1 / 153.4
+     - 150.1 / 152.6
+     - 180.3 / 181.4
+     - 121.1 / 122.8
+     - 123.0 / 125.9
+     - 183.1 / 186.5
    * - loop crossover, MHz (loop_dm)
-     - 37.3 / 37.6
-     - 46.9 / 47.4
-     - 26.7 / 26.9
-     - 31.9 / 32.1
-     - 50.9 / 51.5
+     - 47.1 / 46.8
+     - 66.3 / 65.0
+     - 33.6 / 33.5
+     - 39.7 / 39.5
+     - 63.9 / 63.3
    * - phase margin, deg (loop_dm)
-     - 73.7 / 72.5
-     - 76.1 / 74.4
-     - 78.6 / 77.7
-     - 70.9 / 70.0
-     - 67.8 / 66.1
+     - 73.3 / 72.2
+     - 69.5 / 68.9
+     - 79.6 / 78.6
+     - 70.2 / 69.2
+     - 65.9 / 64.8
    * - cmfb1 margin, deg (loop_cm1)
-     - 74.8 / 73.9
-     - 80.9 / 79.1
-     - 71.8 / 73.3
-     - 64.8 / 68.0
-     - 79.2 / 73.2
+     - 79.2 / 79.1
+     - 85.7 / 83.5
+     - 74.9 / 78.0
+     - 68.4 / 74.4
+     - 85.6 / 79.4
    * - cmfb1 crossover, MHz (loop_cm1)
-     - 6.51 / 7.25
-     - 7.75 / 8.50
-     - 4.76 / 5.09
-     - 5.29 / 5.82
-     - 9.22 / 10.48
+     - 5.65 / 6.46
+     - 6.84 / 7.60
+     - 4.09 / 4.51
+     - 4.41 / 5.07
+     - 8.24 / 9.35
    * - cmfb2 margin, deg (loop_cm2)
-     - 80.8 / 83.9
-     - 93.2 / 93.7
-     - 75.8 / 80.4
-     - 63.7 / 70.2
-     - 88.2 / 85.9
+     - 80.0 / 85.5
+     - 94.4 / 94.0
+     - 74.5 / 81.3
+     - 60.2 / 69.7
+     - 88.9 / 88.3
    * - cmfb2 crossover, MHz (loop_cm2)
-     - 6.47 / 7.28
-     - 8.23 / 9.34
-     - 4.72 / 4.95
-     - 5.09 / 5.39
-     - 8.99 / 10.59
+     - 5.14 / 5.78
+     - 6.74 / 7.58
+     - 3.72 / 3.88
+     - 3.90 / 4.02
+     - 7.14 / 8.36
    * - output common mode at zero input, mV (swing sweep)
-     - -0.37 / -0.4
-     - -1.53 / -1.5
-     - 0.01 / 0.0
-     - 0.47 / 0.5
-     - -0.51 / -0.5
+     - -0.28 / -0.3
+     - -1.33 / -1.3
+     - 0.02 / 0.0
+     - 0.30 / 0.3
+     - -0.40 / -0.4
    * - output common mode at +/-200 mV per side, mV (swing sweep)
-     - -1.8 / -1.8
-     - 12.2 / 12.1
-     - 0.3 / 0.3
-     - -4.3 / -4.3
-     - -2.7 / -2.7
+     - -2.5 / -2.5
+     - 15.0 / 14.8
+     - 0.0 / 0.0
+     - -6.2 / -6.1
+     - -3.6 / -3.6
    * - input noise at 1 MHz, nV/rtHz (model bench, noise deck)
-     - 21.77 / 21.78
-     - 18.29 / 18.29
-     - 27.17 / 27.18
-     - 26.07 / 26.10
-     - 17.37 / 17.38
+     - 15.97 / 15.98
+     - 13.86 / 13.87
+     - 19.78 / 19.79
+     - 18.43 / 18.45
+     - 12.94 / 12.94
 
-The row model_agreement binds at tt, where it is met with 3.4 %. The differential small-signal
-figures agree within 3 %, except the DC gain at ff_hot, which the model gives 1.6 dB high. The
-model reads the cmfb2 loop within 0.5 to 6.5 degrees of ``loop_cm2`` and its crossover 4 % to 15 %
-low: at tt 80.8 against 83.9 degrees and 6.47 against 7.28 MHz, at ss_cold 93.2 against 93.7
-degrees and 8.23 against 9.34 MHz. The model is the more pessimistic of the two at four corners.
-Most of the gap comes from the fit of the cmfb2 transconductance, which ends at 10 MHz. Above that
-the measured current rises faster than one pole and a feed-forward capacitance allow. With the
-measured current in place of the fit (a check run by hand on the same decks) the model reads 83.0
-degrees at 7.06 MHz at tt, 93.5 degrees at 9.10 MHz at ss_cold and 67.6 degrees at 5.28 MHz at
-ff_hot.
-The model's settling is within 4 % of the transistors' at four corners. At ff_hot it is 3.6 ns
-(13.4 %) slow, and the cause has not been traced.
+The row model_agreement binds at tt, where it is met with 1.6 %. The differential small-signal
+figures agree within 3 %, except the DC gain at ff_hot, which the model gives 1.4 dB high. The
+model reads the cmfb2 loop within 0.4 to 9.5 degrees of ``loop_cm2`` and its crossover 3 % to
+15 % low, and is the more pessimistic of the two at three corners. Most of the gap comes from the
+fit of the cmfb2 transconductance, which ends at 10 MHz, above which the measured current rises
+faster than the fit. The model's settling is within 9 % of the transistors' at tt, ss_cold and
+ff_hot. At ss_hot it is 14 % slow and at ff_cold 19 % fast, and the cause has not been traced.
+These figures are from one run of the model bench, ``loop_dm``, ``loop_cm1``, ``loop_cm2`` and the
+swing sweep at each corner, on the extracted core with the final sizes.
 
 Limits of the model
 -------------------
@@ -416,7 +420,7 @@ Limits of the model
   devices, the start-up devices, are off.
 - The common mode of the input does not reach out1 in the model. The cascoded tail rejects it.
 - gL2 has no pole. Its lag is about 4 degrees at 180 MHz in the stage-2 deck.
-- The cmfb2 transconductance is one pole and a feed-forward capacitance, fitted up to 10 MHz, and
+- The cmfb2 transconductance is two poles and a feed-forward capacitance, fitted up to 10 MHz, and
   the vcmfb2 node one conductance, one capacitance and one series branch, fitted up to 30 MHz.
   The sensing path's own rise above 10 MHz is left out.
 - The sensing curve holds the stage-2 loads in saturation (see above).
@@ -426,7 +430,7 @@ Limits of the model
 Planted fault
 -------------
 
-``tests/faults/cc_decade.patch`` draws each Cc at w = 182.6 um instead of 18.26 um, a slipped
+``tests/faults/cc_decade.patch`` draws each Cc at w = 192 um instead of 19.2 um, a slipped
 decimal point. The model bench at tt on a copy of the sources with the patch applied and the
 netlists rebuilt (``make netlist``) read as follows. Both edges still move at the end of their
 plateaus, so both settling figures read the whole plateau (300 ns).

@@ -134,7 +134,8 @@ class CommonMode:
     """Both sides joined: node a is out1 (both), o the outputs (both), c1 the cmfb1 output and load gates,
     c2 the cmfb2 output and the stage-2 load gates. Values are for both sides together. The cmfb2 Miller
     capacitors load vcmfb2 as cmfb2_miller_capacitance in series with cmfb2_miller_resistance, and feed
-    the outputs forward into it as cmfb2_feedforward_capacitance."""
+    the outputs forward into it as cmfb2_feedforward_capacitance. Half of the sensing current reaches
+    vcmfb2 through the NMOS mirror of the reference side, whose pole is cmfb2_mirror_pole_hz."""
 
     out1_conductance: float
     out1_capacitance: float
@@ -158,6 +159,7 @@ class CommonMode:
     load2_capacitance: float
     out1_error: float = 0.0
     stage2_error: float = 0.0
+    cmfb2_mirror_pole_hz: float = math.inf
 
     def check(self):
         for item in fields(self):
@@ -177,11 +179,21 @@ class CommonMode:
 
     def cmfb2_transconductance(self, frequency):
         """Current into the held vcmfb2 per volt of output common mode: the sensing path with its pole,
-        and the Miller capacitors fed from the sensing sources."""
+        half of it through the reference side's mirror, and the Miller capacitors fed from the sensing
+        sources."""
         s = 2j * math.pi * frequency
-        pole = self.cmfb2_pole_hz
-        sensed = self.cmfb2_gm / (1 + 1j * frequency / pole) if math.isfinite(pole) else self.cmfb2_gm + 0j
-        return sensed + s * self.cmfb2_feedforward_capacitance
+        return (self.cmfb2_gm * sensing_response(frequency, self.cmfb2_pole_hz, self.cmfb2_mirror_pole_hz)
+                + s * self.cmfb2_feedforward_capacitance)
+
+
+def sensing_response(frequency, pole, mirror_pole):
+    """(1 + 1/(1 + jf/pm)) / (2 (1 + jf/p)): both sides of the split pair share the pole p, and the
+    reference side's half reaches the output through the mirror pole pm as well. An infinite pole is
+    no pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    shared = 1 / (1 + 1j * frequency / pole) if math.isfinite(pole) else np.ones_like(frequency, dtype=complex)
+    mirrored = 1 / (1 + 1j * frequency / mirror_pole) if math.isfinite(mirror_pole) else 1.0
+    return shared * (1 + mirrored) / 2
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lory_split import trim
-from lory_split.model import CommonMode, HalfCircuit, Model, ModelError, Sensing, figures, note
+from lory_split.model import CommonMode, HalfCircuit, Model, ModelError, Sensing, figures, note, sensing_response
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETER_FILE = "model_parameters.json"
@@ -40,6 +40,8 @@ FEEDFORWARD_BAND = (1e3, 10e6)
 VCMFB2_BAND = (1e4, 30e6)
 FEEDFORWARD_POLES = (1e5, 1e11)
 FEEDFORWARD_TOLERANCE = 0.1
+LOG_NO_POLE = math.inf
+MIRROR_GAIN = 4.0
 
 # DC sweeps
 STAGE1_SWEEP = (-0.6, 0.6, 0.01)
@@ -244,9 +246,9 @@ def single_pole(frequencies, values):
 
 
 def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance=FEEDFORWARD_TOLERANCE):
-    """(p in Hz, C) of g0/(1 + jf/p) + jw C fitted over a band, with g0 the value at the lowest frequency
-    and C not negative. The pole is infinite when a constant g0 fits better than any pole in
-    FEEDFORWARD_POLES."""
+    """(p, pm in Hz, C) of g0 (1 + 1/(1 + jf/pm)) / (2 (1 + jf/p)) + jw C fitted over a band, with g0 the
+    value at the lowest frequency and C not negative (model.sensing_response). Either pole is infinite
+    where no pole in FEEDFORWARD_POLES fits better."""
     g0 = values[0].real
     if not g0 > 0:
         raise DeckError(f"the transconductance is {g0:.4g} S at {frequencies[0]:g} Hz, not positive")
@@ -256,37 +258,59 @@ def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance
     weight = 1 / np.abs(target)
     basis = 2j * np.pi * scale * weight
 
-    def fit(pole):
-        sensed = g0 / (1 + 1j * scale / pole) if math.isfinite(pole) else g0
-        rest = (target - sensed) * weight
+    def fit(point):
+        pole, mirror = (math.exp(value) if value < LOG_NO_POLE else math.inf for value in point)
+        rest = (target - g0 * sensing_response(scale, pole, mirror)) * weight
         feedforward = max(0.0, float(np.sum((basis.conj() * rest).real) / np.sum(np.abs(basis) ** 2)))
         return float(np.sum(np.abs(rest - basis * feedforward) ** 2)), feedforward
 
-    # Search a coarse grid of poles, then refine the best by golden section on log(pole)
-    grid = np.linspace(math.log(FEEDFORWARD_POLES[0]), math.log(FEEDFORWARD_POLES[1]), 121)
-    errors = [fit(math.exp(point))[0] for point in grid]
-    best = int(np.argmin(errors))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    ratio = (math.sqrt(5) - 1) / 2
-    first, second = high - ratio * (high - low), low + ratio * (high - low)
-    for _ in range(60):
-        if fit(math.exp(first))[0] < fit(math.exp(second))[0]:
-            high, second = second, first
-            first = high - ratio * (high - low)
-        else:
-            low, first = first, second
-            second = low + ratio * (high - low)
-    pole = math.exp((low + high) / 2)
-    error, feedforward = fit(pole)
-    flat_error, flat_feedforward = fit(math.inf)
-    if flat_error <= error:
-        pole, error, feedforward = math.inf, flat_error, flat_feedforward
+    # Search a coarse grid of both poles, with no pole as its last step, then refine each in turn
+    # by golden section on log(pole)
+    grid = list(np.linspace(math.log(FEEDFORWARD_POLES[0]), math.log(FEEDFORWARD_POLES[1]), 61)) + [LOG_NO_POLE]
+    step = grid[1] - grid[0]
+    single = refine([min(((first, LOG_NO_POLE) for first in grid), key=lambda pair: fit(pair)[0])], fit, step)
+    point = refine([min(((first, second) for first in grid for second in grid), key=lambda pair: fit(pair)[0])],
+                   fit, step)
+
+    # A pole above the band can stand in for another, so the mirror pole is kept only where it is
+    # needed: where one pole misses by more than a percent and the two halve the error
+    if fit(single)[0] <= max(MIRROR_GAIN * fit(point)[0], (0.01 ** 2) * chosen.sum()):
+        point = single
+    error, feedforward = fit(point)
 
     spread = math.sqrt(error / chosen.sum())
     if not spread <= tolerance:
-        raise DeckError(f"the transconductance departs from one pole and a feed-forward capacitance by "
+        raise DeckError(f"the transconductance departs from its poles and a feed-forward capacitance by "
                         f"{spread * 100:.1f} % (rms) from {limits[0]:g} to {limits[1]:g} Hz")
-    return pole, feedforward
+    pole, mirror = (math.exp(value) if value < LOG_NO_POLE else math.inf for value in point)
+    return pole, mirror, feedforward
+
+
+def refine(start, fit, step):
+    """The point refined coordinate by coordinate by golden section within one grid step."""
+    point = list(start[0])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(4):
+        for index in range(2):
+            if point[index] >= LOG_NO_POLE:
+                continue
+
+            def error(value):
+                trial = list(point)
+                trial[index] = value
+                return fit(trial)[0]
+
+            low, high = point[index] - step, point[index] + step
+            first, second = high - ratio * (high - low), low + ratio * (high - low)
+            for _ in range(50):
+                if error(first) < error(second):
+                    high, second = second, first
+                    first = high - ratio * (high - low)
+                else:
+                    low, first = first, second
+                    second = low + ratio * (high - low)
+            point[index] = (low + high) / 2
+    return point
 
 
 def miller_fit(frequencies, admittance, limits=MILLER_BAND):
@@ -783,7 +807,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     )
 
     # Common-mode loops, both sides together
-    cmfb2_pole, cmfb2_feedforward = pole_and_feedforward(frequencies, cmfb2["gmc2"])
+    cmfb2_pole, cmfb2_mirror_pole, cmfb2_feedforward = pole_and_feedforward(frequencies, cmfb2["gmc2"])
     cmfb2_conductance = checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-12, 1e-1)
     cmfb2_capacitance, cmfb2_miller, cmfb2_miller_resistance = miller_fit(
         frequencies, -cmfb2["yc2"] - cmfb2_conductance, VCMFB2_BAND)
@@ -804,6 +828,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
                                   1e-16, 2e-11),
         cmfb2_gm=checked("cmfb2 transconductance", cmfb2["gmc2"][low].real, 1e-7, 1e-1),
         cmfb2_pole_hz=pole_checked("cmfb2 pole", cmfb2_pole),
+        cmfb2_mirror_pole_hz=pole_checked("cmfb2 mirror pole", cmfb2_mirror_pole),
         cmfb2_feedforward_capacitance=checked("cmfb2 feed-forward capacitance", cmfb2_feedforward, 0, 4e-12),
         cmfb2_conductance=cmfb2_conductance,
         cmfb2_capacitance=checked("vcmfb2 capacitance", cmfb2_capacitance, 1e-16, 2e-11),

@@ -603,10 +603,33 @@ def test_leading_transconductance_fails():
 def test_pole_and_feedforward_are_found(pole, feedforward):
     s = 2j * np.pi * FREQUENCIES
     sensed = 1.73e-5 / (1 + s / (2 * np.pi * pole)) if math.isfinite(pole) else 1.73e-5
-    fitted_pole, fitted_feedforward = model_decks.pole_and_feedforward(FREQUENCIES, sensed + s * feedforward)
-    print(f"pole {fitted_pole:.4g} Hz, feed-forward {fitted_feedforward:.4g} F")
+    fitted_pole, mirror_pole, fitted_feedforward = model_decks.pole_and_feedforward(FREQUENCIES,
+                                                                                   sensed + s * feedforward)
+    print(f"pole {fitted_pole:.4g} Hz, mirror pole {mirror_pole:.4g} Hz, feed-forward {fitted_feedforward:.4g} F")
     assert fitted_pole == pytest.approx(pole, rel=1e-3)
+    assert mirror_pole == math.inf
     assert fitted_feedforward == pytest.approx(feedforward, rel=1e-3, abs=1e-18)
+
+
+# A shared pole above the 10 MHz band trades against the feed-forward, so it is read to 1 % only
+@pytest.mark.parametrize("pole, mirror_pole, feedforward, tolerance", [
+    (15e6, 1.1e6, 0.46e-12, 1e-3), (8e6, 3e6, 0.0, 1e-3), (40e6, 3e6, 0.0, 1e-2), (math.inf, 2e6, 0.3e-12, 1e-3)])
+def test_mirror_pole_of_the_reference_side_is_found(pole, mirror_pole, feedforward, tolerance):
+    s = 2j * np.pi * FREQUENCIES
+    values = 1.98e-5 * model.sensing_response(FREQUENCIES, pole, mirror_pole) + s * feedforward
+    fitted = model_decks.pole_and_feedforward(FREQUENCIES, values)
+    print("fitted pole, mirror pole and feed-forward:", fitted)
+    assert fitted[0] == pytest.approx(pole, rel=tolerance)
+    assert fitted[1] == pytest.approx(mirror_pole, rel=tolerance)
+    assert fitted[2] == pytest.approx(feedforward, rel=tolerance, abs=1e-15 if tolerance > 1e-3 else 1e-18)
+
+
+def test_sensing_response_halves_at_the_mirror_pole():
+    # Well above the mirror pole only the split side's half is left, with the shared pole's lag
+    assert model.sensing_response(1e3, 15e6, 1e6) == pytest.approx(1, abs=1e-3)
+    assert model.sensing_response(1e9, math.inf, 1e3) == pytest.approx(0.5, abs=1e-5)
+    assert model.sensing_response(1e6, 1e6, math.inf) == pytest.approx(0.5 - 0.5j)
+    assert model.sensing_response(1e6, 1e6, 1e6) == pytest.approx(0.25 - 0.5j)
 
 
 def test_feedforward_of_the_wrong_sign_fails():
