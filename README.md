@@ -212,6 +212,16 @@ minute on three cores:
 make swing JOBS=3
 ```
 
+Attribute the spread of the output common mode over mismatch (the row cm_sigma) to the leaves.
+The target runs `closed_loop` at ss_hot with 30 samples on the schematic once for each leaf, with
+the mismatch of every other leaf's devices turned off (`mm_ok=0`), and prints each leaf's sigma
+with its share. `python3 tools/cm_spread.py --devices-of cmfb2` does the same for each device of
+one leaf. The design notes keep the tables:
+
+```
+make cm-spread JOBS=3
+```
+
 Run the Python model's bench at every locked corner and write its records (common mode against
 swing, settling against step size, the trim search over 10,000 offsets and the model against the
 transistors) to `doc/records.rst` with five pictures. The same target runs the transistor sweep
@@ -278,7 +288,7 @@ picture from a clean tree.
 | `lory_split/layout_rules.py` | the LU.b and wide-metal spacing measure on the core's GDS (`make rules`) |
 | `signoff/` | the sign-off configurations of the amplifier and the core, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `tools/` | device tables, the typical-corner table, the crossings runs, the model records, the transistor sweep of common mode against swing (`tools/swing.py` with its deck and configuration), and the datasheet's tables and curves (`tools/datasheet.py` with its balance deck) |
+| `tools/` | device tables, the typical-corner table, the crossings runs, the model records, the transistor sweep of common mode against swing (`tools/swing.py` with its deck and configuration), the common-mode spread by leaf (`tools/cm_spread.py`), and the datasheet's tables and curves (`tools/datasheet.py` with its balance deck) |
 | `doc/` | the datasheet and its curves, design review, design notes, device tables, the model, the crossings and model records and the core layout picture |
 
 The split-pair common-mode feedback and the loop-breaking method follow the course
