@@ -432,7 +432,8 @@ Planted fault
 
 ``tests/faults/cc_decade.patch`` draws each Cc at w = 192 um instead of 19.2 um, a slipped
 decimal point. The model bench at tt on a copy of the sources with the patch applied and the
-netlists rebuilt (``make netlist``) read as follows. Both edges still move at the end of their
+netlists rebuilt (``make netlist``) read as follows, in the faults check of ``signoff run
+signoff/lory_split.toml``. Both edges still move at the end of their
 plateaus, so both settling figures read the whole plateau (300 ns).
 
 .. list-table:: Model bench at tt, extracted core
@@ -442,25 +443,25 @@ plateaus, so both settling figures read the whole plateau (300 ns).
      - Without the fault
      - With the fault
    * - settle_ns (model)
-     - 34.33
+     - 37.28
      - 300
    * - transistor_settle_ns
-     - 33.20
+     - 37.89
      - 300
    * - ugf_mhz (model)
-     - 120.2
-     - 138.7
+     - 150.1
+     - 166.6
    * - fc_mhz (model)
-     - 37.3
-     - 4.35
+     - 47.1
+     - 5.82
    * - pm_deg (model)
-     - 73.7
-     - 118.2
+     - 73.3
+     - 127.5
 
 The row model_settling (the model's settling, at most 120 ns) catches the fault. The row model_ugf
-does not: ``loop_dm`` on the same copy reads 141.9 MHz, so the transistors agree with the model.
-Above the Miller zero, which the fault moves from 60 MHz to 6.1 MHz, Cc is a short and the gain
+does not: ``loop_dm`` on the same copy reads 168.8 MHz, so the transistors agree with the model.
+Above the Miller zero, which the fault moves down by a factor of ten, Cc is a short and the gain
 rests on the plateau that Rz sets, about gm1 Rz (1.9, or 4.3 dB), so the unity crossing stays near
-the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 37.3 MHz to
-4.35 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
+the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 47.1 MHz to
+5.82 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
 ``signoff/pending``, and cc_decade_settling aims the same patch at model_settling.
