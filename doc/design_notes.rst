@@ -977,3 +977,14 @@ of 18.26 um (0.5 pF), with Rz unchanged, so the left-half-plane zero moves down 
 the crossover by 5 %. ``pm_dm`` reads 64.8 degrees at ff_cold and 68.9 degrees at ss_cold,
 and the noise row is unchanged at 19.8 nV/rtHz at ss_hot (``loop_dm`` on the extracted core,
 ``noise`` on the schematic).
+
+Trim span at slow transistors with bcs passives
+-----------------------------------------------
+
+With Rd at 6.4 um, ``make crossings`` found the trim span at 14.4 mV at ss with bcs passives,
+1.08 V and 105 C (``dac``, extracted core), below the 15 mV limit, while the locked corners
+read 16.4 mV to 19.5 mV. The LSB is the DAC unit current over gm1, and the unit current follows
+the gate step ibias times Rd, so low rppd with slow, hot transistors, whose gm1 is high for
+their current, gives the smallest LSB. Rd is now 6.9 um (about 29 mV of gate step). The span is
+15.5 mV at that crossing and 17.9 mV to 21.5 mV at the locked corners, with an LSB of 1.19 mV to
+1.43 mV, and the worst residual after trim is 0.66 mV (``dac`` and ``trim``, extracted core).

@@ -29,10 +29,10 @@ T {DAC reference, a copy of the input
 device with a fixed gate step.
 10 uA into the diode side, a copy
 of the PMOS bias unit.} 1205 -565 0 0 0.2 0.2 {layer=8}
-T {About 27 mV of gate step at 10 uA,
+T {About 29 mV of gate step at 10 uA,
 and the LSB scales with it. Sized
-so the LSB stays above 1 mV at
-every corner.} 1245 -300 0 0 0.2 0.2 {layer=8}
+so the span stays above 15 mV at
+ss with bcs passives.} 1245 -300 0 0 0.2 0.2 {layer=8}
 T {Wide for a low VGS, so MA keeps
 VDS above VDSsat at ff_hot} 1245 -60 0 0 0.2 0.2 {layer=8}
 T {Input-pair inversion level at
@@ -224,7 +224,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=MN2 model=sg13_lv_nmos spicepre
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=Mrep model=sg13_lv_pmos spiceprefix=X w=12u l=0.4u ng=2 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -380 0 0 {name=MPa model=sg13_lv_pmos spiceprefix=X w=16u l=1u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -500 0 0 {name=MPa0 model=sg13_lv_pmos spiceprefix=X w=16u l=1u ng=4 m=1}
-C {sg13g2_pr/rppd.sym} 1120 -260 0 0 {name=Rd model=rppd spiceprefix=X w=0.5u l=6.4u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 1120 -260 0 0 {name=Rd model=rppd spiceprefix=X w=0.5u l=6.9u m=1 b=0 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MAc model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 120 0 1 {name=MA model=sg13_lv_nmos spiceprefix=X w=40u l=2u ng=8 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1610 0 0 0 {name=MBc model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=1}
