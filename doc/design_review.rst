@@ -242,7 +242,9 @@ another run.
      - A sensing law that is linear above its knee: each sensing device with its own sink, and
        rppd units that only bridge the sources (2R per half, R for the reference).
      - Row ``cm_swing`` (``closed_loop``, every corner); ``make crossings``; ``make swing``
-     - STATUS21
+     - Met. ``cm_swing`` reads at most 14.8 mV (ss_cold) at the locked corners and at most
+       12.9 mV at the crossings, against 148 mV to 174 mV before; the model agrees with the
+       transistor sweep within 0.2 mV at 200 mV per side.
    * - 22
      - Degeneration takes most of the cmfb2 loop gain away (Gm/I from about 14 to about 2
        per volt), so every current error at the output would grow four to six times.
@@ -252,7 +254,10 @@ another run.
        half sources to that node.
      - Row ``cm2_loop_gain`` (``loop_cm2``, every corner); ``closed_loop``; ``cm_sigma``;
        ``make cm-spread``
-     - STATUS22
+     - Met. ``cm2_loop_gain`` reads 67.5 dB to 73.4 dB and ``pm_cm2`` at least 69.7 degrees
+       (ff_hot). ``cm_sigma`` reads 1.61 mV (was 5.00 mV, pending) and ``cm_mismatch`` at
+       most 4.1 mV. Every block but ``cmfb2`` now adds 0.03 mV or less to the spread
+       (``make cm-spread``).
    * - 23
      - A degenerated split pair on one tail has no tail that works at ss_cold, and sources
        returned to vss through their own resistors drop vref out of the comparison.
@@ -260,7 +265,9 @@ another run.
      - One sink for each sensing device; the resistors carry no quiescent current, and the
        devices sit near threshold at L = 1 um, sized at ss_cold with body effect.
      - ``closed_loop`` at +/-200 mV per side at ss_cold
-     - STATUS23
+     - Met. At ss_cold and -200 mV per side the lower output sits at 0.416 V and its sink
+       leaves saturation, which gives the largest swing error (14.8 mV); the design notes
+       give the headroom.
    * - 24
      - Gain 8 of the programmable-gain version settles in about 130 ns at ss_hot, because
        settling follows the low-frequency gain-bandwidth, not the unity-gain frequency.
