@@ -4,12 +4,15 @@
 import argparse
 import csv
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import crossings  # noqa: E402
+
 CONFIG = Path("signoff/lory_split.toml")
 NETLISTS = Path("build/netlist")
 OUT = Path("build/cm_spread")
@@ -126,14 +129,12 @@ def run_block(block, corner=CORNER, jobs=1, out=OUT):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "closed_loop", "--corner", corner, "--schematic",
                "-j", str(jobs), "--out", str(run.relative_to(ROOT))]
     print(f"cm_spread: {block} at {corner}", flush=True)
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace",
-                              stdin=subprocess.DEVNULL, timeout=RUN_MINUTES * 60)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise SpreadError(f"{block}: {error}") from None
-    (folder / "sim.log").write_text(done.stdout + done.stderr)
-    if done.returncode not in (0, 1):
-        raise SpreadError(f"{block}: sim exited with code {done.returncode}; see {folder / 'sim.log'}")
+    returncode, stdout, stderr, timed_out = crossings.run_command(command, RUN_MINUTES)
+    (folder / "sim.log").write_text(stdout + stderr)
+    if timed_out:
+        raise SpreadError(f"{block}: sim timed out after {RUN_MINUTES} minutes")
+    if returncode not in (0, 1):
+        raise SpreadError(f"{block}: sim exited with code {returncode}; see {folder / 'sim.log'}")
     sigma = read_sigma(run / "spec" / "values.csv")
     print(f"cm_spread: {block} sigma {sigma:.3f} mV", flush=True)
     return sigma

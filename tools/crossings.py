@@ -151,19 +151,23 @@ def read_output(bench, corner, returncode, stdout, stderr="", timed_out=False):
 
 # Running sim
 
-def run_sim(bench, corner, config=CONFIG, out=OUT):
-    folder = out / bench / corner
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(folder)]
+def run_command(command, minutes=RUN_MINUTES):
+    """(exit code, stdout, stderr, timed out) of one signoff command run from the project's root."""
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace",
-                              stdin=subprocess.DEVNULL, timeout=RUN_MINUTES * 60)
+                              stdin=subprocess.DEVNULL, timeout=minutes * 60)
     except FileNotFoundError:
         return 127, "", "signoff is not installed", False
     except subprocess.TimeoutExpired as expired:
         text = expired.stdout.decode(errors="replace") if isinstance(expired.stdout, bytes) else expired.stdout
         return None, text or "", "", True
     return done.returncode, done.stdout, done.stderr, False
+
+
+def run_sim(bench, corner, config=CONFIG, out=OUT):
+    folder = out / bench / corner
+    return run_command(["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
+                        "--out", str(folder)])
 
 
 def run_one(bench, corner, runner):

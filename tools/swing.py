@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -132,17 +131,9 @@ def read_output(corner, returncode, stdout, stderr="", timed_out=False, swings=S
 # Running sim
 
 def run_sim(corner, config=CONFIG, out=OUT, swings=SWINGS):
-    command = ["signoff", "sim", str(config), BENCH, "--corner", corner, "--samples", "0", "-j", "1",
-               "--at", "vid=" + ",".join(f"{swing:g}" for swing in swings), "--out", str(out / corner)]
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace",
-                              stdin=subprocess.DEVNULL, timeout=RUN_MINUTES * 60)
-    except FileNotFoundError:
-        return 127, "", "signoff is not installed", False
-    except subprocess.TimeoutExpired as expired:
-        text = expired.stdout.decode(errors="replace") if isinstance(expired.stdout, bytes) else expired.stdout
-        return None, text or "", "", True
-    return done.returncode, done.stdout, done.stderr, False
+    return crossings.run_command(["signoff", "sim", str(config), BENCH, "--corner", corner, "--samples", "0",
+                                  "-j", "1", "--at", "vid=" + ",".join(f"{swing:g}" for swing in swings),
+                                  "--out", str(out / corner)], RUN_MINUTES)
 
 
 def run_one(corner, runner=run_sim):
