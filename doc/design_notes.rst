@@ -988,3 +988,16 @@ the gate step ibias times Rd, so low rppd with slow, hot transistors, whose gm1 
 their current, gives the smallest LSB. Rd is now 6.9 um (about 29 mV of gate step). The span is
 15.5 mV at that crossing and 17.9 mV to 21.5 mV at the locked corners, with an LSB of 1.19 mV to
 1.43 mV, and the worst residual after trim is 0.66 mV (``dac`` and ``trim``, extracted core).
+
+Model of cmfb2 with the larger mirror
+-------------------------------------
+
+After the mirror devices of ``cmfb2`` grew for matching, the model bench stopped at tt: the
+current into the held vcmfb2 departed from one pole and a feed-forward capacitance by 14.7 %
+(rms, 1 kHz to 10 MHz), against the 10 % that the bench allows (model bench, extracted core).
+The NMOS mirror of the reference side (40u/20u) puts a pole near 1 MHz in half of the sensing
+current, which the split side's half does not pass through, so the current dips to about half
+near 2 MHz before the feed-forward lifts it. The model's sensing path now holds both: a pole that
+both sides share and the mirror pole on the reference half. The fit departs by 3.5 % to 7.6 %
+over the five corners, with the mirror pole at 0.87 MHz to 1.55 MHz, and model_agreement reads
+1.6 % at tt.
