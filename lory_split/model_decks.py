@@ -268,8 +268,8 @@ def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance
     # by golden section on log(pole)
     grid = list(np.linspace(math.log(FEEDFORWARD_POLES[0]), math.log(FEEDFORWARD_POLES[1]), 61)) + [LOG_NO_POLE]
     step = grid[1] - grid[0]
-    single = refine([min(((first, LOG_NO_POLE) for first in grid), key=lambda pair: fit(pair)[0])], fit, step)
-    point = refine([min(((first, second) for first in grid for second in grid), key=lambda pair: fit(pair)[0])],
+    single = refine(min(((first, LOG_NO_POLE) for first in grid), key=lambda pair: fit(pair)[0]), fit, step)
+    point = refine(min(((first, second) for first in grid for second in grid), key=lambda pair: fit(pair)[0]),
                    fit, step)
 
     # A pole above the band can stand in for another, so the mirror pole is kept only where it is
@@ -288,7 +288,7 @@ def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance
 
 def refine(start, fit, step):
     """The point refined coordinate by coordinate by golden section within one grid step."""
-    point = list(start[0])
+    point = list(start)
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(4):
         for index in range(2):
