@@ -44,11 +44,10 @@ current sink, and rppd units join their sources in a star, two in series from ea
 one from the reference device. No quiescent current flows in the resistors, so the current
 that the split side takes from the reference side follows the output common mode less vref,
 whatever the differential swing, as long as the lower half keeps some current. This
-degeneration leaves
-little transconductance, so the loop gain comes after the diode loads: cascoded PMOS copies of
-both sides feed an NMOS mirror whose high-impedance node drives the stage-2 load gates
-(vcmfb2), and 0.3 pF Miller capacitors from the half sources to that node set the loop's
-dominant pole.
+degeneration leaves little transconductance, so the loop gain comes after the diode loads:
+cascoded PMOS copies of both sides feed an NMOS mirror whose high-impedance node drives the
+stage-2 load gates (vcmfb2), and 0.3 pF Miller capacitors from the half sources to that node
+set the loop's dominant pole.
 
 The amplifier holds no logic. The trim code arrives on five static pins from outside, so no
 logic bench, synthesis or timing flow applies.
