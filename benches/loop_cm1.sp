@@ -62,6 +62,14 @@ else
     let pm_deg = -rise_deg
   end
 end
-print pm_deg fc_mhz loop_dc rise_deg
+
+* Find the least |1 + T| over the band, and the phase's closest approach to -180 degrees
+* wherever the loop gain is above 0 dB; 1000 degrees keeps the points below 0 dB out of it
+let return_difference = mag(1 + loop)
+let mm = vecmin(return_difference)
+let above = loop_db gt 0
+let approach = 180 + loop_ph + 1000*(1 - above)
+let approach_deg = vecmin(approach)
+print pm_deg fc_mhz loop_dc rise_deg mm approach_deg
 .endc
 .end
