@@ -7,7 +7,8 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots datasheet-noise records swing python-packages cm-spread
+	datasheet-rows datasheet-balance datasheet-plots datasheet-noise records swing python-packages cm-spread \
+	cm-loops
 
 all: netlist
 
@@ -79,6 +80,13 @@ records: netlist layout $(PACKAGES)
 # Output common-mode spread at ss_hot with mismatch in one block at a time, on the schematic
 cm-spread: netlist $(PACKAGES)
 	$(PYTHON) tools/cm_spread.py --jobs $(JOBS)
+
+# Common-mode loop gains and kick at one corner, before and after a change, drawn in doc/cm_loops.png;
+# the revision before the change is exported into build/cm_loops/before and built there
+CM_LOOPS_BEFORE ?= 64ccdc3
+CM_LOOPS_CORNER ?= ff_hot
+cm-loops: netlist layout $(PACKAGES)
+	$(PYTHON) tools/cm_loops.py --before $(CM_LOOPS_BEFORE) --corner $(CM_LOOPS_CORNER) --jobs $(JOBS)
 
 # Transistor sweep of the output common mode against swing, written into doc/records.rst
 swing: netlist layout $(PACKAGES)

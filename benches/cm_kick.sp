@@ -47,6 +47,14 @@ foreach vin -0.2 0 0.2
   if drift > 1m
     let settle_ns = 1400
   end
+
+* A common-mode kick moves both outputs alike. A differential swing larger than the first
+* excursion means that one output does not follow, which is an error.
+  let vod = v(outp) - v(outn)
+  let split = vecmax(vod) - vecmin(vod)
+  if split > first
+    echo Error: the outputs split by $&split V under the kick at vid = $vin
+  end
   set kick_{$vin} = "$&kick_pct"
   set settle_{$vin} = "$&settle_ns"
   set first_{$vin} = "$&first"

@@ -1,5 +1,6 @@
 # Bench deck measurement tests
 
+import cmath
 import math
 import os
 import re
@@ -93,7 +94,7 @@ def assert_voided(run, figure):
 
 
 @pytest.mark.parametrize("name", ["closed_loop", "loop_dm", "loop_cm1", "loop_cm2", "step", "startup", "power",
-                                  "noise", "hd3"])
+                                  "noise", "hd3", "cm_kick"])
 def test_deck_assembly(name):
     _, _, control = deck_parts(name)
     text = deck(name, "step_stuck")
@@ -389,17 +390,34 @@ FREQUENCY = np.logspace(3, math.log10(2e9), 20001)
 DM_BREAK = {"xp": "yp", "xn": "yn"}
 CM_BREAK = {"x": "y"}
 RISE_TOLERANCE = 5.0
+LOOP_BENCHES = {"loop_dm": ("g1", DM_BREAK), "loop_cm1": ("gstage", CM_BREAK), "loop_cm2": ("gstage", CM_BREAK)}
 
 
 def test_loop_margin_rules_identical():
     blocks = []
-    for name in ("loop_dm", "loop_cm1", "loop_cm2"):
+    for name in LOOP_BENCHES:
         _, _, control = deck_parts(name)
         start = control.index("* Find the margin at the loop crossover")
         end = control.index("\nprint ", start)
         blocks.append(control[start:end])
+        printed = control[end:].split("\n")[1].split()
+        assert {"pm_deg", "mm", "approach_deg"} <= set(printed), f"{name}.sp prints {printed}"
     assert blocks[0] == blocks[1] == blocks[2]
     assert f"rise_deg > {RISE_TOLERANCE:g}" in blocks[0]
+    assert "let mm = " in blocks[0] and "let approach_deg = " in blocks[0]
+
+
+def test_loop_modulus_rules_identical():
+    # The modulus block reads loop, loop_db and loop_ph, so their definitions must match as well
+    found = []
+    for name in LOOP_BENCHES:
+        _, _, control = deck_parts(name)
+        start = control.index("* Find the least |1 + T|")
+        end = control.index("\nprint ", start)
+        definitions = [line for line in control.split("\n") if re.match(r"let (loop|loop_db|loop_ph) = ", line)]
+        found.append((control[start:end], definitions))
+    assert found[0] == found[1] == found[2]
+    assert len(found[0][1]) == 3
 
 
 # Differential loop
@@ -589,3 +607,199 @@ def test_loop_cm_no_crossover(tmp_path, bench):
     run = simulate(tmp_path, deck(bench, "loop_cm", {"gm_stage": 0.2e-6, "c_stage": 45e-12}))
     assert_voided(run, "pm_deg")
     assert "pm_deg" not in run.figures
+
+
+# Modulus margin and closest approach to -180 degrees
+
+def ac_sweep(name):
+    """The frequencies of a bench's AC sweep, which ngspice spreads evenly in log from start to stop."""
+    _, _, control = deck_parts(name)
+    sweeps = set(re.findall(r"(?m)^\s*ac dec (\S+) (\S+) (\S+)\s*$", control))
+    assert len(sweeps) == 1, f"{name}.sp sweeps {sweeps}"
+    per_decade, start, stop = sweeps.pop()
+    start, stop = number(start, {}), number(stop, {})
+    return np.geomspace(start, stop, round(math.log10(stop / start) * float(per_decade)) + 1)
+
+
+def resonance(frequency, pole_damping, zero_damping):
+    """Resonator values of the loop_*_resonance circuits for a pole pair and a zero pair at one frequency."""
+    omega = 2 * math.pi * frequency
+    return {"g_res": omega * 10e-12, "r_res": 1 / (2 * pole_damping * omega * 10e-12),
+            "g_peak": 2 * (zero_damping - pole_damping) * omega * 10e-12}
+
+
+def modulus_and_approach(loop):
+    """Least |1 + T|, and the least of 180 degrees plus the phase over the points where |T| > 1."""
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    return np.abs(1 + loop).min(), (180 + phase[np.abs(loop) > 1]).min()
+
+
+CM_RESONANCE = {"gm_stage": 0.1e-3, "c_stage": 45e-12}
+RESONANT_LOOPS = [
+    ("loop_dm", "loop_dm_resonance", {"c1": 8e-12, **resonance(10e6, 0.1, 0.4)}),
+    ("loop_dm", "loop_dm_resonance", {"c1": 16e-12, **resonance(5e6, 0.2, 0.8)}),
+    *[(bench, "loop_cm_resonance", CM_RESONANCE | resonance(*pair))
+      for bench in ("loop_cm1", "loop_cm2") for pair in ((3e6, 0.15, 0.6), (5e6, 0.1, 0.5))],
+]
+
+
+@pytest.mark.parametrize("bench, circuit, params", RESONANT_LOOPS)
+def test_loop_modulus_margin(tmp_path, bench, circuit, params):
+    # Compute both figures over the bench's own sweep, as they are read at its points
+    source, merge = LOOP_BENCHES[bench]
+    parts = elements(circuit, params)
+    frequency = ac_sweep(bench)
+    loop = return_ratio(parts, frequency, source, merge)
+    mm, approach = modulus_and_approach(loop)
+
+    # Check that the phase comes closest to -180 degrees just above the pole pair, where |T| is
+    # still 8 to 16 dB, and closer there than at the crossover
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    nearest = np.argmin(np.where(np.abs(loop) > 1, phase, np.inf) + 180)
+    assert 8 < 20 * math.log10(abs(loop[nearest])) < 16
+    _, pm = crossing(FREQUENCY, return_ratio(parts, FREQUENCY, source, merge))
+    assert pm - approach > 4
+
+    figures = run_bench(tmp_path, bench, circuit, params).figures
+
+    assert figures["mm"] == pytest.approx(mm, rel=1e-3)
+    assert figures["approach_deg"] == pytest.approx(approach, abs=0.05)
+
+
+NOTCHED_LOOPS = [
+    ("loop_dm", "loop_dm_resonance", {"c1": 8e-12, **resonance(90e6, 0.5, 0.05)}),
+    ("loop_cm1", "loop_cm_resonance", CM_RESONANCE | resonance(30e6, 0.5, 0.05)),
+    ("loop_cm2", "loop_cm_resonance", CM_RESONANCE | resonance(30e6, 0.5, 0.05)),
+]
+
+
+@pytest.mark.parametrize("bench, circuit, params", NOTCHED_LOOPS)
+def test_loop_approach_skips_points_below_unity(tmp_path, bench, circuit, params):
+    # A notch above the crossover takes the phase past -180 degrees where |T| < 1, which must not count
+    source, merge = LOOP_BENCHES[bench]
+    loop = return_ratio(elements(circuit, params), ac_sweep(bench), source, merge)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    nearest = np.argmin(phase)
+    assert abs(loop[nearest]) < 1 and 180 + phase[nearest] < 0
+    mm, approach = modulus_and_approach(loop)
+    assert approach > 30
+
+    figures = run_bench(tmp_path, bench, circuit, params).figures
+
+    assert figures["approach_deg"] == pytest.approx(approach, abs=0.05)
+    assert figures["mm"] == pytest.approx(mm, rel=1e-3)
+
+
+# Common-mode kick
+
+KICK_TIME = np.arange(0, 1400e-9, 0.01e-9)
+KICK_POINTS = ("m200", "zero", "p200")
+
+
+def kick_params(points):
+    """Stand-in values for the damping ratio and natural frequency at -200, 0 and +200 mV."""
+    params = {}
+    for suffix, (zeta, frequency) in zip("mzp", points):
+        params[f"zeta_{suffix}"] = zeta
+        params[f"omega_{suffix}"] = 2 * math.pi * frequency
+    return params
+
+
+def kick_response(zeta, frequency, current=10e-6, load=1e-12, edge=1e-9):
+    """Output common mode of the stand-in after the bench's current step, from the start of its edge."""
+    omega = 2 * math.pi * frequency
+    root = cmath.sqrt(zeta ** 2 - 1)
+    poles = omega * (-zeta + root), omega * (-zeta - root)
+
+    def charge(time):
+        # Step response integrated over time, so that the ramp is the difference of two of them
+        time = np.maximum(time, 0)
+        return ((np.expm1(poles[0] * time) / poles[0] - np.expm1(poles[1] * time) / poles[1])
+                / (poles[0] - poles[1])).real
+
+    return current / load * (charge(KICK_TIME) - charge(KICK_TIME - edge)) / edge
+
+
+def swing_back_pct(zeta):
+    """Trough over the first peak of a damped ring about its final value, in %."""
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
+
+
+def kick_settling_ns(response, band=1e-3):
+    """Last exit from the band, or the whole window when the last 100 ns still move by more than the band."""
+    if np.ptp(response[KICK_TIME >= 1300e-9]) > band:
+        return 1400.0
+    return KICK_TIME[np.nonzero(np.abs(response) >= band)[0][-1]] * 1e9
+
+
+def assert_clear_of_band(response, band=1e-3):
+    # A lobe that peaks near the band would move the last exit by half a period on a small error
+    magnitude = np.abs(response)
+    inner = magnitude[1:-1]
+    lobes = inner[(inner >= magnitude[:-2]) & (inner > magnitude[2:])]
+    near = lobes[np.abs(lobes / band - 1) < 0.1]
+    assert not near.size, f"lobes peak at {near} V"
+
+
+KICK_CASES = [
+    # Damping ratio and natural frequency at -200, 0 and +200 mV
+    ((0.12, 12e6), (0.2, 10e6), (0.3, 4e6)),
+    ((0.3, 4e6), (0.2, 10e6), (0.12, 12e6)),
+    ((0.2, 10e6), (0.12, 12e6), (0.3, 4e6)),
+]
+
+
+@pytest.mark.parametrize("points", KICK_CASES)
+def test_cm_kick_worst(tmp_path, points):
+    responses = [kick_response(*point) for point in points]
+    for response in responses:
+        assert_clear_of_band(response)
+    swing = [swing_back_pct(zeta) for zeta, _ in points]
+    settle = [kick_settling_ns(response) for response in responses]
+
+    # Check that the largest swing-back and the slowest settling fall on different points
+    assert np.argmax(swing) != np.argmax(settle)
+
+    figures = run_bench(tmp_path, "cm_kick", "cm_kick", kick_params(points)).figures
+
+    for point, pct, ns in zip(KICK_POINTS, swing, settle):
+        assert figures[f"kick_{point}_pct"] == pytest.approx(pct, rel=0.005)
+        assert figures[f"settle_{point}_ns"] == pytest.approx(ns, rel=0.005)
+    assert figures["kick_pct"] == pytest.approx(max(swing), rel=0.005)
+    assert figures["kick_settle_ns"] == pytest.approx(max(settle), rel=0.005)
+    assert figures["first_zero_mv"] == pytest.approx(responses[1].max() * 1e3, rel=0.005)
+
+
+def test_cm_kick_without_swing_back(tmp_path):
+    points = ((1.5, 10e6), (2.0, 12e6), (1.3, 8e6))
+    responses = [kick_response(*point) for point in points]
+    for response in responses:
+        assert response.min() > -1e-9
+
+    figures = run_bench(tmp_path, "cm_kick", "cm_kick", kick_params(points)).figures
+
+    for point, response in zip(KICK_POINTS, responses):
+        assert figures[f"kick_{point}_pct"] == pytest.approx(0, abs=0.01)
+        assert figures[f"settle_{point}_ns"] == pytest.approx(kick_settling_ns(response), rel=0.005)
+    assert figures["kick_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_cm_kick_still_moving(tmp_path):
+    points = ((0.2, 10e6), (3.0, 1.5e6), (0.3, 5e6))
+    responses = [kick_response(*point) for point in points]
+
+    # Check that the slow point still moves by well over the band in the last 100 ns
+    assert np.ptp(responses[1][KICK_TIME >= 1300e-9]) > 2e-3
+
+    figures = run_bench(tmp_path, "cm_kick", "cm_kick", kick_params(points)).figures
+
+    assert figures["settle_zero_ns"] == pytest.approx(1400)
+    assert figures["kick_settle_ns"] == pytest.approx(1400)
+    for point, response in zip(("m200", "p200"), (responses[0], responses[2])):
+        assert figures[f"settle_{point}_ns"] == pytest.approx(kick_settling_ns(response), rel=0.005)
+
+
+def test_cm_kick_missing_output(tmp_path):
+    run = simulate(tmp_path, deck("cm_kick", "cm_kick_no_outp", kick_params(KICK_CASES[0])))
+    assert_voided(run, "kick_pct")
+    assert any("outputs split" in error for error in run.errors), run.errors
