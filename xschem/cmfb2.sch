@@ -28,14 +28,21 @@ with half the W/L of the diodes, cascoded.
 Both sides match, so their ratio error cancels.} 1600 -340 0 0 0.2 0.2 {layer=8}
 T {Stacked diodes set the cascode gate, so MNm
 works at exactly the VDS of MNr. 800 um2 each
-for matching at about 8 uA, at the W/L of 2 that
-keeps VGS and the vcmfb2 range. Neither node of
-the mirror lies in the output loop.} 1590 150 0 0 0.2 0.2 {layer=8}
+for matching at about 8 uA. The reference half of
+the sensing current reaches vcmfb2 through this
+mirror, so its pole and the zero at twice it sit in
+the loop. L = 10 um at W/L = 8 keeps the area and
+moves the pair above the out1 mode: at L = 20 um
+the kick rang for 600 ns at ss_hot.} 1590 150 0 0 0.2 0.2 {layer=8}
 T {Cascode gate of the PMOS copies,
 about 1.2 uA from vbn} 2360 -60 0 0 0.2 0.2 {layer=8}
-T {Miller capacitors of 0.3 pF from the sensing sources to vcmfb2.
+T {Miller capacitors of 0.9 pF from the sensing sources to vcmfb2.
 The differential parts cancel at vcmfb2, so the outputs carry
-no extra differential load.} 40 110 0 0 0.2 0.2 {layer=8}
+no extra differential load. Their feed-forward path passes the
+diode and mirror poles, and at 0.9 pF it carries the loop through
+the band of the out1 common-mode pair, which 0.3 pF left ringing.
+A resistor in series would leave vcmfb2 uncompensated above
+1/(R Cm): 100 kohm already took the margin below 10 degrees.} 40 110 0 0 0.2 0.2 {layer=8}
 T {Wire loads, estimated} 2500 250 0 0 0.2 0.2 {layer=8}
 N -500 -500 20 -500 {lab=vdd}
 N 20 -500 820 -500 {lab=vdd}
@@ -188,13 +195,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPsc model=sg13_lv_pmos spice
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MPr model=sg13_lv_pmos spiceprefix=X w=96u l=6u ng=24 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -200 0 0 {name=MPrc model=sg13_lv_pmos spiceprefix=X w=16u l=0.5u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 120 0 1 {name=MNrc model=sg13_lv_nmos spiceprefix=X w=16u l=1u ng=4 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 300 0 1 {name=MNr model=sg13_lv_nmos spiceprefix=X w=40u l=20u ng=8 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=MNm model=sg13_lv_nmos spiceprefix=X w=40u l=20u ng=8 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 300 0 1 {name=MNr model=sg13_lv_nmos spiceprefix=X w=80u l=10u ng=16 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=MNm model=sg13_lv_nmos spiceprefix=X w=80u l=10u ng=16 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 120 0 0 {name=MNmc model=sg13_lv_nmos spiceprefix=X w=16u l=1u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=MBn1 model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MBp1 model=sg13_lv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {sg13g2_pr/cap_cmim.sym} 380 -30 0 0 {name=Cmp model=cap_cmim spiceprefix=X w=14.1u l=14.1u m=1}
-C {sg13g2_pr/cap_cmim.sym} 1260 -30 0 0 {name=Cmn model=cap_cmim spiceprefix=X w=14.1u l=14.1u m=1}
+C {sg13g2_pr/cap_cmim.sym} 380 -30 0 0 {name=Cmp model=cap_cmim spiceprefix=X w=24.5u l=24.5u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1260 -30 0 0 {name=Cmn model=cap_cmim spiceprefix=X w=24.5u l=24.5u m=1}
 C {sg13g2_pr/cap_cpara.sym} 2500 380 0 0 {name=Cs model=cparasitic spiceprefix=X C=8f}
 C {sg13g2_pr/cap_cpara.sym} 2600 380 0 0 {name=Cr model=cparasitic spiceprefix=X C=8f}
 C {sg13g2_pr/cap_cpara.sym} 2700 380 0 0 {name=Cc model=cparasitic spiceprefix=X C=3f}
