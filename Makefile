@@ -7,7 +7,7 @@ CONFIG := signoff/lory_split.toml
 PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
-	datasheet-rows datasheet-balance datasheet-plots datasheet-noise records swing python-packages cm-spread \
+	datasheet-rows datasheet-balance datasheet-plots datasheet-noise datasheet-cm records swing python-packages cm-spread \
 	cm-loops
 
 all: netlist
@@ -72,6 +72,9 @@ datasheet-plots: netlist layout $(PACKAGES)
 
 datasheet-noise: netlist $(PACKAGES)
 	$(PYTHON) tools/datasheet.py noise --jobs $(JOBS)
+
+datasheet-cm: $(PACKAGES)
+	$(PYTHON) tools/datasheet.py common-mode
 
 # Model records at the locked corners, written to doc/records.rst with their pictures
 records: netlist layout $(PACKAGES)

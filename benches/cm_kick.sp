@@ -29,8 +29,9 @@ foreach vin -0.2 0 0.2
   meas tran first max rise from=100n to=1.5u
   meas tran first_at max_at rise from=100n to=1.5u
 
-* Swing back below the final value after the first peak, none when it never crosses
-  meas tran back min rise from=$&first_at to=1.5u
+* Swing back below the final value after the first peak, none when it never crosses; the
+* search stops where the final value's window starts, which would read a drift as swing-back
+  meas tran back min rise from=$&first_at to=1.4u
   let kick_pct = -back/first*100
   if kick_pct < 0
     let kick_pct = 0

@@ -795,6 +795,7 @@ def test_cm_kick_still_moving(tmp_path):
 
     assert figures["settle_zero_ns"] == pytest.approx(1400)
     assert figures["kick_settle_ns"] == pytest.approx(1400)
+    assert figures["kick_zero_pct"] == 0
     for point, response in zip(("m200", "p200"), (responses[0], responses[2])):
         assert figures[f"settle_{point}_ns"] == pytest.approx(kick_settling_ns(response), rel=0.005)
 

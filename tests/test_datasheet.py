@@ -1,5 +1,6 @@
 # Tests of the datasheet tables
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -132,6 +133,15 @@ def test_worst_figures_come_from_the_table():
     assert lines[4] == ("| trim_residual | 0.7500 | tt sample 2 | at most 1 | mV | trim | project | "
                         "met on the schematic |")
     assert lines[5].endswith("| closed_loop | project | missed on the schematic, pending |")
+
+
+def test_escaped_bar_stays_inside_its_row(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text((CASES / "table.md").read_text() + "| Least \\|1 + T\\| of the loop | at least 0.5 | 0.83976 |  | "
+                    "ff_cold vid=0 | 0.83976 | 0.90304 | met on the schematic |\n")
+    found = datasheet.read_table(path)
+    assert found["Least |1 + T| of the loop"] == (0.83976, "ff_cold vid=0", "met on the schematic")
+    assert found["Differential DC gain"] == (65.904, "ff_hot", "met on the schematic")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -400,3 +410,44 @@ def test_noise_deck_keeps_the_bench_circuit_and_writes_its_file():
     assert "noise v(outp,outn) vsig lin 3 990000 1.01e+06 1" in deck
     assert "print onoise_1meg inoise_1meg frequency_1meg > noise_table.txt" in deck
     assert "print all >> noise_table.txt" in deck
+
+
+# Common-mode loops at each DC point
+
+COMMON_MODE = CASES / "common_mode"
+
+
+def test_common_mode_tables_place_each_point():
+    text = datasheet.common_mode_section(["tt"], COMMON_MODE)
+    print(text)
+    lines = text.splitlines()
+    assert "| tt | -200 | 1.500 | 71.00 | 0.8100 | 61.00 | 4.500 | 74.00 | 0.8400 | 64.00 |" in lines
+    assert "| tt | +200 | 3.500 | 73.00 | 0.8300 | 63.00 | 6.500 | 76.00 | 0.8600 | 66.00 |" in lines
+    assert "| tt | 12.00 | 400.0 | 15.00 | 300.0 | 9.000 | 200.0 | 11.50 |" in lines
+
+
+def copy_common_mode(tmp_path):
+    folder = tmp_path / "common_mode"
+    shutil.copytree(COMMON_MODE, folder)
+    return folder
+
+
+@pytest.mark.parametrize("log, change, message", [
+    ("loop_cm2/tt_vid_0/run.log", lambda text: text.replace("mm = ", "m = "), "printed no mm"),
+    ("loop_cm1/tt_vid_0.2/run.log", lambda text: text.replace("pm_deg = 7.3", "pm_deg = nan"), "printed no pm_deg"),
+    ("cm_kick/tt/run.log", lambda text: text.replace("settle_p200_ns", "settle_p20_ns"), "printed no settle_p200_ns"),
+    ("cm_kick/tt/run.log", lambda text: text.replace("= 9.0000000000e+00", "= inf"), "printed no kick_p200_pct"),
+])
+def test_bad_common_mode_log_fails(tmp_path, log, change, message):
+    folder = copy_common_mode(tmp_path)
+    path = folder / log
+    path.write_text(change(path.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.common_mode_section(["tt"], folder)
+
+
+def test_missing_common_mode_point_fails(tmp_path):
+    folder = copy_common_mode(tmp_path)
+    shutil.rmtree(folder / "loop_cm1" / "tt_vid_-0.2")
+    with pytest.raises(datasheet.DatasheetError, match="no run log"):
+        datasheet.common_mode_section(["tt"], folder)

@@ -242,7 +242,7 @@ def kick_figure(time_values, vcm, start=100e-9, settled=1.4e-6):
     peak_at, first = max(after, key=lambda pair: pair[1])
     if first <= 0:
         raise PlotError("the output common mode never rises above its final value")
-    back = min(value for moment, value in after if moment >= peak_at)
+    back = min(value for moment, value in after if peak_at <= moment <= settled)
     return max(0.0, -back / first * 100)
 
 
