@@ -126,7 +126,8 @@ class HalfCircuit:
         return -self.gm1 / (1 + 1j * frequency / pole) if math.isfinite(pole) else -self.gm1 + 0j
 
 
-CMFB2_MAY_BE_ZERO = ("cmfb2_feedforward_capacitance", "cmfb2_miller_capacitance", "cmfb2_miller_resistance")
+CMFB2_MAY_BE_ZERO = ("cmfb2_feedforward_capacitance", "cmfb2_feedforward_resistance", "cmfb2_miller_capacitance",
+                     "cmfb2_miller_resistance")
 
 
 @dataclass(frozen=True)
@@ -134,7 +135,8 @@ class CommonMode:
     """Both sides joined: node a is out1 (both), o the outputs (both), c1 the cmfb1 output and load gates,
     c2 the cmfb2 output and the stage-2 load gates. Values are for both sides together. The cmfb2 Miller
     capacitors load vcmfb2 as cmfb2_miller_capacitance in series with cmfb2_miller_resistance, and feed
-    the outputs forward into it as cmfb2_feedforward_capacitance. Half of the sensing current reaches
+    the outputs forward into it as cmfb2_feedforward_capacitance behind cmfb2_feedforward_resistance, the
+    output resistance of the sensing sources. Half of the sensing current reaches
     vcmfb2 through the NMOS mirror of the reference side, whose pole is cmfb2_mirror_pole_hz."""
 
     out1_conductance: float
@@ -160,6 +162,7 @@ class CommonMode:
     out1_error: float = 0.0
     stage2_error: float = 0.0
     cmfb2_mirror_pole_hz: float = math.inf
+    cmfb2_feedforward_resistance: float = 0.0
 
     def check(self):
         for item in fields(self):
@@ -182,8 +185,9 @@ class CommonMode:
         half of it through the reference side's mirror, and the Miller capacitors fed from the sensing
         sources."""
         s = 2j * math.pi * frequency
+        feedforward = s * self.cmfb2_feedforward_capacitance
         return (self.cmfb2_gm * sensing_response(frequency, self.cmfb2_pole_hz, self.cmfb2_mirror_pole_hz)
-                + s * self.cmfb2_feedforward_capacitance)
+                + feedforward / (1 + feedforward * self.cmfb2_feedforward_resistance))
 
 
 def sensing_response(frequency, pole, mirror_pole):

@@ -246,9 +246,10 @@ def single_pole(frequencies, values):
 
 
 def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance=FEEDFORWARD_TOLERANCE):
-    """(p, pm in Hz, C) of g0 (1 + 1/(1 + jf/pm)) / (2 (1 + jf/p)) + jw C fitted over a band, with g0 the
-    value at the lowest frequency and C not negative (model.sensing_response). Either pole is infinite
-    where no pole in FEEDFORWARD_POLES fits better."""
+    """(p, pm in Hz, C in F, R in ohm) of g0 (1 + 1/(1 + jf/pm)) / (2 (1 + jf/p)) + jw C / (1 + jw R C)
+    fitted over a band, with g0 the value at the lowest frequency and C not negative
+    (model.sensing_response). Either pole, and the corner 1/(2 pi R C) of the feed-forward branch, is
+    infinite where no value in FEEDFORWARD_POLES fits better."""
     g0 = values[0].real
     if not g0 > 0:
         raise DeckError(f"the transconductance is {g0:.4g} S at {frequencies[0]:g} Hz, not positive")
@@ -256,34 +257,64 @@ def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance
     scale = frequencies[chosen]
     target = values[chosen]
     weight = 1 / np.abs(target)
-    basis = 2j * np.pi * scale * weight
+    omega = 2j * np.pi * scale
+
+    def hertz(value):
+        return math.exp(value) if value < LOG_NO_POLE else math.inf
+
+    def residual(pole, mirror, corner):
+        rest = (target - g0 * sensing_response(scale, pole, mirror)) * weight
+        basis = omega / (1 + omega / (2 * np.pi * corner)) * weight
+        return rest, basis
+
+    def best_capacitance(rest, basis):
+        return np.maximum(0.0, np.sum((basis.conj() * rest).real, axis=-1) / np.sum(np.abs(basis) ** 2, axis=-1))
 
     def fit(point):
-        pole, mirror = (math.exp(value) if value < LOG_NO_POLE else math.inf for value in point)
-        rest = (target - g0 * sensing_response(scale, pole, mirror)) * weight
-        feedforward = max(0.0, float(np.sum((basis.conj() * rest).real) / np.sum(np.abs(basis) ** 2)))
+        rest, basis = residual(*(hertz(value) for value in point))
+        feedforward = float(best_capacitance(rest, basis))
         return float(np.sum(np.abs(rest - basis * feedforward) ** 2)), feedforward
 
-    # Search a coarse grid of both poles, with no pole as its last step, then refine each in turn
-    # by golden section on log(pole)
+    # Search a coarse grid of both poles and the feed-forward corner, with no pole as the last step
+    # of each, then refine each in turn by golden section on its logarithm
     grid = list(np.linspace(math.log(FEEDFORWARD_POLES[0]), math.log(FEEDFORWARD_POLES[1]), 61)) + [LOG_NO_POLE]
     step = grid[1] - grid[0]
-    single = refine(min(((first, LOG_NO_POLE) for first in grid), key=lambda pair: fit(pair)[0]), fit, step)
-    point = refine(min(((first, second) for first in grid for second in grid), key=lambda pair: fit(pair)[0]),
-                   fit, step)
+    responses = np.array([[g0 * sensing_response(scale, hertz(pole), hertz(mirror)) for mirror in grid]
+                          for pole in grid])
+    rests = (target - responses) * weight
+    searched = []
+    for corner in grid:
+        basis = omega / (1 + omega / (2 * np.pi * hertz(corner))) * weight
+        feedforward = best_capacitance(rests, basis)
+        errors = np.sum(np.abs(rests - basis * feedforward[..., None]) ** 2, axis=-1)
+        searched.append(errors)
+    errors = np.array(searched)
 
-    # A pole above the band can stand in for another, so the mirror pole is kept only where it is
-    # needed: where one pole misses by more than a percent and the two halve the error
-    if fit(single)[0] <= max(MIRROR_GAIN * fit(point)[0], (0.01 ** 2) * chosen.sum()):
-        point = single
+    def best(with_mirror, with_corner):
+        corners = slice(None) if with_corner else slice(-1, None)
+        mirrors = slice(None) if with_mirror else slice(-1, None)
+        part = errors[corners, :, mirrors]
+        corner, pole, mirror = np.unravel_index(np.argmin(part), part.shape)
+        start = (grid[pole], grid[mirror] if with_mirror else LOG_NO_POLE,
+                 grid[corner] if with_corner else LOG_NO_POLE)
+        return refine(start, fit, step)
+
+    # A pole or a corner above the band can stand in for another, so the mirror pole and then the
+    # feed-forward corner are each kept only where they are needed: where the simpler fit misses by
+    # more than a percent and the added one quarters its squared error
+    def simpler(first, second):
+        return first if fit(first)[0] <= max(MIRROR_GAIN * fit(second)[0], (0.01 ** 2) * chosen.sum()) else second
+
+    point = simpler(simpler(best(False, False), best(True, False)), simpler(best(False, True), best(True, True)))
     error, feedforward = fit(point)
 
     spread = math.sqrt(error / chosen.sum())
     if not spread <= tolerance:
         raise DeckError(f"the transconductance departs from its poles and a feed-forward capacitance by "
                         f"{spread * 100:.1f} % (rms) from {limits[0]:g} to {limits[1]:g} Hz")
-    pole, mirror = (math.exp(value) if value < LOG_NO_POLE else math.inf for value in point)
-    return pole, mirror, feedforward
+    pole, mirror, corner = (hertz(value) for value in point)
+    resistance = 0.0 if feedforward == 0 or math.isinf(corner) else 1 / (2 * np.pi * corner * feedforward)
+    return pole, mirror, feedforward, resistance
 
 
 def refine(start, fit, step):
@@ -291,7 +322,7 @@ def refine(start, fit, step):
     point = list(start)
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(4):
-        for index in range(2):
+        for index in range(len(point)):
             if point[index] >= LOG_NO_POLE:
                 continue
 
@@ -807,7 +838,8 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     )
 
     # Common-mode loops, both sides together
-    cmfb2_pole, cmfb2_mirror_pole, cmfb2_feedforward = pole_and_feedforward(frequencies, cmfb2["gmc2"])
+    cmfb2_pole, cmfb2_mirror_pole, cmfb2_feedforward, cmfb2_feedforward_resistance = pole_and_feedforward(
+        frequencies, cmfb2["gmc2"])
     cmfb2_conductance = checked("vcmfb2 conductance", -cmfb2["yc2"][low].real, 1e-12, 1e-1)
     cmfb2_capacitance, cmfb2_miller, cmfb2_miller_resistance = miller_fit(
         frequencies, -cmfb2["yc2"] - cmfb2_conductance, VCMFB2_BAND)
@@ -830,6 +862,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
         cmfb2_pole_hz=pole_checked("cmfb2 pole", cmfb2_pole),
         cmfb2_mirror_pole_hz=pole_checked("cmfb2 mirror pole", cmfb2_mirror_pole),
         cmfb2_feedforward_capacitance=checked("cmfb2 feed-forward capacitance", cmfb2_feedforward, 0, 4e-12),
+        cmfb2_feedforward_resistance=checked("cmfb2 feed-forward resistance", cmfb2_feedforward_resistance, 0, 1e7),
         cmfb2_conductance=cmfb2_conductance,
         cmfb2_capacitance=checked("vcmfb2 capacitance", cmfb2_capacitance, 1e-16, 2e-11),
         cmfb2_miller_capacitance=checked("cmfb2 Miller capacitance at vcmfb2", cmfb2_miller, 1e-14, 4e-12),

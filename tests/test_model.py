@@ -603,12 +603,53 @@ def test_leading_transconductance_fails():
 def test_pole_and_feedforward_are_found(pole, feedforward):
     s = 2j * np.pi * FREQUENCIES
     sensed = 1.73e-5 / (1 + s / (2 * np.pi * pole)) if math.isfinite(pole) else 1.73e-5
-    fitted_pole, mirror_pole, fitted_feedforward = model_decks.pole_and_feedforward(FREQUENCIES,
-                                                                                   sensed + s * feedforward)
-    print(f"pole {fitted_pole:.4g} Hz, mirror pole {mirror_pole:.4g} Hz, feed-forward {fitted_feedforward:.4g} F")
+    fitted_pole, mirror_pole, fitted_feedforward, resistance = model_decks.pole_and_feedforward(
+        FREQUENCIES, sensed + s * feedforward)
+    print(f"pole {fitted_pole:.4g} Hz, mirror pole {mirror_pole:.4g} Hz, feed-forward {fitted_feedforward:.4g} F "
+          f"behind {resistance:.4g} ohm")
     assert fitted_pole == pytest.approx(pole, rel=1e-3)
     assert mirror_pole == math.inf
     assert fitted_feedforward == pytest.approx(feedforward, rel=1e-3, abs=1e-18)
+    assert resistance * feedforward < 1e-3 / (2 * np.pi * 10e6)
+
+
+# The sensing sources have an output resistance, so the feed-forward current levels off above the
+# corner 1/(2 pi R C) and its real part rises above the sensing path's. Poles and the corner trade
+# against each other near the top of the band, and a mirror pole is kept only where it is needed, so
+# the fit is judged by the current that it gives over its band, where a doubled resistance would be
+# 34 % off.
+@pytest.mark.parametrize("mirror_pole, feedforward, resistance", [
+    (1.6e6, 1.28e-12, 6.4e3), (math.inf, 1.9e-12, 5.5e3), (3e6, 0.9e-12, 12e3)])
+def test_feedforward_resistance_is_found(mirror_pole, feedforward, resistance):
+    s = 2j * np.pi * FREQUENCIES
+    values = 2.04e-5 * model.sensing_response(FREQUENCIES, math.inf, mirror_pole) + s * feedforward / (
+        1 + s * resistance * feedforward)
+    fitted = model_decks.pole_and_feedforward(FREQUENCIES, values)
+    print("fitted pole, mirror pole, feed-forward and its resistance:", fitted)
+    rebuilt = synthetic_model(cmfb2_gm=2.04e-5, cmfb2_pole_hz=fitted[0], cmfb2_mirror_pole_hz=fitted[1],
+                              cmfb2_feedforward_capacitance=fitted[2], cmfb2_feedforward_resistance=fitted[3])
+    band = FREQUENCIES <= model_decks.FEEDFORWARD_BAND[1]
+    error = np.abs(rebuilt.common.cmfb2_transconductance(FREQUENCIES[band]) / values[band] - 1)
+    assert error.max() < 0.03
+    assert fitted[3] > 0
+
+
+def test_feedforward_of_a_doubled_resistance_is_told_apart():
+    s = 2j * np.pi * FREQUENCIES
+    fitted = [model_decks.pole_and_feedforward(FREQUENCIES, 2.04e-5 + s * 1.28e-12 / (1 + s * r * 1.28e-12))
+              for r in (6.4e3, 12.8e3)]
+    print("fits:", fitted)
+    corners = [1 / (2 * np.pi * fit[2] * fit[3]) for fit in fitted]
+    assert corners[0] / corners[1] == pytest.approx(2, rel=0.1)
+
+
+def test_feedforward_resistance_enters_the_transconductance():
+    bare = synthetic_model(cmfb2_pole_hz=math.inf, cmfb2_feedforward_capacitance=1e-12).common
+    behind = replace(bare, cmfb2_feedforward_resistance=8e3)
+    corner = 1 / (2 * np.pi * 8e3 * 1e-12)
+    branch = behind.cmfb2_transconductance(corner) - bare.cmfb2_gm
+    assert branch == pytest.approx((1 + 1j) / 2 / 8e3, rel=1e-9)
+    assert bare.cmfb2_transconductance(corner) - bare.cmfb2_gm == pytest.approx(1j / 8e3, rel=1e-9)
 
 
 # A shared pole above the 10 MHz band trades against the feed-forward, so it is read to 1 % only
@@ -618,7 +659,7 @@ def test_mirror_pole_of_the_reference_side_is_found(pole, mirror_pole, feedforwa
     s = 2j * np.pi * FREQUENCIES
     values = 1.98e-5 * model.sensing_response(FREQUENCIES, pole, mirror_pole) + s * feedforward
     fitted = model_decks.pole_and_feedforward(FREQUENCIES, values)
-    print("fitted pole, mirror pole and feed-forward:", fitted)
+    print("fitted pole, mirror pole, feed-forward and its resistance:", fitted)
     assert fitted[0] == pytest.approx(pole, rel=tolerance)
     assert fitted[1] == pytest.approx(mirror_pole, rel=tolerance)
     assert fitted[2] == pytest.approx(feedforward, rel=tolerance, abs=1e-15 if tolerance > 1e-3 else 1e-18)
