@@ -1001,3 +1001,176 @@ near 2 MHz before the feed-forward lifts it. The model's sensing path now holds 
 both sides share and the mirror pole on the reference half. The fit departs by 3.5 % to 7.6 %
 over the five corners, with the mirror pole at 0.87 MHz to 1.55 MHz, and model_agreement reads
 1.6 % at tt.
+
+Common-mode loops with little damping
+-------------------------------------
+
+The loop benches read the margin only at the crossover, where ``loop_cm1`` and ``loop_cm2``
+showed 67 to 94 degrees. Over the band the phase of each loop came within 31 to 59 degrees of
+-180 degrees while 8 to 16 dB of loop gain remained, and a 10 uA common-mode current step into
+both outputs (``cm_kick``) swung back past its final value by up to 47 % of its first
+excursion, against the 20 % row. At ss with bcs passives, 1.08 V and -40 C, the crossover
+margins at +/-200 mV per side fell to 38.4 degrees (``loop_cm1``) and 36.1 degrees
+(``loop_cm2``), below the specification's 45 degrees. The baseline below is from ``cm_kick``,
+``loop_cm1`` and ``loop_cm2`` on the extracted core (bias, stage2 and cmfb2 as schematics),
+with the figures for -200 mV and +200 mV per side alike within 1 degree.
+
+.. list-table:: Baseline, Miller capacitors of 0.3 pF and the reference mirror at 40u/20u
+   :header-rows: 1
+
+   * - Corner
+     - Swing-back (%)
+     - Settling to 1 mV (ns)
+     - ``loop_cm1`` margin, 0 / 200 mV (deg)
+     - ``loop_cm2`` margin, 0 / 200 mV (deg)
+     - Least \|1 + T\|, cm1 / cm2
+   * - tt
+     - 36.4
+     - 450
+     - 79.1 / 77.2
+     - 85.5 / 82.4
+     - 0.891 / 0.954
+   * - ss_cold
+     - 25.9
+     - 282
+     - 83.5 / 52.5
+     - 94.0 / 52.2
+     - 0.870 / 0.875
+   * - ss_hot
+     - 36.8
+     - 594
+     - 78.0 / 72.9
+     - 81.3 / 75.0
+     - 0.902 / 0.959
+   * - ff_hot
+     - 47.4
+     - 641
+     - 74.4 / 74.4
+     - 69.7 / 66.8
+     - 0.904 / 0.961
+   * - ff_cold
+     - 36.7
+     - 349
+     - 79.4 / 79.0
+     - 88.3 / 87.1
+     - 0.872 / 0.949
+   * - ss_bcs_cold
+     - 42.9
+     - 335
+     - 77.8 / 38.4
+     - 85.0 / 36.1
+     - 0.656 / 0.618
+
+The out1 common mode forms a pole pair inside the ``cmfb2`` loop, because each stage-2 Miller
+capacitor returns an output to its own driver's gate for the common mode as well. The
+``cmfb2`` sensing current reaches vcmfb2 through the diode nodes s and r (about 6 pF of gate
+each) and, for the reference half, through the NMOS mirror, while the Miller capacitors from
+the sensing sources feed the output common mode to vcmfb2 directly. The kick at ff_hot,
++/-200 mV per side and zero input, weighed each lever (``cm_kick``, extracted core):
+
+.. list-table:: Levers on the ``cmfb2`` loop at ff_hot (worst swing-back of the three DC points)
+   :header-rows: 1
+
+   * - Change from the baseline
+     - Swing-back (%)
+     - Settling (ns)
+   * - None
+     - 47.4
+     - 641
+   * - 100 kohm in series with the joined Miller capacitors
+     - 81.1
+     - 1400
+   * - 300 kohm, 600 kohm in series
+     - 183, 8.2 (both loops unstable, margins below 0)
+     - 1400
+   * - Miller capacitors 0.15 pF each
+     - 91.9
+     - 1400
+   * - Miller capacitors 0.6 pF each
+     - 23.0
+     - 473
+   * - Miller capacitors 0.9 pF each
+     - 14.6
+     - 571
+   * - Diodes and copies at half the area (48u/1.5u, 48u/3u)
+     - 26.0
+     - 334
+   * - Diodes and copies at a quarter of the area
+     - 23.3
+     - 330
+   * - Mirror 40u/5u
+     - 63.8
+     - 804
+   * - Mirror 20u/40u
+     - 33.3
+     - 400
+   * - 0.6 pF and diodes at half the area
+     - 15.1
+     - 461
+   * - 0.6 pF and diodes at the same area, 192u/1.5u and 192u/3u
+     - 17.5
+     - 454
+   * - 0.9 pF and mirror 20u/40u
+     - 17.3
+     - 788
+   * - 0.9 pF and mirror 40u/10u
+     - 8.5
+     - 370
+   * - 0.9 pF and mirror 80u/10u
+     - 10.1
+     - 423
+
+A resistor in series with the Miller capacitors, the zero that the plan proposed, takes the
+compensation off vcmfb2 above 1/(R Cm), where the node has only its gate and wire load left,
+so both loops lost their margin (``loop_cm2`` at 7.0 degrees with 100 kohm, negative with 300
+kohm). A faster ``cmfb2`` with smaller Miller capacitors made the ringing worse, not better. The
+lever that works is the other way round: larger Miller capacitors carry the loop through the
+band of the out1 pair on their feed-forward path, past the diode and mirror poles. With 0.9 pF
+the remaining ringing at ss_hot was slow (-1.3 mV at 600 ns after a 14 mV first excursion,
+settling in 633 ns against 594 ns before), and it came from the mirror doublet, which then sat
+in the band. At 80u/10u the mirror keeps its 800 um2 of gate, so its threshold mismatch is
+unchanged, and its pole moves up by about four times.
+
+The Miller capacitors are now 24.5 um square (0.9 pF each) and the NMOS mirror 80u/10u. The
+swing-back is 0.4 % to 10.1 % and the settling 174 ns to 423 ns at the five corners, faster at
+each than before. The crossover margins at +/-200 mV per side are at least 71.7 degrees
+(``loop_cm1``) and 86.6 degrees (``loop_cm2``) at ss with bcs passives, 1.08 V and -40 C, and
+the least \|1 + T\| is 0.84 to 0.95 (``cm_kick``, ``loop_cm1``, ``loop_cm2``, extracted core).
+``cm_sigma`` at ss_hot rose from 1.61 mV to 1.79 mV (limit 3 mV, ``closed_loop`` over 30
+samples on the schematic), because the shorter mirror runs at a higher gm/Id and turns the
+same threshold mismatch into more current. Diodes at half the area had given 2.61 mV, which is
+why the diodes stay at 288 um2. ``cm2_loop_gain`` fell by 3.9 dB to 6.9 dB, to 62.8 dB to 68.9 dB at zero input,
+because the shorter mirror has less output resistance at vcmfb2, which is still far above
+the 23 dB row. With less loop gain the output common-mode error at zero input grew from 0.36 mV
+to 2.15 mV at ff_hot (``function``, limit 15 mV). Power at tt (0.821 mW) and the noise stretch
+row (13.0 to 19.8 nV/rtHz) are unchanged. ``pm_dm`` fell from 64.8 to 64.2 degrees at ff_cold and, at the
+crossings, from 61.6 to 60.6 degrees at ss_cold_hv (``signoff run signoff/lory_split.toml`` and
+``make crossings``, extracted core). The sensing sources follow the outputs differentially, and
+the larger capacitors between them are the likely cause, which was not run apart.
+
+With the model's cmfb2 fit changed as the next section tells, the model places the crossovers of
+the two loops at tt at 8.9 MHz and 11.5 MHz, against 9.1 MHz and 10.9 MHz from ``loop_cm1`` and
+``loop_cm2``, and reads margins of 82.5 and 96.8 degrees against 81.6 and 99.8 degrees (model
+bench in ``make records``, loop benches in ``signoff run``, extracted core). Its
+``model_agreement`` on settling reads 3.1 % at tt.
+
+Model fit of cmfb2 with the larger Miller capacitors
+----------------------------------------------------
+
+With the 0.9 pF Miller capacitors the model bench stopped at ff_hot. The cmfb2
+transconductance departed from its poles and a feed-forward capacitance by 11.3 % (rms) from
+1 kHz to 10 MHz, above the bench's 10 % gate (``signoff sim signoff/lory_split.toml model
+--corner ff_hot``, extracted core). The other four corners still fitted.
+
+The current that the Miller capacitors feed forward into vcmfb2 comes from the sources of
+the sensing pair, which follow the outputs through the output resistance of a source follower,
+so it is a capacitance behind a resistance and not a pure capacitance. Its real part rises with
+frequency above the sensing path's value at 1 kHz, which poles and a pure capacitance cannot
+give. With 0.3 pF capacitors what this left stayed within the gate at every corner; three times
+the capacitance left more than the gate at ff_hot.
+
+The model's feed-forward branch is now s Cff / (1 + s Rff Cff), with Rff fitted with the
+poles and kept only where it halves the error, as the mirror pole is (:doc:`model`, section
+"Common-mode loops"). The fit now reads 1.3 % to 2.4 % rms at the five corners, with Cff 1.28 pF
+to 2.12 pF behind 4.0 kohm to 6.4 kohm (model bench in ``make records``, extracted core). Tests
+of the fit feed it a known branch, a doubled resistance and no resistance.

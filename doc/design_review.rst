@@ -254,10 +254,11 @@ another run.
        half sources to that node.
      - Row ``cm2_loop_gain`` (``loop_cm2``, every corner); ``closed_loop``; ``cm_sigma``;
        ``make cm-spread``
-     - Met. ``cm2_loop_gain`` reads 67.5 dB to 73.4 dB and ``pm_cm2`` at least 69.7 degrees
-       (ff_hot). ``cm_sigma`` reads 1.61 mV (was 5.00 mV, pending) and ``cm_mismatch`` at
-       most 4.1 mV. Every block but ``cmfb2`` now adds 0.03 mV or less to the spread
-       (``make cm-spread``).
+     - Met. ``cm2_loop_gain`` reads 62.8 dB to 68.9 dB and ``pm_cm2`` at least 95.8 degrees
+       (ff_hot), with the ``cmfb2`` sizes of case 27. ``cm_sigma`` reads 1.79 mV (was 5.00
+       mV, pending) and ``cm_mismatch`` at most 4.1 mV. Every block but ``cmfb2`` now adds
+       0.03 mV or less to the spread (``make cm-spread`` with the earlier ``cmfb2``, not
+       run again).
    * - 23
      - A degenerated split pair on one tail has no tail that works at ss_cold, and sources
        returned to vss through their own resistors drop vref out of the comparison.
@@ -290,4 +291,89 @@ another run.
      - Blocks the version's gain-error row
      - Strings of equal 0.5 kohm units at w of at least 2 um.
      - The version's gain-error row at every corner and over mismatch samples
+     - Not built yet.
+
+The common mode over the swing and the noise cut were then reviewed with runs outside CI that
+read the three loop benches over the whole band and kicked the output common mode, and the
+revised plan was read once more (cases 27 to 32, in the fourth table). Case 32 belongs to the
+programmable-gain version. Figures in the fourth table are from ``signoff run
+signoff/lory_split.toml`` with the extracted core inside the amplifier (bias, stage2 and cmfb2
+as schematics) and from ``make crossings`` on the same netlists, unless a status names another
+run. The design notes give the baseline and every lever that was tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 14 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 27
+     - The two common-mode loops ring together, and their benches read the margin at the
+       crossover only. Over the band each loop's phase came within 26 to 59 degrees of -180
+       degrees with 8 to 16 dB of gain left. At +/-200 mV per side at ss with bcs passives,
+       1.08 V and -40 C the crossover margins were 36 degrees (``cmfb2``) and 39 degrees
+       (``cmfb1``). A common-mode current step into both outputs swung back by 30 % to 67 %
+       of its first excursion.
+     - Blocks pm_cm1 and pm_cm2 at full swing; a poorly damped mode that no row saw
+     - The loop benches print the modulus margin and the closest approach to -180 degrees.
+       A kick bench. The ``cmfb2`` Miller capacitors at 0.9 pF each and its NMOS mirror at
+       80u/10u.
+     - Rows ``pm_cm1_swing``, ``pm_cm2_swing``, ``mm_cm1``, ``mm_cm2`` and ``cm_kick`` at
+       every corner; ``make crossings``; fault ``cmfb2_miller_third``
+     - Met. At +/-200 mV per side the crossover margins read at least 77.3 degrees
+       (``loop_cm1``) and 93.5 degrees (``loop_cm2``) at the locked corners, and at least 71.7
+       and 86.6 degrees at the crossings (ss with bcs passives, 1.08 V and -40 C, against 38.4
+       and 36.1 degrees before). The fault is caught by ``cm_kick``.
+   * - 28
+     - The ``cmfb2`` reference half reaches vcmfb2 through its 40u/20u NMOS mirror, a pole at
+       0.9 to 1.6 MHz with a zero at twice that, inside the phase dip of ``loop_cm2``.
+     - Part of the margin loss had no lever
+     - The mirror at 80u/10u, with the same gate area, so its pole moves up about four times.
+     - ``loop_cm2`` and ``cm_kick`` at every corner; ``cm_sigma``
+     - Met. With 0.9 pF and the old mirror the kick settled in 633 ns at ss_hot; with the
+       80u/10u mirror in 311 ns. ``cm_sigma`` reads 1.79 mV (1.61 mV before).
+   * - 29
+     - The crossover ratio does not set the damping of the out1 common-mode pair.
+     - The first draft's cure would fail the kick row
+     - The kick row gates the mode. The zero that the plan proposed, a resistor in series
+       with the ``cmfb2`` Miller capacitors, took both loops' margins below 10 degrees at
+       100 kohm (ff_hot), and a faster ``cmfb2`` with smaller capacitors rang more, so the
+       capacitors grew instead.
+     - Row ``cm_kick`` at every corner and at the crossings
+     - Met. ``cm_kick`` reads 0.4 % to 10.1 % at the locked corners (ff_hot worst, 47.4 %
+       before) and at most 10.3 % at the crossings (ff_hot_lv), and the kick settles to 1 mV in
+       at most 423 ns, faster than before at every locked corner.
+   * - 30
+     - A passive out1 common-mode load costs about 24 dB of dc_gain, and loops three times
+       faster cost cm_sigma, power, pm_dm or headroom.
+     - Breaks met rows
+     - Neither lever is used. The diodes keep their 288 um2 (at half the area ``cm_sigma``
+       read 2.61 mV on the schematic at ss_hot).
+     - The locked rows at every corner
+     - Met. Power 0.821 mW at tt, ``cm_sigma`` 1.79 mV, ``pm_dm`` at least 64.2 degrees
+       (ff_cold), noise at most 19.8 nV/rtHz (ss_hot), ``cm2_loop_gain`` at least 62.8 dB
+       (ff_hot).
+   * - 31
+     - The budgets did not agree: a margin of 45 degrees still fails a 20 % swing-back, and
+       the closest approach is no measure of ringing where the gain is high.
+     - A gate that misreads the mode
+     - The kick row is the gate of the mode. Modulus margins of at least 0.5 guard each
+       loop, the crossover margins are held at full swing, and the closest approach is
+       printed only.
+     - The loop benches and the kick bench
+     - Met. The least \|1 + T\| reads at least 0.840 (``loop_cm1``) and 0.921 (``loop_cm2``)
+       at the locked corners and 0.850 and 0.916 at the crossings. The closest approach to -180
+       degrees is at least 62 degrees everywhere (26 degrees before).
+   * - 32
+     - The programmable-gain version reopens the mode: a switched Cc moves the out1 pair,
+       gain 1 feeds back half the output common mode, and the stage-1 tail cascode sits 9 mV
+       (ss_hot) to 20 mV (ss_cold) into triode at the 0.75 V input of gain 1.
+     - The version's common-mode loops and function at gains 1 and 8
+     - The version carries the common-mode rows at every code, and the tail cascode is held
+       saturated at 0.75 V.
+     - The version's loop and kick benches at every code
      - Not built yet.

@@ -105,9 +105,10 @@ For the common mode the two sides are joined. Node a is out1, o the outputs, c1 
     Y1cm va + 2 Ym (va - vo)                  = gL1(s) vc1
     Yocm vo + 2 Ym (vo - va) + Ynet vo        = -2 gm2 va + gL2 vc2
     (Gc1 + s Cc1 + s CL1) vc1                 = gmc1(s) va
-    (Gc2 + s Cc2 + Ym2 + s CL2) vc2           = (gmc2(s) + s Cff) vo
+    (Gc2 + s Cc2 + Ym2 + s CL2) vc2           = (gmc2(s) + Yff) vo
 
     Ym2 = s Cm2 / (1 + s Rm2 Cm2)
+    Yff = s Cff / (1 + s Rff Cff)
     gmc2(s) = gmc2 (1 + 1/(1 + s/wm2)) / (2 (1 + s/wc2))
 
 Ym is the Miller network with Cgd, Y1cm and Yocm the common-mode admittances of out1 and the
@@ -115,16 +116,18 @@ outputs, Ynet the network's Rf and Rin in series to the source, gmc1 and gmc2 th
 transconductances into their output nodes, each with its own pole, gL1 and gL2 the controlled
 loads, and CL1 and CL2 their gate capacitances. Both sides of the cmfb2 split pair share the pole
 wc2 of their diode loads, and the reference side's half reaches vcmfb2 through the NMOS mirror as
-well, whose large gates give it the pole wm2 near 1 MHz. Together they form a pole-zero doublet.
+well, whose large gates give it the pole wm2 at a few MHz. Together they form a pole-zero doublet.
 
-The cmfb2 Miller capacitors (0.3 pF from each half's source node to vcmfb2) enter twice. Seen from
+The cmfb2 Miller capacitors (0.9 pF from each half's source node to vcmfb2) enter twice. Seen from
 the outputs, the source nodes follow the output common mode, so the capacitors carry a current
-s Cff vo straight into vcmfb2 that leads the sensing path. Seen from vcmfb2 with the outputs held,
-they load the node as Cm2 in series with Rm2, the resistance of the source nodes. Gc2 and Cc2 are
-what remains of the vcmfb2 node: the cascoded copies and the wiring. At tt Cff is 0.58 pF and Cm2
-0.58 pF behind 16.6 kohm, against 0.34 pF for Cc2 and 0.66 pF for the stage-2 load gates (CL2). Each loop is broken at its output pin (vcmfb1
-against the stage-1 load gates, vcmfb2 against the stage-2 load gates) and solved by Tian's double
-injection, as ``loop_cm1`` and ``loop_cm2`` break it.
+Yff vo straight into vcmfb2 that leads the sensing path; it flows through the output resistance
+of the sensing sources, Rff, so it is a capacitance Cff behind Rff. Seen from vcmfb2 with the
+outputs held, they load the node as Cm2 in series with Rm2, the resistance of the source nodes.
+Gc2 and Cc2 are what remains of the vcmfb2 node: the cascoded copies and the wiring. At tt Cff is
+1.87 pF behind 5.5 kohm and Cm2 1.95 pF behind 8.4 kohm, against 0.70 pF for Cc2 and 0.66 pF for
+the stage-2 load gates (CL2) (model bench, tt, extracted core). Each loop is broken at its output
+pin (vcmfb1 against the stage-1 load gates, vcmfb2 against the stage-2 load gates) and solved by
+Tian's double injection, as ``loop_cm1`` and ``loop_cm2`` break it.
 
 The output common-mode error at zero input is a chain. The first loop leaves out1 at an error
 Eout1 against vrep, read from the operating point of the whole amplifier. Stage 2 and the cmfb2
@@ -252,13 +255,13 @@ drive, and a capacitance is -Im(Y)/w fitted from 1 MHz to 100 MHz.
      - ``core_ac``, copy e
      - vload1 driven
      - current into out1 and admittance of vload1
-   * - gmc2, its poles, Cff
+   * - gmc2, its poles, Cff, Rff
      - ``cmfb2``, copy a
      - outputs in common mode, vcmfb2 held
-     - current into vcmfb2, its value at 1 kHz as gmc2, and a fit of gmc2(s) + jw Cff from 1 kHz
-       to 10 MHz, with Cff not negative. The mirror pole is kept only where one pole misses by
-       more than 1 % (rms) and the two halve the error, because a pole above the band can stand
-       in for another
+     - current into vcmfb2, its value at 1 kHz as gmc2, and a fit of gmc2(s) + Yff from 1 kHz
+       to 10 MHz, with Cff not negative. The mirror pole, and then Rff, is kept only where the
+       fit without it misses by more than 1 % (rms) and it halves the error, because a pole
+       above the band can stand in for another
    * - Gc2, Cc2, Cm2, Rm2
      - ``cmfb2``, copy b
      - vcmfb2 driven, outputs held
@@ -294,11 +297,12 @@ finite number, an ngspice error line or a nonzero exit stops the bench with the 
 and so does a parameter outside a wide plausible range, a sign that contradicts the circuit (for
 example a stage-1 transconductance that raises out1n with inp) or a stage-1 transfer whose slope at
 zero lies more than 20 % from gm1. The cmfb2 fit stops the bench when the measured current departs
-from gmc2(s) + jw Cff by more than 10 % (rms of the relative error) over its band. With the
-mirror devices of the final cmfb2 (40u/20u) one pole missed by 14.7 % at tt, and the two poles fit
-within 3.5 % to 7.6 % rms over the five corners, and within 14 % to 27 % at the top of the band
-(10 MHz), where the measured current rises faster than the fit (model bench, extracted core). The
-mirror pole reads 0.87 MHz to 1.55 MHz and the shared pole 7.3 MHz to 211 MHz. A departure
+from gmc2(s) + Yff by more than 10 % (rms of the relative error) over its band. With the final
+cmfb2 (0.9 pF Miller capacitors, mirror 80u/10u) the fit with Rff held at zero missed by 11.3 % at
+ff_hot and stopped the bench; with Rff it fits within 1.3 % to 2.4 % rms over the five corners, and
+within 5.6 % to 11.6 % at the top of the band (9.3 MHz). Four corners need one pole only, at 3.0
+MHz to 5.4 MHz; ff_hot keeps the mirror pole at 1.58 MHz and no shared pole. Cff reads 1.28 pF to
+2.12 pF and Rff 4.0 kohm to 6.4 kohm (model bench, ``make records``, extracted core). A departure
 confined to the top decade can pass the rms gate.
 
 Model against transistors
@@ -324,93 +328,97 @@ with bias, stage2 and cmfb2 as schematics.
      - ff_hot
      - ff_cold
    * - 0.1 % settling, ns (model)
-     - 37.28 / 37.89
-     - 42.04 / 45.83
-     - 49.17 / 43.04
-     - 33.21 / 34.77
-     - 31.15 / 38.21
+     - 37.27 / 36.15
+     - 42.19 / 43.79
+     - 49.12 / 40.92
+     - 33.01 / 35.08
+     - 31.25 / 36.55
    * - settle_err_pct, % (model)
-     - 1.61
-     - 8.26
-     - 14.2
-     - 4.49
-     - 18.5
+     - 3.09
+     - 3.65
+     - 20
+     - 5.9
+     - 14.5
    * - DC gain, dB (loop_dm)
-     - 73.81 / 73.80
-     - 73.70 / 73.70
-     - 71.73 / 71.73
-     - 72.09 / 70.66
-     - 74.45 / 74.44
+     - 73.79 / 73.79
+     - 73.68 / 73.68
+     - 71.71 / 71.71
+     - 72.09 / 70.71
+     - 74.43 / 74.43
    * - UGF, MHz (loop_dm)
-     - 150.1 / 152.6
-     - 180.3 / 181.4
-     - 121.1 / 122.8
-     - 123.0 / 125.9
-     - 183.1 / 186.5
+     - 148.9 / 151.1
+     - 178.7 / 179.4
+     - 120.1 / 121.6
+     - 122.2 / 124.8
+     - 181.7 / 184.5
    * - loop crossover, MHz (loop_dm)
-     - 47.1 / 46.8
-     - 66.3 / 65.0
+     - 47.1 / 46.9
+     - 66.2 / 65.4
      - 33.6 / 33.5
-     - 39.7 / 39.5
-     - 63.9 / 63.3
+     - 39.6 / 39.6
+     - 63.8 / 63.6
    * - phase margin, deg (loop_dm)
-     - 73.3 / 72.2
-     - 69.5 / 68.9
-     - 79.6 / 78.6
-     - 70.2 / 69.2
-     - 65.9 / 64.8
+     - 73.0 / 71.7
+     - 69.0 / 68.0
+     - 79.4 / 78.3
+     - 70.0 / 68.9
+     - 65.5 / 64.2
    * - cmfb1 margin, deg (loop_cm1)
-     - 79.2 / 79.1
-     - 85.7 / 83.5
-     - 74.9 / 78.0
-     - 68.4 / 74.4
-     - 85.6 / 79.4
+     - 82.5 / 81.6
+     - 86.8 / 86.0
+     - 85.9 / 84.3
+     - 81.8 / 79.5
+     - 76.3 / 77.6
    * - cmfb1 crossover, MHz (loop_cm1)
-     - 5.65 / 6.46
-     - 6.84 / 7.60
-     - 4.09 / 4.51
-     - 4.41 / 5.07
-     - 8.24 / 9.35
+     - 8.93 / 9.11
+     - 10.05 / 10.18
+     - 5.98 / 6.24
+     - 7.35 / 7.74
+     - 13.36 / 13.31
    * - cmfb2 margin, deg (loop_cm2)
-     - 80.0 / 85.5
-     - 94.4 / 94.0
-     - 74.5 / 81.3
-     - 60.2 / 69.7
-     - 88.9 / 88.3
+     - 96.8 / 99.8
+     - 103.1 / 106.7
+     - 101.9 / 101.8
+     - 97.3 / 95.8
+     - 87.8 / 97.1
    * - cmfb2 crossover, MHz (loop_cm2)
-     - 5.14 / 5.78
-     - 6.74 / 7.58
-     - 3.72 / 3.88
-     - 3.90 / 4.02
-     - 7.14 / 8.36
+     - 11.47 / 10.89
+     - 14.63 / 13.35
+     - 7.09 / 7.20
+     - 8.36 / 8.60
+     - 17.40 / 15.91
    * - output common mode at zero input, mV (swing sweep)
-     - -0.28 / -0.3
-     - -1.33 / -1.3
-     - 0.02 / 0.0
-     - 0.30 / 0.3
-     - -0.40 / -0.4
+     - 0.17 / 0.2
+     - -1.12 / -1.1
+     - 1.05 / 1.0
+     - 2.16 / 2.1
+     - -0.22 / -0.2
    * - output common mode at +/-200 mV per side, mV (swing sweep)
-     - -2.5 / -2.5
-     - 15.0 / 14.8
-     - 0.0 / 0.0
-     - -6.2 / -6.1
-     - -3.6 / -3.6
+     - -2.1 / -2.1
+     - 15.1 / 14.9
+     - 1.0 / 1.0
+     - -4.3 / -4.2
+     - -3.4 / -3.4
    * - input noise at 1 MHz, nV/rtHz (model bench, noise deck)
-     - 15.97 / 15.98
-     - 13.86 / 13.87
-     - 19.78 / 19.79
-     - 18.43 / 18.45
-     - 12.94 / 12.94
+     - 16.01 / 16.01
+     - 13.90 / 13.90
+     - 19.82 / 19.83
+     - 18.46 / 18.48
+     - 12.98 / 12.98
 
-The row model_agreement binds at tt, where it is met with 1.6 %. The differential small-signal
+The row model_agreement binds at tt, where it is met with 3.1 %. The differential small-signal
 figures agree within 3 %, except the DC gain at ff_hot, which the model gives 1.4 dB high. The
-model reads the cmfb2 loop within 0.4 to 9.5 degrees of ``loop_cm2`` and its crossover 3 % to
-15 % low, and is the more pessimistic of the two at three corners. Most of the gap comes from the
-fit of the cmfb2 transconductance, which ends at 10 MHz, above which the measured current rises
-faster than the fit. The model's settling is within 9 % of the transistors' at tt, ss_cold and
-ff_hot. At ss_hot it is 14 % slow and at ff_cold 19 % fast, and the cause has not been traced.
-These figures are from one run of the model bench, ``loop_dm``, ``loop_cm1``, ``loop_cm2`` and the
-swing sweep at each corner, on the extracted core with the final sizes.
+model reads the cmfb1 loop within 0.8 to 2.3 degrees of ``loop_cm1``, with its crossover 0.4 % to
+5.0 % apart, and the cmfb2 loop within 0.1 to 9.3 degrees of ``loop_cm2``, with its crossover 1.5 %
+to 9.6 % apart; the widest gap is at ff_cold (87.8 against 97.1 degrees). The fit of the cmfb2
+transconductance ends at 10 MHz and still misses there by 5.6 % to 11.6 %. The model's settling is
+within 6 % of the transistors' at tt, ss_cold and ff_hot. At ss_hot it is 20 % slow and at ff_cold
+15 % fast, and the cause has not been traced; with the earlier cmfb2 (0.3 pF Miller capacitors,
+mirror 40u/20u) these two read 14 % and 19 %, and the transistor step at ss_hot has since become
+2.1 ns faster while the model's has not moved. These figures are from one run of the model bench
+(``make records``), ``loop_dm``, ``loop_cm1`` and ``loop_cm2`` (``signoff run
+signoff/lory_split.toml``) and the swing sweep at each corner, on the extracted core with the final
+sizes.
 
 Limits of the model
 -------------------
@@ -420,9 +428,9 @@ Limits of the model
   devices, the start-up devices, are off.
 - The common mode of the input does not reach out1 in the model. The cascoded tail rejects it.
 - gL2 has no pole. Its lag is about 4 degrees at 180 MHz in the stage-2 deck.
-- The cmfb2 transconductance is two poles and a feed-forward capacitance, fitted up to 10 MHz, and
-  the vcmfb2 node one conductance, one capacitance and one series branch, fitted up to 30 MHz.
-  The sensing path's own rise above 10 MHz is left out.
+- The cmfb2 transconductance is two poles and a feed-forward capacitance behind a resistance,
+  fitted up to 10 MHz, and the vcmfb2 node one conductance, one capacitance and one series
+  branch, fitted up to 30 MHz. The sensing path's own rise above 10 MHz is left out.
 - The sensing curve holds the stage-2 loads in saturation (see above).
 - The step is measured as the step bench measures it, so an edge whose output still moves by more
   than the band in the last 50 ns of its plateau reads as the whole plateau (300 ns).
@@ -443,23 +451,24 @@ plateaus, so both settling figures read the whole plateau (300 ns).
      - Without the fault
      - With the fault
    * - settle_ns (model)
-     - 37.28
+     - 37.27
      - 300
    * - transistor_settle_ns
-     - 37.89
+     - 36.15
      - 300
    * - ugf_mhz (model)
-     - 150.1
-     - 166.6
+     - 148.9
+     - 165.4
    * - fc_mhz (model)
      - 47.1
      - 5.82
    * - pm_deg (model)
-     - 73.3
+     - 73.0
      - 127.5
 
 The row model_settling (the model's settling, at most 120 ns) catches the fault. The row model_ugf
-does not: ``loop_dm`` on the same copy reads 168.8 MHz, so the transistors agree with the model.
+does not: ``loop_dm`` on the same copy reads 167.4 MHz (``signoff sim``, tt, extracted core), so the
+transistors agree with the model.
 Above the Miller zero, which the fault moves down by a factor of ten, Cc is a short and the gain
 rests on the plateau that Rz sets, about gm1 Rz (1.9, or 4.3 dB), so the unity crossing stays near
 the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 47.1 MHz to
