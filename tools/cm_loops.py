@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from datasheet import CLOSING, NUMBER, DatasheetError, netlist_kind, read_columns  # noqa: E402
+from datasheet import CLOSING, NUMBER, DatasheetError, read_closing, read_columns  # noqa: E402
 
 OUT = Path("build/cm_loops")
 BEFORE = OUT / "before"
@@ -183,12 +183,7 @@ def read_output(bench, corner, returncode, stdout, swept):
         run.problems.append("figure line at a DC point, where nothing is swept")
     elif plain_lines != 1:
         run.problems.append(f"{plain_lines} figure lines")
-    if len(closing) != 1:
-        run.problems.append("sim's closing line is missing")
-    else:
-        run.netlist = netlist_kind(closing[0][2])
-        if not run.netlist:
-            run.problems.append(f"cannot tell the core's netlist from '{closing[0][0]}'")
+    read_closing(run, closing)
     return run
 
 

@@ -278,18 +278,21 @@ def read_output(bench, corner, returncode, stdout):
                 run.problems.append(f"unreadable figure '{piece}'")
                 continue
             run.figures[match[1]] = float(match[2])
-    closing = [CLOSING.match(line) for line in lines]
-    closing = [match for match in closing if match]
-    if len(closing) != 1:
-        run.problems.append("sim's closing line is missing")
-    else:
-        run.netlist = netlist_kind(closing[0][2])
-        if not run.netlist:
-            run.problems.append(f"cannot tell the core's netlist from '{closing[0][0]}'")
+    read_closing(run, [match for match in map(CLOSING.match, lines) if match])
     for line in lines:
         if not line.startswith(prefix) and not CLOSING.match(line):
             run.problems.append(f"unread line: {line}")
     return run
+
+
+def read_closing(run, closing):
+    """The core's netlist of a run from sim's closing lines, of which there must be one."""
+    if len(closing) != 1:
+        run.problems.append("sim's closing line is missing")
+        return
+    run.netlist = netlist_kind(closing[0][2])
+    if not run.netlist:
+        run.problems.append(f"cannot tell the core's netlist from '{closing[0][0]}'")
 
 
 def netlist_kind(cells):
