@@ -1131,6 +1131,11 @@ settling in 633 ns against 594 ns before), and it came from the mirror doublet, 
 in the band. At 80u/10u the mirror keeps its 800 um2 of gate, so its threshold mismatch is
 unchanged, and its pole moves up by about four times.
 
+The table's levers were weighed at ff_hot; the chosen sizes were then run at every locked corner
+and at the crossings, which hold ss with bcs passives, 1.08 V and -40 C. ``cmfb1``'s own loop
+gain, the third lever of the plan, was not changed or run, because the ``cmfb2`` change alone
+met the kick and modulus rows.
+
 The Miller capacitors are now 24.5 um square (0.9 pF each) and the NMOS mirror 80u/10u. The
 swing-back is 0.4 % to 10.1 % and the settling 174 ns to 423 ns at the five corners, faster at
 each than before. The crossover margins at +/-200 mV per side are at least 71.7 degrees
