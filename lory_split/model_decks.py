@@ -262,10 +262,12 @@ def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance
     def hertz(value):
         return math.exp(value) if value < LOG_NO_POLE else math.inf
 
+    def branch(corner):
+        """The feed-forward branch of unit capacitance with its corner in Hz, weighted."""
+        return omega / (1 + omega / (2 * np.pi * corner)) * weight
+
     def residual(pole, mirror, corner):
-        rest = (target - g0 * sensing_response(scale, pole, mirror)) * weight
-        basis = omega / (1 + omega / (2 * np.pi * corner)) * weight
-        return rest, basis
+        return (target - g0 * sensing_response(scale, pole, mirror)) * weight, branch(corner)
 
     def best_capacitance(rest, basis):
         return np.maximum(0.0, np.sum((basis.conj() * rest).real, axis=-1) / np.sum(np.abs(basis) ** 2, axis=-1))
@@ -284,7 +286,7 @@ def pole_and_feedforward(frequencies, values, limits=FEEDFORWARD_BAND, tolerance
     rests = (target - responses) * weight
     searched = []
     for corner in grid:
-        basis = omega / (1 + omega / (2 * np.pi * hertz(corner))) * weight
+        basis = branch(hertz(corner))
         feedforward = best_capacitance(rests, basis)
         errors = np.sum(np.abs(rests - basis * feedforward[..., None]) ** 2, axis=-1)
         searched.append(errors)

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+from crossings import KICK_WORST, PARAMETER, POINTS  # noqa: E402
 from datasheet import CLOSING, NUMBER, DatasheetError, read_closing, read_columns  # noqa: E402
 
 OUT = Path("build/cm_loops")
@@ -26,16 +27,13 @@ REVISION = "64ccdc3"
 RUN_MINUTES = 30
 MAX_JOBS = 8
 
-# DC points, the bench parameter vid in V
-PARAMETER = "vid"
-POINTS = (-0.2, 0.0, 0.2)
-
 # Plot decks and the benches they copy
 LOOPS = {"plot_cm1": "benches/loop_cm1.sp", "plot_cm2": "benches/loop_cm2.sp"}
 KICK = "plot_kick"
 KICK_SOURCE = "benches/cm_kick.sp"
 LOOP_FILE = "plot_loop.txt"
-KICK_FIGURES = {-0.2: "kick_m200_pct", 0.0: "kick_zero_pct", 0.2: "kick_p200_pct"}
+# The kick bench's swing-back at each DC point (the crossings' DC points, in their order)
+KICK_FIGURES = dict(zip(POINTS, KICK_WORST["kick_pct"]))
 
 # A figure that sim printed once, or as the range of its repeated prints (a..b)
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER}))?")

@@ -28,12 +28,11 @@ SWEPT = {
     "loop_cm2": ("pm_deg", "mm", "approach_deg"),
 }
 
-# Figures that a run must print, and the columns of its table where the bench prints more
+# Figures that a run must print, which are also the columns of its table where the bench prints more
 REQUIRED = {
     "cm_kick": ("kick_pct", "kick_settle_ns", "kick_m200_pct", "kick_zero_pct", "kick_p200_pct",
                 "settle_m200_ns", "settle_zero_ns", "settle_p200_ns"),
 }
-COLUMNS = {"cm_kick": REQUIRED["cm_kick"]}
 
 # Worst of the three DC points as cm_kick prints it, and the figures that it must equal the largest of
 KICK_WORST = {
@@ -355,7 +354,7 @@ def bench_table(bench, runs):
                             body)
         return lines
 
-    figures = COLUMNS.get(bench) or list(dict.fromkeys(name for run in runs for name in run.figures))
+    figures = REQUIRED.get(bench) or list(dict.fromkeys(name for run in runs for name in run.figures))
     body = [[*run_cells(run), *(run.figures.get(name, "not printed") for name in figures),
              *(run.rows.get(name, "not judged") for name in rows)] for run in runs]
     return lines + list_table(title, [*header, *figures, *(f"row {name}" for name in rows)], body)

@@ -374,8 +374,8 @@ def common_mode_section(corners, runs=RUNS):
                 cells += [number(values[name]) for name in LOOP_FIGURES]
             loops.append(cells)
     kicks = []
+    names = [name for point, _ in DC_POINTS for name in KICK_FIGURES[point]]
     for corner in corners:
-        names = [name for point, _ in DC_POINTS for name in KICK_FIGURES[point]]
         values = read_printed(ROOT / runs / "cm_kick" / corner / "run.log", names + ["first_zero_mv"])
         kicks.append([corner, *[number(values[name]) for name in names], number(values["first_zero_mv"])])
     lines = [
