@@ -1,7 +1,7 @@
 # Lory-split
 .DELETE_ON_ERROR:
 
-LEAVES := bias stage1 cmfb1 trimdac stage2 cmfb2
+LEAVES := bias stage1 cmfb1 trimdac stage2 cmfb2 pga
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/lory_split.toml
 PYTHON ?= python3

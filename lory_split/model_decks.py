@@ -513,16 +513,16 @@ class Decks:
         lines = self.head("stage-2 admittances")
         lines += [
             "* differential out1",
-            "xa vdd 0 out1pa out1na outpa outna vcmfb2a stage2",
+            "xa vdd 0 out1pa out1na outpa outna vcmfb2a vdd 0 stage2",
             f"vo1pa out1pa 0 dc {out1p:.10g} ac -0.5", f"vo1na out1na 0 dc {out1n:.10g} ac 0.5",
             f"vopa outpa 0 {outp:.10g}", f"vona outna 0 {outn:.10g}", f"vc2a vcmfb2a 0 {vcmfb2:.10g}", "",
             "* differential output",
-            "xb vdd 0 out1pb out1nb outpb outnb vcmfb2b stage2",
+            "xb vdd 0 out1pb out1nb outpb outnb vcmfb2b vdd 0 stage2",
             f"vo1pb out1pb 0 {out1p:.10g}", f"vo1nb out1nb 0 {out1n:.10g}",
             f"vopb outpb 0 dc {outp:.10g} ac 0.5", f"vonb outnb 0 dc {outn:.10g} ac -0.5",
             f"vc2b vcmfb2b 0 {vcmfb2:.10g}", "",
             "* load gates",
-            "xc vdd 0 out1pc out1nc outpc outnc vcmfb2c stage2",
+            "xc vdd 0 out1pc out1nc outpc outnc vcmfb2c vdd 0 stage2",
             f"vo1pc out1pc 0 {out1p:.10g}", f"vo1nc out1nc 0 {out1n:.10g}",
             f"vopc outpc 0 {outp:.10g}", f"vonc outnc 0 {outn:.10g}", f"vc2c vcmfb2c 0 dc {vcmfb2:.10g} ac 1", "",
         ]
@@ -596,7 +596,7 @@ class Decks:
             "xbias vdd 0 ibias vbn vbp vbpc vrep vbdac vbpt vbt vbtc bias",
             "eout1p out1p 0 vrep 0 1",
             "eout1n out1n 0 vrep 0 1",
-            "xstage2 vdd 0 out1p out1n outp outn vcmfb2 stage2",
+            "xstage2 vdd 0 out1p out1n outp outn vcmfb2 vdd 0 stage2",
             "xcmfb2 vdd 0 outp outn vref vbn vcmfb2 cmfb2",
             f"vsource source 0 {SOURCE_COMMON_MODE}",
             f"rsourcep source sigp {SOURCE_RESISTANCE:g}",

@@ -29,5 +29,11 @@ T {outn} 95 4 0 1 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=vcmfb2 dir=in sim_pinnumber=7}
 T {vcmfb2} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=cc12 dir=in sim_pinnumber=8}
+T {cc12} -95 34 0 0 0.2 0.2 {}
+L 4 20 60 20 80 {}
+B 5 17.5 77.5 22.5 82.5 {name=cc1 dir=in sim_pinnumber=9}
+T {cc1} 12 43 0 0 0.2 0.2 {}
 T {@symname} -100 65 0 0 0.3 0.3 {}
 T {@name} -100 -85 0 0 0.3 0.3 {}
