@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist layout picture typical crossings test signoff tables rules clean \
 	datasheet-rows datasheet-balance datasheet-plots datasheet-noise datasheet-cm records swing python-packages cm-spread \
-	cm-loops
+	cm-loops datasheet-pga datasheet-pga-plot
 
 all: netlist
 
@@ -75,6 +75,14 @@ datasheet-noise: netlist $(PACKAGES)
 
 datasheet-cm: $(PACKAGES)
 	$(PYTHON) tools/datasheet.py common-mode
+
+# Datasheet section of the programmable-gain version: its row tables by gain code from the last whole
+# sign-off run of signoff/lory_split_pga.toml, and the closed-loop response at the four codes
+datasheet-pga: $(PACKAGES)
+	$(PYTHON) tools/pga_datasheet.py rows
+
+datasheet-pga-plot: netlist layout $(PACKAGES)
+	$(PYTHON) tools/pga_datasheet.py plot
 
 # Model records at the locked corners, written to doc/records.rst with their pictures
 records: netlist layout $(PACKAGES)

@@ -1179,3 +1179,59 @@ poles and kept only where it halves the error, as the mirror pole is (:doc:`mode
 "Common-mode loops"). The fit now reads 1.3 % to 2.4 % rms at the five corners, with Cff 1.28 pF
 to 2.12 pF behind 4.0 kohm to 6.4 kohm (model bench in ``make records``, extracted core). Tests
 of the fit feed it a known branch, a doubled resistance and no resistance.
+
+Margin of the programmable-gain version at gains 1 and 2
+--------------------------------------------------------
+
+With the gain network on the chip and no lead capacitors, ``pga_loop_dm`` read 24.0 degrees at
+gain 1 and 46.5 degrees at gain 2 at ff_cold, where the amplifier's own ``loop_dm`` reads 64.2
+degrees in the bench's gain-2 network (``signoff sim signoff/lory_split_pga.toml pga_loop_dm
+--corner ff_cold``, extracted core, ``bias``, ``stage2``, ``cmfb2`` and ``pga`` as
+schematics). Two causes share the loss at gain 2, each found by replacing one part of the
+``pga`` netlist by hand for one run:
+
+- The string's own capacitance. At w = 2 um a 0.5 kohm unit carries about 1.1 fF, four times the
+  capacitance per ohm of the bench's 1 um units, so the 45 kohm string carries about 100 fF.
+  Ideal 500 ohm resistors in its place gave 54.9 degrees.
+- The tap tree. Its resistance and the capacitance of its nodes sit ahead of the amplifier
+  input. A 1 ohm resistor in place of the tree gave 55.0 degrees.
+
+With both replaced the margin was 66.5 degrees, the bench network's figure. At gain 1 the ideal
+network still gave only 26.8 to 29.6 degrees, because the loop then crosses at 82 to 98 MHz.
+
+A capacitor from each output to its summing node puts a lead into the feedback factor that
+cancels both lags. At gain 1 and gain 2 it gave 47.9 and 68.1 degrees with 50 fF, 53.2 and 74.5
+degrees with 75 fF, and 54.1 and 76.4 degrees with 100 fF, where the crossover rises again. The
+network carries 75 fF.
+
+Gain 1 then needs a lower crossover. More Miller capacitance behind Rz does not lower it: a
+fixed 1.31 times the gain-2 value gave 65.5 degrees, but the same capacitance split into parts
+behind Rz and NMOS switches gave 57.1 to 62.0 degrees with the crossover still at 88 to 92 MHz.
+At a feedback factor of 1/2, gm1 Rz beta is close to 1, so the loop crosses on the plateau that
+Rz sets and not on the Miller slope. A part taken from out1 through its own switch, whose
+resistance is that part's zero, lowers the plateau too. With 0.25 pF and a 4 um switch the margin
+at gain 1 read 68.0 degrees at 55 MHz. With 0.17 pF it read 63.2 degrees (4 um switch), 66.7
+degrees (2 um) and 58.4 degrees (8 um). The 0.25 pF part and the 4 um switch are built (cc1
+in ``stage2``).
+
+Settling of the programmable-gain version at gain 8
+---------------------------------------------------
+
+``pga_step`` read 133.1 ns at gain 8 and ss_hot with the amplifier's 0.55 pF Miller capacitors
+and the 75 fF lead capacitors (``signoff sim signoff/lory_split_pga.toml pga_step --corner
+ss_hot``, extracted core), against a limit of 120 ns, as case 24 of the design review
+(:doc:`design_review`) estimated. Settling at gain 8 follows the low-frequency gain-bandwidth times 1/9. The Miller
+capacitance is now a fixed 0.44 pF part and a 0.11 pF part switched in at gains 1 and 2 only
+(cc12 in ``stage2``), and gain 8 settles in 106.0 ns at ss_hot.
+
+Keepers of the switched Miller parts
+------------------------------------
+
+While a switched Miller part is off, a PMOS holds its plate at vdd. With a 0.5u/0.13u keeper,
+the amplifier's own ``loop_dm`` fell from 64.2 to 60.3 degrees at ff_cold (``signoff sim
+signoff/lory_split.toml loop_dm --corner ff_cold``, extracted core): the plate of the 0.25 pF
+cc1 part, tied to vdd, loaded each output. Without the cc1 part at all the margin read 63.2
+degrees, and with the cc12 switch also replaced by a wire 64.3 degrees. Always-on NMOS bleeders
+(0.15u/20u) from out1 to the plates, in place of the keepers, gave 58.9 degrees, because their
+gate capacitance of about 46 fF hangs on out1. A 0.15u/2u keeper gives 63.5 degrees and holds the
+plates at DC, and it is built.
