@@ -1235,3 +1235,97 @@ degrees, and with the cc12 switch also replaced by a wire 64.3 degrees. Always-o
 (0.15u/20u) from out1 to the plates, in place of the keepers, gave 58.9 degrees, because their
 gate capacitance of about 46 fF hangs on out1. A 0.15u/2u keeper gives 63.5 degrees and holds the
 plates at DC, and it is built.
+
+Tail cascode at the input common mode of gain 1
+-----------------------------------------------
+
+At gain 1 the network puts the amplifier inputs at 0.75 V, 50 mV below the gain-2 bench. The
+stage-1 tail cascode then read 13.4 mV inside triode at ss_cold and 0.4 mV above saturation at
+ss_hot (``pga_tail``, extracted core). The bench reads the tail nets of the extracted core and
+takes VDSAT from copies of the cascode and the sink biased at those voltages; a ``--schematic``
+read of the device itself agreed to 0.001 mV. The drawn core was left as it is, and Rt in
+``bias``, which splits the tail node between the two tail devices, was shortened:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rt
+     - Cascode at ss_cold, gain 1
+     - Sink at ff_hot, gain 1
+   * - 22.1 um (11.5 kohm, before)
+     - -13.4 mV
+     - 26.8 mV
+   * - 20.2 um
+     - 3.9 mV
+     - 11.9 mV
+   * - 19.8 um (10.3 kohm, built)
+     - 7.6 mV
+     - 8.8 mV
+
+The headroom moves from the sink to the cascode. The sink keeps 10.9 mV at ff_hot at gain 2, the
+amplifier's own operating point, where it had 29.0 mV, and the tail current moves by 0.15 % or
+less. The amplifier's rows moved by less than 0.1 % of their value (``signoff sim
+signoff/lory_split.toml`` at each row's tightest corner). More margin on both devices needs a
+wider cascode in the drawn core (121u/0.5u, 22 fingers, for a lower VDSAT), which is not drawn.
+
+Input noise of the programmable-gain version
+--------------------------------------------
+
+``pga_noise`` reads 64.9 nV/rtHz at gain 1 and ss_hot, input-referred with the network's own
+noise, against the stretch goal of 20 nV/rtHz, and misses at 19 of the 20 corners and codes
+(``signoff sim signoff/lory_split_pga.toml pga_noise``, extracted core). One 0.5 kohm unit in
+the feedback part gives 2.878 nV/rtHz at the output, the sqrt(4kTR) of 2.88, so the string's
+units do make noise in ``.noise``. At tt the output noise at gain 1 is 53.6 nV/rtHz, of which
+38.6 come from the string, 19.5 from the tap tree's switches and 31.5 from the amplifier. The
+switches carry no DC current and cost no gain error, but their resistance sits in series with
+the amplifier inputs and its noise is multiplied by the noise gain. The amplifier's own noise is
+multiplied by 1 + 1/G, twice its input density at gain 1.
+
+Three attempts were run on edited copies of the ``pga`` netlist, at tt (input-referred):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Gain 1
+     - Gain 8
+   * - As built
+     - 53.8 nV/rtHz
+     - 24.4 nV/rtHz
+   * - Tap-tree switches twice as wide
+     - 52.0 nV/rtHz
+     - 23.6 nV/rtHz
+   * - String at half its resistance (units at w = 4 um)
+     - 46.4 nV/rtHz
+     - 22.5 nV/rtHz
+   * - Both
+     - 44.3 nV/rtHz
+     - 21.6 nV/rtHz
+
+With a noiseless network the amplifier alone would leave 31.5 nV/rtHz at gain 1, so gains 1 and
+2 can only meet the goal by cutting the amplifier's own noise. None of the attempts is built,
+and the row is on the pending list.
+
+Output common mode after a gain-code change
+-------------------------------------------
+
+The differential output settles within 0.011 % 200 ns after a code change (``pga_code_step``,
+ss_hot, gain 8), but the output common mode takes a kick when a change switches the gain-1
+Miller part in: 55 mV to 191 mV, worst at ss_hot from gain 8 to gain 1, and at tt -170 mV at
+7.6 ns, back within 1 mV after 511 ns. While the part is off its plates are held at vdd, and
+out1 sits 0.4 V to 0.7 V lower, so the charge lands on out1 as a common-mode step. Going to a
+higher code the kick is 7 mV to 32 mV. No row holds the common mode after a code change.
+Holding the plates near the out1 common mode (vrep) while off would shrink the kick; it needs
+the complements of the switch controls in ``stage2`` and has not been tried.
+
+Operating point of the programmable-gain version
+------------------------------------------------
+
+Every operating point of the version fails both kinds of gmin stepping in ngspice, and at ss_cold
+source stepping fails too, so ngspice falls back to a transient operating point in every run of
+the trim search (30 of 30 samples). The version's configuration therefore starts every
+simulation with source stepping (``gminsteps=0`` in its ``[spice]`` options), and the trim search
+of the version sets the same option in its own decks. The outputs move by less than 0.2 uV, and
+``pga_loop_cm1`` at tt and gain 1 prints the same margins to five digits in 7.7 s instead of
+22.1 s. The amplifier's own benches converge by gmin stepping and keep the default. The cause
+in the version's circuit has not been traced.

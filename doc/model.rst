@@ -435,11 +435,38 @@ Limits of the model
 - The step is measured as the step bench measures it, so an edge whose output still moves by more
   than the band in the last 50 ns of its plateau reads as the whole plateau (300 ns).
 
+Programmable-gain version
+-------------------------
+
+The same bench runs on ``lory_split_pga`` as ``python3 -m lory_split.model_decks pga``, which
+signoff runs as the command bench ``pga_model`` of ``signoff/lory_split_pga.toml`` with the gain
+code in ``SIGNOFF_GAIN``. The block decks then set the stage-2 Miller parts of that code (both
+switched parts off at gain 8), and the network deck measures the ``pga`` leaf itself: the string,
+the tap of the code, the tap tree's resistance and the capacitance from each output to its
+summing node. The bench takes Rin and Rf from the measured tap and stops when their ratio is more
+than 1 % from the code's. The transistor step is the version's 800 mV output step
+(``benches/pga/step.sp``) at the same code.
+
+At gain 8 and tt the string reads 45.03 kohm (Rin 5.003 kohm, Rf 40.02 kohm) and the tap tree
+965 ohm. The lead capacitance reads 57 fF, not the 75 fF drawn: from 1 kHz up the coupling from
+the output to the summing node is about 55 fF, and 76 fF at 1 GHz, most likely because the
+string's own capacitance to the substrate takes part of the lead's current. The model uses the
+measured value. The model settles in 80.70 ns and the transistors in 74.71 ns, 8.0 % apart
+(row ``pga_model_agreement``, at most 15 %, ``signoff sim signoff/lory_split_pga.toml pga_model
+--corner tt --at gain=8``, extracted core). The model's loop crosses at 16.84 MHz with 94.9
+degrees against 16.45 MHz and 94.2 degrees in ``pga_loop_dm``.
+
+The other codes were run once and are judged by no row: the model and the transistors differ by
+2.5 % at gain 1, 27.3 % at gain 2 and 18.9 % at gain 4. At gain 2 the loops agree (48.0 against
+46.4 MHz, 78.9 against 80.2 degrees) but the transistors settle in 31.9 ns and the model in 40.6
+ns. The single Miller branch that the model fits may not describe the switched 0.11 pF part in
+series with its switch; this has not been traced.
+
 Planted fault
 -------------
 
-``tests/faults/cc_decade.patch`` draws each Cc at w = 192 um instead of 19.2 um, a slipped
-decimal point. The model bench at tt on a copy of the sources with the patch applied and the
+``tests/faults/cc_decade.patch`` draws each fixed Cc at w = 171.7 um instead of 17.17 um, a
+slipped decimal point. The model bench at tt on a copy of the sources with the patch applied and the
 netlists rebuilt (``make netlist``) read as follows, in the faults check of ``signoff run
 signoff/lory_split.toml``. Both edges still move at the end of their
 plateaus, so both settling figures read the whole plateau (300 ns).

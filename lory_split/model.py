@@ -6,6 +6,7 @@ import math
 import re
 import sys
 from dataclasses import asdict, dataclass, field, fields
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,13 @@ END_TIME = 700e-9
 FINAL_WINDOW = 50e-9
 TIME_STEP = 20e-12
 
+# Gain codes of lory_split_pga: the pins g1 g0 of each code, and its tap counted in units from the
+# source pin along a string of equal units that ends at the far output
+GAINS = (1, 2, 4, 8)
+GAIN_PINS = {1: (False, False), 2: (False, True), 4: (True, False), 8: (True, True)}
+STRING_UNITS = 90
+TAP_UNITS = {1: 45, 2: 30, 4: 18, 8: 10}
+
 # Frequency grid of the small-signal analyses, as the loop benches sweep
 FREQUENCIES = np.logspace(3, math.log10(2e9), round(40 * math.log10(2e9 / 1e3)) + 1)
 NOISE_FREQUENCY = 1e6
@@ -39,6 +47,37 @@ class ModelError(Exception):
     pass
 
 
+def gain_code(text):
+    """The gain code from a deck parameter's text (8, 8.0 or 8e0 for gain 8)."""
+    try:
+        value = float(str(text).strip())
+    except ValueError:
+        raise ModelError(f"the gain code '{text}' is not a number") from None
+    if value not in GAINS:
+        raise ModelError(f"the gain code {text} is none of " + ", ".join(map(str, GAINS)))
+    return int(value)
+
+
+def feedback_factor(gain):
+    """Rin / (Rin + Rf) of a code's tap, as an exact ratio."""
+    return Fraction(TAP_UNITS[gain_code(gain)], STRING_UNITS)
+
+
+def closed_loop_gain(gain):
+    """Rf / Rin of a code's tap, as an exact ratio."""
+    units = TAP_UNITS[gain_code(gain)]
+    return Fraction(STRING_UNITS - units, units)
+
+
+def tap_network(gain, string_resistance):
+    """(Rin, Rf) of a code's tap on a string of the given resistance."""
+    units = TAP_UNITS[gain_code(gain)]
+    if not string_resistance > 0 or not math.isfinite(string_resistance):
+        raise ModelError(f"the string resistance must be positive, not {string_resistance}")
+    return (string_resistance * units / STRING_UNITS,
+            string_resistance * (STRING_UNITS - units) / STRING_UNITS)
+
+
 def note(text, label="model"):
     # signoff reads every "name = number" line of stdout as a figure, so progress goes to stderr without "="
     print(f"{label}: " + re.sub(r"\s*=\s*", " is ", text), file=sys.stderr, flush=True)
@@ -46,13 +85,16 @@ def note(text, label="model"):
 
 # Parameters
 
-MAY_BE_ZERO = ("source_resistance", "network_capacitance", "miller_resistance", "gate_drain_capacitance")
+MAY_BE_ZERO = ("source_resistance", "network_capacitance", "miller_resistance", "gate_drain_capacitance",
+               "lead_capacitance", "tree_resistance")
 
 
 @dataclass(frozen=True)
 class HalfCircuit:
     """Differential half circuit. Node x is the amplifier input, a the out1 node that drives this side's
-    output (out1n for outp) and o the output. Currents are into the node, in SI units."""
+    output (out1n for outp) and o the output. Currents are into the node, in SI units. An on-chip
+    network adds a lead capacitor from x to the other side's output, and a tap tree of
+    tree_resistance between the string's tap t and x; without a tree, t is x."""
 
     source_resistance: float
     input_resistance: float
@@ -71,6 +113,8 @@ class HalfCircuit:
     miller_resistance: float
     gate_drain_capacitance: float
     stage1_transfer: tuple = ()
+    lead_capacitance: float = 0.0
+    tree_resistance: float = 0.0
 
     def check(self):
         for item in fields(self):
@@ -227,6 +271,7 @@ class Model:
     reference: float = 0.6
     corner: str = ""
     netlist: str = ""
+    gain: int = None
 
     @classmethod
     def from_dict(cls, data):
@@ -244,6 +289,7 @@ class Model:
                 reference=float(data.get("reference", 0.6)),
                 corner=str(data.get("corner", "")),
                 netlist=str(data.get("netlist", "")),
+                gain=gain_code(data["gain"]) if data.get("gain") is not None else None,
             )
         except (KeyError, TypeError) as error:
             raise ModelError(f"the model parameters are incomplete: {error}") from None
@@ -259,6 +305,8 @@ class Model:
             "noise_groups": self.noise_groups,
         }
         data["half"]["stage1_transfer"] = [list(point) for point in self.half.stage1_transfer]
+        if self.gain is not None:
+            data["gain"] = self.gain
         if self.sensing is not None:
             data["sensing"] = {"swings": list(self.sensing.swings), "common_modes": list(self.sensing.common_modes),
                                "currents": [list(row) for row in self.sensing.currents]}
@@ -335,15 +383,25 @@ def differential_network(half, frequency, injection=None):
     """Half circuit at one frequency. Node x is the network's summing node and y the amplifier input, joined
     by a voltage source as loop_dm breaks the loop. injection is 'voltage' or 'current' for Tian's runs."""
     s = 2j * math.pi * frequency
-    nodes = ["x", "y", "a", "o"] + (["z"] if half.miller_resistance > 0 else [])
+    tree = half.tree_resistance > 0
+    nodes = ["x", "y", "a", "o"] + (["z"] if half.miller_resistance > 0 else []) + (["t"] if tree else [])
     net = Nodal(nodes)
 
-    # Gain-2 network; Rf from x returns to the other side's output, which is -v(o)
-    net.admittance("x", None, 1 / (half.input_resistance + half.source_resistance) + s * half.network_capacitance)
-    net.admittance("x", None, 1 / half.feedback_resistance)
-    net.transconductance("x", "o", -1 / half.feedback_resistance)
-    net.admittance("o", None, 1 / half.feedback_resistance)
-    net.transconductance("o", "x", -1 / half.feedback_resistance)
+    # Network; Rf from the tap returns to the other side's output, which is -v(o)
+    if tree:
+        net.admittance("t", None, 1 / (half.input_resistance + half.source_resistance))
+        cross_admittance(net, "t", "o", 1 / half.feedback_resistance)
+        net.admittance("t", "x", 1 / half.tree_resistance)
+        net.admittance("x", None, s * half.network_capacitance)
+    else:
+        net.admittance("x", None, 1 / (half.input_resistance + half.source_resistance)
+                       + s * half.network_capacitance)
+        net.admittance("x", None, 1 / half.feedback_resistance)
+        net.transconductance("x", "o", -1 / half.feedback_resistance)
+        net.admittance("o", None, 1 / half.feedback_resistance)
+        net.transconductance("o", "x", -1 / half.feedback_resistance)
+    if half.lead_capacitance > 0:
+        cross_admittance(net, "x", "o", s * half.lead_capacitance)
 
     # Stage 1 into out1
     net.admittance("y", None, s * half.input_capacitance)
@@ -364,6 +422,14 @@ def differential_network(half, frequency, injection=None):
         net.current("x", 1.0)
     voltages, currents = net.solve()
     return voltages, currents[source]
+
+
+def cross_admittance(net, node, output, value):
+    """An admittance from node to the other side's output, which is -v(output) in the half circuit."""
+    net.admittance(node, None, value)
+    net.transconductance(node, output, -value)
+    net.admittance(output, None, value)
+    net.transconductance(output, node, -value)
 
 
 def tian_loop(solve, frequencies):
@@ -496,6 +562,23 @@ class StateSpace:
         stiffness[vo, va] = -half.gm2
         stiffness[vo, vo] = -half.output_conductance - 1 / rf
         stiffness[vo, vx] = -1 / rf
+
+        # The tap node holds no charge, so it is solved out: vt = (vs / Rs' - vo / Rf + vx / Rt) / G
+        if half.tree_resistance > 0:
+            tree = 1 / half.tree_resistance
+            total = 1 / series + 1 / rf + tree
+            stiffness[vx, vx] = -tree + tree * tree / total
+            stiffness[vx, vo] = -tree / rf / total
+            source[vx] = tree / series / total
+            stiffness[vo, vo] = -half.output_conductance - 1 / rf + 1 / rf / rf / total
+            stiffness[vo, vx] = -tree / rf / total
+            source[vo] = -1 / series / rf / total
+
+        # Lead capacitor from x to the other side's output
+        if half.lead_capacitance > 0:
+            for row in (vx, vo):
+                mass[row, vx] += half.lead_capacitance
+                mass[row, vo] += half.lead_capacitance
 
         # Miller branch: Rz from a to z, Cc from z to o, with vc = v(z) - v(o)
         if "vc" in at:
@@ -650,10 +733,11 @@ def worst(*values):
     return max(values)
 
 
-def settling(half, source_step=SOURCE_STEP, time_step=TIME_STEP):
-    """0.1 % settling of both edges, measured as benches/step.sp measures it."""
+def settling(half, source_step=SOURCE_STEP, time_step=TIME_STEP, gain=IDEAL_GAIN):
+    """0.1 % settling of both edges, measured as benches/step.sp measures it. gain is the ideal closed-loop
+    gain that sets the band."""
     times, outputs = simulate(half, source_step, time_step)
-    band = SETTLE_FRACTION * IDEAL_GAIN * source_step
+    band = SETTLE_FRACTION * gain * source_step
     final_rise = window_mean(times, outputs, FALL_TIME - FINAL_WINDOW, FALL_TIME)
     final_fall = window_mean(times, outputs, END_TIME - FINAL_WINDOW, END_TIME)
     rise = last_exit(times, np.abs(outputs - final_rise), band, RISE_TIME, FALL_TIME) - RISE_TIME
@@ -669,26 +753,27 @@ def settling(half, source_step=SOURCE_STEP, time_step=TIME_STEP):
 
 # Offset and trim
 
-def output_offset(half, current):
-    """(v(outp) - v(outn)) / 3 at zero input for a DC current into a, as the trim search reads the offset."""
+def output_offset(half, current, noise_gain=NOISE_GAIN):
+    """(v(outp) - v(outn)) / noise_gain at zero input for a DC current into a, as the trim search reads the
+    offset (noise gain 3 in the gain-2 loop)."""
     space = StateSpace(half)
     injection = np.zeros(len(space.names))
     injection[space.at["va"]] = current
     state = np.linalg.solve(space.stiffness, -injection)
-    return 2 * state[space.at["vo"]] / NOISE_GAIN
+    return 2 * state[space.at["vo"]] / noise_gain
 
 
 class TrimModel:
     """Offset against code for trim.search: the drawn offset plus the model's response to each code's DAC
     current, taken against code 16."""
 
-    def __init__(self, half, trim_currents):
+    def __init__(self, half, trim_currents, noise_gain=NOISE_GAIN):
         if len(trim_currents) != len(CODES):
             raise ModelError(f"the trim table needs {len(CODES)} codes, not {len(trim_currents)}")
         if not all(math.isfinite(value) for value in trim_currents):
             raise ModelError("the trim table holds a value that is not finite")
         zero = trim_currents[ZERO_CODE]
-        unit = output_offset(half, 1.0)
+        unit = output_offset(half, 1.0, noise_gain)
         self.shifts = [unit * (value - zero) for value in trim_currents]
 
     def measure(self, offset):
@@ -714,13 +799,22 @@ def common_mode_network(model, frequency, loop=None, injection=None, out1_drive=
     """Both sides joined. loop is 1 or 2 for the break at vcmfb1 or vcmfb2; out1_drive forces out1."""
     half, common = model.half, model.common
     s = 2j * math.pi * frequency
+    tree = half.tree_resistance > 0
     nodes = ["x", "a", "o", "c1x", "c1y", "c2x", "c2y", "c2m"] + (["z"] if half.miller_resistance > 0 else [])
-    net = Nodal(nodes)
+    net = Nodal(nodes + (["t"] if tree else []))
 
-    # Network, both sides: Rin to the source and Rf to the outputs
-    net.admittance("x", None, 2 / (half.input_resistance + half.source_resistance)
-                   + 2 * s * (half.network_capacitance + half.input_capacitance))
-    net.admittance("x", "o", 2 / half.feedback_resistance)
+    # Network, both sides: Rin to the source and Rf to the outputs, from the tap
+    if tree:
+        net.admittance("t", None, 2 / (half.input_resistance + half.source_resistance))
+        net.admittance("t", "o", 2 / half.feedback_resistance)
+        net.admittance("t", "x", 2 / half.tree_resistance)
+        net.admittance("x", None, 2 * s * (half.network_capacitance + half.input_capacitance))
+    else:
+        net.admittance("x", None, 2 / (half.input_resistance + half.source_resistance)
+                       + 2 * s * (half.network_capacitance + half.input_capacitance))
+        net.admittance("x", "o", 2 / half.feedback_resistance)
+    if half.lead_capacitance > 0:
+        net.admittance("x", "o", 2 * s * half.lead_capacitance)
 
     # out1: core, stage-2 gates and Miller networks
     net.admittance("a", None, common.out1_conductance + s * common.out1_capacitance)
@@ -830,16 +924,21 @@ def input_noise(model, frequency=NOISE_FREQUENCY):
 # Figures
 
 def figures(model, transistor_settle_ns=None):
-    """The model's figures, in the order printed, with the agreement when the transistor step is given."""
+    """The model's figures, in the order printed, with the agreement when the transistor step is given.
+    A model of the programmable-gain version steps the source by 800 mV over its code's gain."""
     note("solving the differential loop")
     loop = differential_loop(model.half)
     note("simulating the step")
-    settle = settling(model.half)
+    if model.gain is None:
+        settle = settling(model.half)
+        trim_model = TrimModel(model.half, model.trim_currents)
+    else:
+        settle = settling(model.half, SOURCE_STEP * IDEAL_GAIN / model.gain, gain=model.gain)
+        trim_model = TrimModel(model.half, model.trim_currents, float(1 / feedback_factor(model.gain)))
     note("solving the common-mode loops")
     fc1, pm1, _ = common_mode_loop(model, 1)
     fc2, pm2, _ = common_mode_loop(model, 2)
     noise, groups = input_noise(model)
-    trim_model = TrimModel(model.half, model.trim_currents)
     low, high = trim_model.range
     sag = common_mode_at_swing(model, [2 * 0.2])[0] if model.sensing is not None else None
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from lory_split import trim
-from lory_split.model import CommonMode, HalfCircuit, Model, ModelError, Sensing, figures, note, sensing_response
+from lory_split.model import (GAIN_PINS, TAP_UNITS, STRING_UNITS, CommonMode, HalfCircuit, Model, ModelError, Sensing,
+                               figures, gain_code, note, sensing_response, tap_network)
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETER_FILE = "model_parameters.json"
@@ -20,6 +21,21 @@ CORE = Path("spice/core.spice")
 NETWORK = Path("benches/inc/gain2_network.spice")
 STEP = Path("benches/step.sp")
 STEP_CORE_LINE = ".include spice/core.spice"
+
+# The programmable-gain version: its top level, step bench and gain pins, and the load that its benches
+# put on each output
+VERSION = "pga"
+VERSION_TOP = Path("spice/lory_split_pga.spice")
+VERSION_STEP = Path("benches/pga/step.sp")
+GAIN_PINS_FILE = Path("benches/inc/gain_pins.spice")
+GAIN_PINS_LINE = ".include benches/inc/gain_pins.spice"
+GAIN_PARAMETER = re.compile(r"^\.param gain=\S+$", re.MULTILINE)
+LOAD_CAPACITOR = "cap_cmim w=25.77u l=25.77u"
+
+# Measured Rin / (Rin + Rf) of a code's tap against its ideal ratio, and the string's plausible range
+TAP_TOLERANCE = 0.01
+STRING_RANGE = (20e3, 100e3)
+
 CORE_DEFINITION = re.compile(r"^\s*\.subckt\s+core\s", re.IGNORECASE | re.MULTILINE)
 STAGE1_DEFINITION = re.compile(r"^\s*\.subckt\s+stage1\s", re.IGNORECASE | re.MULTILINE)
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -56,7 +72,8 @@ NOISE_BAND = (0.99e6, 1.01e6)
 # Noise groups: instances of the amplifier and network by their path, and the deck's own source resistors
 NOISE_GROUPS = ("core", "stage2", "cmfb2", "bias", "network", "source")
 INSTANCE_NOISE = {("xdut", "xcore"): "core", ("xdut", "xstage2"): "stage2", ("xdut", "xcmfb2"): "cmfb2",
-                  ("xdut", "xbias"): "bias", ("xnet",): "network"}
+                  ("xdut", "xbias"): "bias", ("xnet",): "network", ("xdut", "xnet"): "network",
+                  ("xcloadp",): "network", ("xcloadn",): "network"}
 DECK_NOISE = {"rsigp": "source", "rsign": "source"}
 
 
@@ -389,7 +406,10 @@ def odd_part(voltages, currents):
 
 class Decks:
     """Deck texts. includes are the lines that bring in the models and cells; op holds the operating point
-    of the whole amplifier that the block decks hold their nodes at."""
+    of the whole amplifier that the block decks hold their nodes at. miller gives the stage-2 pins cc12
+    and cc1."""
+
+    miller = ("vdd", "0")
 
     def __init__(self, includes, folder, top, network):
         self.includes = includes
@@ -510,19 +530,20 @@ class Decks:
         """Stage 2 with out1, the outputs and vcmfb2 held; a is out1n, o is outp."""
         out1p, out1n, outp, outn, vcmfb2 = (op[name] for name in ("op_out1p", "op_out1n", "op_outp", "op_outn",
                                                                   "op_vcmfb2"))
+        switches = " ".join(self.miller)
         lines = self.head("stage-2 admittances")
         lines += [
             "* differential out1",
-            "xa vdd 0 out1pa out1na outpa outna vcmfb2a vdd 0 stage2",
+            f"xa vdd 0 out1pa out1na outpa outna vcmfb2a {switches} stage2",
             f"vo1pa out1pa 0 dc {out1p:.10g} ac -0.5", f"vo1na out1na 0 dc {out1n:.10g} ac 0.5",
             f"vopa outpa 0 {outp:.10g}", f"vona outna 0 {outn:.10g}", f"vc2a vcmfb2a 0 {vcmfb2:.10g}", "",
             "* differential output",
-            "xb vdd 0 out1pb out1nb outpb outnb vcmfb2b vdd 0 stage2",
+            f"xb vdd 0 out1pb out1nb outpb outnb vcmfb2b {switches} stage2",
             f"vo1pb out1pb 0 {out1p:.10g}", f"vo1nb out1nb 0 {out1n:.10g}",
             f"vopb outpb 0 dc {outp:.10g} ac 0.5", f"vonb outnb 0 dc {outn:.10g} ac -0.5",
             f"vc2b vcmfb2b 0 {vcmfb2:.10g}", "",
             "* load gates",
-            "xc vdd 0 out1pc out1nc outpc outnc vcmfb2c vdd 0 stage2",
+            f"xc vdd 0 out1pc out1nc outpc outnc vcmfb2c {switches} stage2",
             f"vo1pc out1pc 0 {out1p:.10g}", f"vo1nc out1nc 0 {out1n:.10g}",
             f"vopc outpc 0 {outp:.10g}", f"vonc outnc 0 {outn:.10g}", f"vc2c vcmfb2c 0 dc {vcmfb2:.10g} ac 1", "",
         ]
@@ -661,12 +682,165 @@ class Decks:
         return "\n".join(lines[:at] + self.includes + lines[at + 1:]) + "\n"
 
 
+class VersionDecks(Decks):
+    """Deck texts of the programmable-gain version at one gain code. The pga leaf comes with the cells,
+    and its decoded controls set the stage-2 Miller parts."""
+
+    def __init__(self, includes, folder, top, gain, gain_pins):
+        super().__init__(includes, folder, top, None)
+        self.gain = gain_code(gain)
+        self.gain_pins = gain_pins
+        high1, high0 = GAIN_PINS[self.gain]
+        self.pins = ["vg1 g1 0 " + ("{vdd}" if high1 else "0"), "vg0 g0 0 " + ("{vdd}" if high0 else "0")]
+        self.miller = ("0" if high1 else "vdd", "0" if high1 or high0 else "vdd")
+
+    def operating_point(self):
+        lines = self.head(f"operating point of the version at gain {self.gain}", (self.top,))
+        lines += [
+            "ibias vdd ibias 10u",
+            f"vref vref 0 {REFERENCE}",
+            f"vsource source 0 {SOURCE_COMMON_MODE}",
+            f"rsourcep source sigp {SOURCE_RESISTANCE:g}",
+            f"rsourcen source sign {SOURCE_RESISTANCE:g}",
+            "vtrim trimhigh 0 {vdd}",
+            *self.pins,
+            "xdut vdd 0 sigp sign outp outn vref ibias trimhigh 0 0 0 0 g1 g0 lory_split_pga",
+            "",
+            ".control",
+            "set num_threads=1",
+            "op",
+        ]
+        probes = {"op_outp": "v(outp)", "op_outn": "v(outn)", "op_inp": "v(xdut.sump)", "op_inn": "v(xdut.sumn)",
+                  "op_out1p": "v(xdut.out1p)", "op_out1n": "v(xdut.out1n)", "op_vrep": "v(xdut.vrep)",
+                  "op_vcmfb1": "v(xdut.vcmfb1)", "op_vcmfb2": "v(xdut.vcmfb2)"}
+        lines += [f"let {name} = {probe}" for name, probe in probes.items()]
+        lines += ["print " + " ".join(probes), ".endc", ".end", ""]
+        return "\n".join(lines), tuple(probes)
+
+    def network_ac(self, op):
+        """The pga leaf with its pins held: the summing node, the source pin or the far output driven."""
+        vin, outp, outn = op["op_inp"], op["op_outp"], op["op_outn"]
+        lines = self.head(f"gain network at gain {self.gain}") + [*self.pins, ""]
+        for copy, driven in (("a", "sump"), ("b", "sigp"), ("c", "outn")):
+            held = {"sigp": SOURCE_COMMON_MODE, "sign": SOURCE_COMMON_MODE, "sump": vin, "sumn": vin,
+                    "outp": outp, "outn": outn}
+            lines.append(f"xnet{copy} vdd 0 sigp{copy} sign{copy} outp{copy} outn{copy} sump{copy} sumn{copy} g1 g0 "
+                         f"g1b{copy} gain1{copy} pga")
+            for pin, value in held.items():
+                lines.append(f"v{pin}{copy} {pin}{copy} 0 dc {value:.10g}" + (" ac 1" if pin == driven else ""))
+            if copy == "c":
+                lines += [f"xcloadp outp{copy} 0 {LOAD_CAPACITOR}", f"xcloadn outn{copy} 0 {LOAD_CAPACITOR}"]
+            lines.append("")
+        vectors = {"ysum": "i(vsumpa)", "yrin": "i(vsigpa)", "yrf": "i(voutna)", "ytree": "i(voutnb)",
+                   "ytap": "i(vsumpb)", "ylead": "i(vsumpc)", "yout": "i(voutnc)"}
+        return self.ac_control(lines, vectors, "network_ac"), tuple(vectors)
+
+    def stage2_error(self):
+        lines = self.head(f"stage-2 loop with out1 at vrep, gain {self.gain}")
+        lines += [
+            "ibias vdd ibias 10u",
+            f"vref vref 0 {REFERENCE}",
+            *self.pins,
+            "xbias vdd 0 ibias vbn vbp vbpc vrep vbdac vbpt vbt vbtc bias",
+            "eout1p out1p 0 vrep 0 1",
+            "eout1n out1n 0 vrep 0 1",
+            "xstage2 vdd 0 out1p out1n outp outn vcmfb2 g1b gain1 stage2",
+            "xcmfb2 vdd 0 outp outn vref vbn vcmfb2 cmfb2",
+            f"vsource source 0 {SOURCE_COMMON_MODE}",
+            f"rsourcep source sigp {SOURCE_RESISTANCE:g}",
+            f"rsourcen source sign {SOURCE_RESISTANCE:g}",
+            "xnet vdd 0 sigp sign outp outn sump sumn g1 g0 g1b gain1 pga",
+            f"xcloadp outp 0 {LOAD_CAPACITOR}",
+            f"xcloadn outn 0 {LOAD_CAPACITOR}",
+            "",
+            ".control",
+            "set num_threads=1",
+            "op",
+            f"let stage2_cm_error = (v(outp) + v(outn))/2 - {REFERENCE}",
+            "let stage2_vrep = v(vrep)",
+            "print stage2_cm_error stage2_vrep",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines), ("stage2_cm_error", "stage2_vrep")
+
+    def open_top(self):
+        """The version's top level with the tap tree's outputs (sump, sumn) and the amplifier inputs
+        (inp, inn) brought out apart, so that the noise deck can break the loop between them."""
+        text = self.top.read_text()
+        body = re.search(r"^\.subckt lory_split_pga (.*)\n((?:.*\n)*?)\.ends\b", text, re.MULTILINE)
+        if not body:
+            raise DeckError(f"{self.top} holds no subcircuit lory_split_pga")
+        lines = body[2].splitlines()
+        cores = [number for number, line in enumerate(lines) if line.split()[:1] == ["xcore"]]
+        if len(cores) != 1 or lines[cores[0]].split()[2:5] != ["vss", "sump", "sumn"]:
+            raise DeckError(f"{self.top} does not feed the core from sump and sumn")
+        words = lines[cores[0]].split()
+        words[3:5] = ["inp", "inn"]
+        lines[cores[0]] = " ".join(words)
+        return [f".subckt lory_split_pga_open {body[1].strip()} sump sumn inp inn", *lines, ".ends lory_split_pga_open"]
+
+    def noise(self):
+        """The noise bench's circuit for the version: the loop held by 1 GH between the tap tree and the
+        amplifier inputs, which are driven through 1 F."""
+        lines = self.head(f"noise contributions at 1 MHz, gain {self.gain}") + self.open_top()
+        lines += [
+            "ibias vdd ibias 10u",
+            f"vref vref 0 {REFERENCE}",
+            "vtrim trimhigh 0 {vdd}",
+            *self.pins,
+            f"vsrcp srcp 0 {SOURCE_COMMON_MODE}",
+            f"vsrcn srcn 0 {SOURCE_COMMON_MODE}",
+            f"rsigp srcp sigp {SOURCE_RESISTANCE:g}",
+            f"rsign srcn sign {SOURCE_RESISTANCE:g}",
+            "lbreakp sump inp 1g",
+            "lbreakn sumn inn 1g",
+            "cacp inp acp 1",
+            "cacn inn acn 1",
+            "vacn acn 0 0.8",
+            "vsig acp acn dc 0 ac 1",
+            "xdut vdd 0 sigp sign outp outn vref ibias trimhigh 0 0 0 0 g1 g0 sump sumn inp inn lory_split_pga_open",
+            f"xcloadp outp 0 {LOAD_CAPACITOR}",
+            f"xcloadn outn 0 {LOAD_CAPACITOR}",
+            "",
+            ".control",
+            "set num_threads=1",
+            "op",
+            f"noise v(outp,outn) vsig lin 3 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
+            "setplot noise1",
+            "let onoise_1meg = onoise_spectrum[1]",
+            "let inoise_1meg = inoise_spectrum[1]",
+            "let frequency_1meg = frequency[1]",
+            "print onoise_1meg inoise_1meg frequency_1meg",
+            "setplot noise2",
+            "print all",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(lines)
+
+    def step(self, step_text):
+        """The version's step bench at this code, with the models and cells of this run."""
+        lines = super().step(step_text).splitlines()
+        if lines.count(GAIN_PINS_LINE) != 1:
+            raise DeckError(f"{VERSION_STEP} does not set the gain pins by the line '{GAIN_PINS_LINE}'")
+        if len(GAIN_PARAMETER.findall(self.gain_pins)) != 1:
+            raise DeckError(f"{GAIN_PINS_FILE} does not set the gain by one line '.param gain=...'")
+        pins = GAIN_PARAMETER.sub(f".param gain={self.gain}", self.gain_pins).splitlines()
+        at = lines.index(GAIN_PINS_LINE)
+        return "\n".join(lines[:at] + pins + lines[at + 1:]) + "\n"
+
+
 # Bench
 
 class Bench:
-    """Runs the block decks and the transistor step at one corner and builds the model from them."""
+    """Runs the block decks and the transistor step at one corner and builds the model from them. With a
+    gain code, the device is the programmable-gain version at that code."""
 
-    def __init__(self, folder, header, netlist, root=ROOT, runner=run_ngspice, environ=None):
+    def __init__(self, folder, header, netlist, root=ROOT, runner=run_ngspice, environ=None, gain=None):
+        self.gain = None if gain is None else gain_code(gain)
         self.folder = Path(folder).resolve()
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
@@ -676,8 +850,16 @@ class Bench:
         if "SPICE_USERINIT_DIR" not in self.environment and (self.header.parent / ".spiceinit").is_file():
             self.environment["SPICE_USERINIT_DIR"] = str(self.header.parent)
 
+    @property
+    def step_bench(self):
+        return self.root / (STEP if self.gain is None else VERSION_STEP)
+
     def prepare(self):
-        for path in (self.header, self.netlist, self.root / TOP_LEVEL, self.root / NETWORK, self.root / STEP):
+        if self.gain is None:
+            needed = (self.root / TOP_LEVEL, self.root / NETWORK)
+        else:
+            needed = (self.root / VERSION_TOP, self.root / GAIN_PINS_FILE)
+        for path in (self.header, self.netlist, *needed, self.step_bench):
             if not path.is_file():
                 raise DeckError(f"{path} does not exist")
         cells = self.netlist.read_text(errors="replace")
@@ -691,6 +873,9 @@ class Bench:
             includes.append(f'.include "{core}"')
             self.netlist_kind = "schematic core"
         self.folder.mkdir(parents=True, exist_ok=True)
+        if self.gain is not None:
+            return VersionDecks(includes, self.folder, self.root / VERSION_TOP, self.gain,
+                                (self.root / GAIN_PINS_FILE).read_text())
         return Decks(includes, self.folder, self.root / TOP_LEVEL, self.root / NETWORK)
 
     def simulate(self, name, text):
@@ -705,7 +890,7 @@ class Bench:
         return done
 
     def transistor_step(self, decks):
-        text = decks.step((self.root / STEP).read_text())
+        text = decks.step(self.step_bench.read_text())
         done = self.simulate("step", text)
         return parse_printed("transistor step", ("settle_ns", "settle_rise_ns", "settle_fall_ns"), done)
 
@@ -754,9 +939,13 @@ class Bench:
         note(f"{corner}: noise contributions")
         noise_groups, noise = parse_noise("noise", self.simulate("noise", decks.noise()))
 
+        if self.gain is None:
+            network = bench_network(frequencies, network)
+        else:
+            network = tap_tree_network(frequencies, network, self.gain)
         model = extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, dc["i1"],
                         [trim_values[f"trim_c{code}"] for code in trim.CODES], sensing_points, sensing["sense"],
-                        noise_groups, corner, self.netlist_kind)
+                        noise_groups, corner, self.netlist_kind, self.gain)
         return model, noise
 
     def simulate_checked(self, name, text):
@@ -765,17 +954,60 @@ class Bench:
 
 # Extraction
 
-def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1, trim_currents, sensing_points,
-            sensing, noise_groups, corner="", netlist=""):
-    """The model's parameters from the block results, each checked against a wide plausible range."""
+def bench_network(frequencies, network):
+    """The gain-2 bench network from its deck."""
     low = 0
+    return dict(
+        input_resistance=checked("Rin", resistance(network["yrin"][low].real), 1e3, 1e6),
+        feedback_resistance=checked("Rf", resistance(network["yrf"][low].real), 1e3, 1e6),
+        network_capacitance=checked("network capacitance at the summing node",
+                                    capacitance(frequencies, network["ysum"]), 0, 2e-12),
+        load_capacitance=checked("output load capacitance", capacitance(frequencies, network["yout"]), 1e-13, 2e-11),
+        lead_capacitance=0.0,
+        tree_resistance=0.0,
+    )
 
-    # Network
-    rin = checked("Rin", resistance(network["yrin"][low].real), 1e3, 1e6)
-    rf = checked("Rf", resistance(network["yrf"][low].real), 1e3, 1e6)
-    network_capacitance = checked("network capacitance at the summing node",
-                                  capacitance(frequencies, network["ysum"]), 0, 2e-12)
-    load_capacitance = checked("output load capacitance", capacitance(frequencies, network["yout"]), 1e-13, 2e-11)
+
+def tap_tree_network(frequencies, network, gain):
+    """The version's network at one code from the pga deck. Driving the summing node gives Rin/Rf from the
+    currents into the source pin and the far output; driving the source pin gives Rt/Rf from the currents
+    into the far output and the summing node; the summing node's conductance then scales all three. The
+    model splits the measured string at the code's own tap, once the measured tap agrees with it."""
+    low = 0
+    currents = {name: network[name][low].real for name in ("yrin", "yrf", "ytree", "ytap")}
+    currents["ysum"] = -network["ysum"][low].real
+    for name, value in currents.items():
+        if not value > 0:
+            raise DeckError(f"the network deck reads {name} of {value:.4g} S at {frequencies[low]:g} Hz, not positive")
+    input_share = currents["yrf"] / currents["yrin"]
+    tree_share = currents["ytree"] / currents["ytap"]
+    rf = (input_share + 1) / (currents["ysum"] * (tree_share * (input_share + 1) + input_share))
+    string = checked("string resistance", rf * (1 + input_share), *STRING_RANGE)
+    tap = input_share * rf / string
+    ideal = TAP_UNITS[gain] / STRING_UNITS
+    if not abs(tap - ideal) <= TAP_TOLERANCE * ideal:
+        raise DeckError(f"the tap sits at {tap:.4f} of the string, not at {ideal:.4f} as gain {gain} needs")
+    rin, rf_tap = tap_network(gain, string)
+    lead = checked("lead capacitance", capacitance(frequencies, -network["ylead"]), 1e-15, 1e-12)
+    return dict(
+        input_resistance=rin,
+        feedback_resistance=rf_tap,
+        network_capacitance=checked("network capacitance at the summing node",
+                                    capacitance(frequencies, network["ysum"]) - lead, 0, 2e-12),
+        load_capacitance=checked("output load capacitance", capacitance(frequencies, network["yout"]) - lead,
+                                 1e-13, 2e-11),
+        lead_capacitance=lead,
+        tree_resistance=checked("tap tree resistance", tree_share * rf, 1, 1e5),
+    )
+
+
+def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1, trim_currents, sensing_points,
+            sensing, noise_groups, corner="", netlist="", gain=None):
+    """The model's parameters from the block results, each checked against a wide plausible range. network
+    holds the network's parameters (bench_network, tap_tree_network)."""
+    low = 0
+    rin, rf = network["input_resistance"], network["feedback_resistance"]
+    network_capacitance, load_capacitance = network["network_capacitance"], network["load_capacitance"]
 
     # Stage 1
     if not core["gm1"][low].real < 0:
@@ -837,6 +1069,8 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
         miller_resistance=miller_resistance,
         gate_drain_capacitance=gate_drain,
         stage1_transfer=tuple((float(voltage), float(current)) for voltage, current in zip(voltages, currents)),
+        lead_capacitance=network["lead_capacitance"],
+        tree_resistance=network["tree_resistance"],
     )
 
     # Common-mode loops, both sides together
@@ -892,7 +1126,7 @@ def extract(frequencies, core, stage2, cmfb2, network, op, error, sweep, stage1,
     try:
         return Model(half.check(), common.check(), tuple(float(value) for value in trim_currents),
                      Sensing(tuple(swings.tolist()), tuple(levels.tolist()), tuple(map(tuple, table.tolist()))).check(),
-                     dict(noise_groups), REFERENCE, corner, netlist)
+                     dict(noise_groups), REFERENCE, corner, netlist, gain)
     except ModelError as error:
         raise DeckError(str(error)) from None
 
@@ -916,17 +1150,28 @@ def pole_checked(name, value):
 
 # Command
 
-def main(environ=None, root=ROOT, runner=None):
+def main(environ=None, root=ROOT, runner=None, arguments=()):
     environ = os.environ if environ is None else environ
-    missing = [name for name in REQUIRED_ENVIRONMENT if not environ.get(name)]
+    if list(arguments) not in ([], [VERSION]):
+        note(f"the model bench takes no argument or '{VERSION}', not '{' '.join(arguments)}'", "Error")
+        return 2
+    needed = REQUIRED_ENVIRONMENT + (("SIGNOFF_GAIN",) if arguments else ())
+    missing = [name for name in needed if not environ.get(name)]
     if missing:
         note("the model bench needs " + ", ".join(missing) + " (run it from a signoff command bench)", "Error")
         return 2
+    gain = None
+    if arguments:
+        try:
+            gain = gain_code(environ["SIGNOFF_GAIN"])
+        except ModelError as error:
+            note(f"SIGNOFF_GAIN: {error}", "Error")
+            return 2
     corner = environ["SIGNOFF_CORNER"]
-    note(f"model bench at {corner}")
+    note(f"model bench at {corner}" + (f", version {VERSION} at gain {gain}" if gain else ""))
     try:
         bench = Bench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root,
-                      runner or run_ngspice, environ)
+                      runner or run_ngspice, environ, gain)
         model, transistors = bench.run(corner)
         (bench.folder / PARAMETER_FILE).write_text(json.dumps(model.to_dict(), indent=1) + "\n")
         values = figures(model, transistors["settle_ns"])
@@ -945,4 +1190,4 @@ def main(environ=None, root=ROOT, runner=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from lory_split.model import BITS, CODES, END_CODES, NOISE_GAIN, ZERO_CODE
+from lory_split.model import BITS, CODES, END_CODES, GAIN_PINS, NOISE_GAIN, ZERO_CODE, ModelError, gain_code
 
 REPEAT_TOLERANCE = 10e-6
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,8 +19,16 @@ NGSPICE_MINUTES = 20
 REQUIRED_ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
 CORE_DEFINITION = re.compile(r"^\s*\.subckt\s+core\s", re.IGNORECASE | re.MULTILINE)
 
+# The programmable-gain version is trimmed at gain 2, where its loop is the amplifier's bench loop, and
+# its offset is then read at gain 8 over the signal gain, as seen from the source pins
+VERSION = "pga"
+VERSION_TOP = Path("spice/lory_split_pga.spice")
+SEARCH_GAIN = 2
+CHECK_GAIN = 8
+
 # ngspice prints a vector as "name = -1.234560e-03", so nothing looser is accepted
 PRINTED_VALUE = re.compile(r"^\s*vout_c(\d+)\s*=(.*)$")
+VERSION_VALUE = re.compile(r"^\s*vout_g(\d+)_c(\d+)\s*=(.*)$")
 SPICE_NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d+")
 ERROR_LINE = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -87,6 +95,58 @@ def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK, core=None)
     return "\n".join(lines)
 
 
+def gain_levels(gain):
+    """High (True) or low for g1 and g0."""
+    try:
+        return list(GAIN_PINS[gain_code(gain)])
+    except ModelError as error:
+        raise TrimError(str(error)) from None
+
+
+def version_deck_text(points, header, netlist, top=VERSION_TOP, core=None):
+    """One operating point of lory_split_pga for each (gain, code) in the order given, printed as
+    vout_gGAIN_cCODE."""
+    lines = ["* Lory-split programmable-gain version trim search", f'.include "{header}"', f'.include "{netlist}"']
+    if core is not None:
+        lines.append(f'.include "{core}"')
+    lines += [
+        f'.include "{top}"',
+        "",
+        "vdd vdd 0 {vdd}",
+        "ibias vdd ibias 10u",
+        "vref vref 0 0.6",
+        "vsource source 0 0.9",
+        "rsourcep source sigp 50",
+        "rsourcen source sign 50",
+    ]
+    for bit, high in zip(reversed(range(BITS)), trim_levels(ZERO_CODE)):
+        lines.append(f"vtrim{bit} trim{bit}_drive 0 " + ("{vdd}" if high else "0"))
+        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
+    for pin, high in zip(("g1", "g0"), gain_levels(points[0][0])):
+        lines.append(f"v{pin} {pin} 0 " + ("{vdd}" if high else "0"))
+    lines += [
+        "",
+        "xdut vdd 0 sigp sign outp outn vref ibias trim4 trim3 trim2 trim1 trim0 g1 g0 lory_split_pga",
+        "",
+        ".control",
+        "set num_threads=1",
+        "let trim_high = @vdd[dc]",
+        "",
+        "* Go straight to source stepping. Both kinds of gmin stepping fail on the version at every",
+        "* operating point, and trying them first makes the run two to three times longer.",
+        "option gminsteps=0",
+    ]
+    for gain, code in points:
+        for pin, high in zip(("g1", "g0"), gain_levels(gain)):
+            lines.append(f"alter v{pin} dc = " + ("trim_high" if high else "0"))
+        for bit, high in zip(reversed(range(BITS)), trim_levels(code)):
+            lines.append(f"alter vtrim{bit} dc = " + ("trim_high" if high else "0"))
+        name = f"vout_g{gain}_c{code}"
+        lines += ["op", f"let {name} = v(outp) - v(outn)", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 # Parsing
 
 def parse_outputs(codes, stdout, stderr="", returncode=0):
@@ -113,6 +173,35 @@ def parse_outputs(codes, stdout, stderr="", returncode=0):
     if missing:
         raise TrimError("no value was printed for code " + ", ".join(map(str, missing)))
     values = {code: found[code] for code in codes}
+    if not all(map(math.isfinite, values.values())):
+        raise TrimError("a printed value is not finite")
+    return values
+
+
+def parse_version_outputs(points, stdout, stderr="", returncode=0):
+    """The differential output at each (gain, code), in volts, read as parse_outputs reads the amplifier's."""
+    if returncode != 0:
+        raise TrimError(f"ngspice exited with code {returncode}")
+    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise TrimError(f"ngspice reported: {errors[0]}")
+
+    found = {}
+    for line in stdout.splitlines():
+        match = VERSION_VALUE.match(line)
+        if not match:
+            continue
+        point, text = (int(match[1]), int(match[2])), match[3].strip()
+        if not SPICE_NUMBER.fullmatch(text):
+            raise TrimError(f"no number in the line '{line.strip()}'")
+        if point in found:
+            raise TrimError(f"gain {point[0]} code {point[1]} was printed twice")
+        found[point] = float(text)
+
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise TrimError("no value was printed for " + ", ".join(f"gain {gain} code {code}" for gain, code in missing))
+    values = {point: found[point] for point in points}
     if not all(map(math.isfinite, values.values())):
         raise TrimError("a printed value is not finite")
     return values
@@ -158,8 +247,11 @@ class NgspiceBench:
         if "SPICE_USERINIT_DIR" not in self.environment and (self.header.parent / ".spiceinit").is_file():
             self.environment["SPICE_USERINIT_DIR"] = str(self.header.parent)
 
-    def __call__(self, name, codes):
-        for path in (self.header, self.netlist, self.top, self.network):
+    def needed(self):
+        return (self.header, self.netlist, self.top, self.network)
+
+    def core_include(self):
+        for path in self.needed():
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
 
@@ -167,6 +259,10 @@ class NgspiceBench:
         core = None if CORE_DEFINITION.search(self.netlist.read_text(errors="replace")) else self.core
         if core is not None and not core.is_file():
             raise TrimError(f"{core} does not exist")
+        return core
+
+    def __call__(self, name, codes):
+        core = self.core_include()
 
         # Write the deck and keep its output
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -179,6 +275,38 @@ class NgspiceBench:
             note(f"{name} needed ngspice's transient fallback for an operating point")
         outputs = parse_outputs(codes, done.stdout, done.stderr, done.returncode)
         return {code: output / NOISE_GAIN for code, output in outputs.items()}
+
+
+class VersionBench(NgspiceBench):
+    """The trim search's measurements on lory_split_pga: the offset at gain 2 over the noise gain of 3, as
+    the amplifier's search reads it, and at gain 8 over the signal gain."""
+
+    def __init__(self, folder, header, netlist, root=ROOT, runner=run_ngspice, environ=None):
+        super().__init__(folder, header, netlist, root, runner, environ)
+        self.top = self.root / VERSION_TOP
+
+    def needed(self):
+        return (self.header, self.netlist, self.top)
+
+    def outputs(self, name, points):
+        core = self.core_include()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(version_deck_text(points, self.header, self.netlist, self.top, core))
+        done = self.runner(deck, self.root, self.environment)
+        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        if "Transient op" in done.stdout + done.stderr:
+            note(f"{name} needed ngspice's transient fallback for an operating point")
+        return parse_version_outputs(points, done.stdout, done.stderr, done.returncode)
+
+    def __call__(self, name, codes):
+        outputs = self.outputs(name, [(SEARCH_GAIN, code) for code in codes])
+        return {code: outputs[SEARCH_GAIN, code] / NOISE_GAIN for code in codes}
+
+    def check(self, code):
+        """(code-16 offset at gain 2, input offset at gain 8 at the given code) from one more run."""
+        outputs = self.outputs("trim_gain8", [(SEARCH_GAIN, ZERO_CODE), (CHECK_GAIN, code)])
+        return outputs[SEARCH_GAIN, ZERO_CODE] / NOISE_GAIN, outputs[CHECK_GAIN, code] / CHECK_GAIN
 
 
 # Search
@@ -250,6 +378,27 @@ def search(measure):
     return TrimResult(best, predicted, lsb, offset, (low_end, high_end), drift, tried[best], tried)
 
 
+@dataclass
+class VersionResult:
+    drift: float
+    check_offset: float
+
+    @property
+    def check_residual_mv(self):
+        return abs(self.check_offset) * 1e3
+
+
+def check_version(bench, result):
+    """Reads the chosen code at gain 8, after code 16 at gain 2 shows that the run holds the search's sample."""
+    repeat, offset = bench.check(result.code)
+    drift = repeat - result.offset_zero_code
+    if abs(drift) > REPEAT_TOLERANCE:
+        raise TrimError(f"code 16 at gain {SEARCH_GAIN} moved by {drift * 1e6:+.2f} uV in the gain-{CHECK_GAIN} run, "
+                        f"more than {REPEAT_TOLERANCE * 1e6:g} uV, so it did not simulate the same sample")
+    note(f"code {result.code} at gain {CHECK_GAIN}: {offset * 1e3:+.4f} mV at the source pins")
+    return VersionResult(drift, offset)
+
+
 def figures(result):
     return [
         ("code", result.code),
@@ -263,8 +412,11 @@ def figures(result):
 
 # Command
 
-def main(environ=None, runner=run_ngspice, root=ROOT):
+def main(environ=None, runner=run_ngspice, root=ROOT, arguments=()):
     environ = os.environ if environ is None else environ
+    if list(arguments) not in ([], [VERSION]):
+        note(f"trim search takes no argument or '{VERSION}', not '{' '.join(arguments)}'", "Error")
+        return 2
 
     # Check the signoff environment, where SIGNOFF_SEED is set but empty at a corner without mismatch
     missing = [name for name in REQUIRED_ENVIRONMENT if not environ.get(name)]
@@ -276,18 +428,26 @@ def main(environ=None, runner=run_ngspice, root=ROOT):
     where = environ["SIGNOFF_CORNER"]
     if environ["SIGNOFF_SEED"]:
         where += f" sample {environ['SIGNOFF_SEED']}"
+    kind = VersionBench if arguments else NgspiceBench
+    if arguments:
+        where += f", version {VERSION} at gain {SEARCH_GAIN}"
     note(f"searching at {where}")
-    bench = NgspiceBench(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root, runner, environ)
+    bench = kind(environ["SIGNOFF_DIR"], environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], root, runner, environ)
     try:
         result = search(bench)
+        values = figures(result)
+        if arguments:
+            checked = check_version(bench, result)
+            values += [(f"gain{CHECK_GAIN}_offset_mv", checked.check_offset * 1e3),
+                       (f"gain{CHECK_GAIN}_residual_mv", checked.check_residual_mv)]
     except (TrimError, OSError) as error:
         note(f"trim search at {where}: {error}", "Error")
         return 1
 
-    for name, value in figures(result):
+    for name, value in values:
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 from dataclasses import replace
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -840,9 +841,9 @@ def printed(values):
     return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
 
 
-def fake_ngspice(broken=None):
-    """Plays each model deck: writes the vectors that its wrdata lines ask for from TRUTH and prints what its
-    print lines ask for. broken(name, completed) may spoil one deck's result."""
+def fake_ngspice(broken=None, vectors=vector):
+    """Plays each model deck: writes the vectors that its wrdata lines ask for from TRUTH (through vectors)
+    and prints what its print lines ask for. broken(name, completed) may spoil one deck's result."""
     calls = []
 
     def runner(deck, root, environment):
@@ -866,8 +867,8 @@ def fake_ngspice(broken=None):
                 rows = [f"{swing:.8e} {5e-4 * (level - 0.597) + 2.5e-4 * swing ** 2:.8e}"
                         for level in levels for swing in swings]
             else:
-                rows = [" ".join(f"{f:.10e} {vector(item, f).real:.10e} {vector(item, f).imag:.10e}" for item in names)
-                        for f in frequencies]
+                rows = [" ".join(f"{f:.10e} {vectors(item, f).real:.10e} {vectors(item, f).imag:.10e}"
+                                 for item in names) for f in frequencies]
             Path(path).write_text("\n".join(rows) + "\n")
         if name == "op":
             stdout = printed(OP_VALUES)
@@ -1086,3 +1087,455 @@ def test_model_equations_import_no_bench_module():
     assert "lory_split" not in imported
     assert "subprocess" not in imported
     assert not hasattr(model, "main")
+
+
+# Programmable-gain version: network of each gain code
+
+@pytest.mark.parametrize("gain, rin", [(1, 22.5e3), (2, 15e3), (4, 9e3), (8, 5e3)])
+def test_each_code_has_its_tap_beta_and_gain_exactly(gain, rin):
+    assert model.feedback_factor(gain) == Fraction(1, gain + 1)
+    assert model.closed_loop_gain(gain) == gain
+    taps = model.tap_network(gain, 45e3)
+    print(f"gain {gain}: Rin {taps[0]:.1f} ohm, Rf {taps[1]:.1f} ohm")
+    assert taps == (rin, 45e3 - rin)
+    assert taps[1] / taps[0] == gain
+
+
+def test_codes_have_their_own_pins_and_taps():
+    # The version's gain pins: g1 high at gains 4 and 8, g0 high at gains 2 and 8
+    assert model.GAIN_PINS == {gain: (gain > 3, gain in (2, 8)) for gain in (1, 2, 4, 8)}
+    assert len({model.tap_network(gain, 45e3) for gain in model.GAINS}) == 4
+    assert model.tap_network(8, 45e3) != model.tap_network(4, 45e3)
+
+
+@pytest.mark.parametrize("text, gain", [("8", 8), ("8.0", 8), (" 4 ", 4), ("1e0", 1), (2, 2)])
+def test_gain_code_is_read(text, gain):
+    assert model.gain_code(text) == gain
+
+
+@pytest.mark.parametrize("text", ["3", "16", "eight", "", "nan", "8.5", "-8"])
+def test_garbled_gain_code_fails(text):
+    with pytest.raises(model.ModelError, match="gain code"):
+        model.gain_code(text)
+
+
+def test_tap_network_refuses_a_string_without_resistance():
+    for value in (0.0, -45e3, math.nan, math.inf):
+        with pytest.raises(model.ModelError):
+            model.tap_network(8, value)
+
+
+def code_set(gain, tree=0.0, lead=0.0, source=0.0, **changes):
+    """ideal_set with the tap network of one code on a 45 kohm string."""
+    rin, rf = model.tap_network(gain, 45e3)
+    return ideal_set(changes.pop("bridge", 1e-12), input_resistance=rin, feedback_resistance=rf, tree_resistance=tree,
+                     lead_capacitance=lead, source_resistance=source, **changes)
+
+
+@pytest.mark.parametrize("gain", model.GAINS)
+@pytest.mark.parametrize("tree", [0.0, 1.2e3])
+def test_closed_loop_gain_of_each_code_is_rf_over_rin(gain, tree):
+    # No DC current flows in the tap tree, so its resistance leaves the gain alone
+    half = code_set(gain, tree=tree, source=50.0)
+    space = model.StateSpace(half)
+    state = space.steady(1e-3)
+    closed = state[space.at["vo"]] / 1e-3
+    expected = half.feedback_resistance / (half.input_resistance + 50.0)
+    print(f"gain {gain}, tree {tree:g} ohm: {closed:.6f} against {expected:.6f}")
+    assert closed == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain", model.GAINS)
+def test_offset_is_read_through_the_noise_gain_of_its_code(gain):
+    half = code_set(gain, tree=1e3)
+    noise_gain = float(1 / model.feedback_factor(gain))
+    assert model.output_offset(half, 1e-6, noise_gain) == pytest.approx(-2e-6 / half.gm1, rel=1e-4)
+    if gain != 2:
+        assert model.output_offset(half, 1e-6) != pytest.approx(-2e-6 / half.gm1, rel=0.05)
+
+
+def test_trim_model_takes_the_noise_gain_of_its_code():
+    half = code_set(8, tree=1e3)
+    currents = [(code - 16) * 1e-8 for code in trim.CODES]
+    nine, three = model.TrimModel(half, currents, 9.0), model.TrimModel(half, currents)
+    assert nine.lsb == pytest.approx(-2e-8 / half.gm1, rel=1e-4)
+    assert three.lsb == pytest.approx(3 * nine.lsb, rel=1e-9)
+
+
+def test_tree_and_summing_node_put_a_pole_in_beta():
+    # beta(s) = beta0 / (1 + s tau), tau = (Rin || Rf + Rt) Cx, so the loop beta0 wu / (s (1 + s tau))
+    # crosses where r^2 (1 + r^2) = (beta0 wu tau)^2 with r = wc tau, at a margin of 90 - atan(r)
+    beta, unity = 1 / 9, 2 * math.pi * 10e6
+    gm1 = 1e-3
+    tau = 1 / (2 * math.pi * 20e6)
+    rin, rf = model.tap_network(8, 45e3)
+    tree = 1e3
+    cx = tau / (rin * rf / (rin + rf) + tree) - 1e-16
+    half = code_set(8, tree=tree, bridge=beta * gm1 / unity, gm1=gm1, network_capacitance=cx)
+    square = (unity * tau) ** 2
+    ratio = math.sqrt((math.sqrt(1 + 4 * square) - 1) / 2)
+    loop = model.differential_loop(half)
+    print(f"tree pole: crossover {loop.crossover_hz / 1e6:.3f} MHz, margin {loop.pm_deg:.2f} deg")
+    assert loop.crossover_hz == pytest.approx(ratio / tau / (2 * math.pi), rel=5e-3)
+    assert loop.pm_deg == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.3)
+    assert loop.pm_deg == pytest.approx(65.53, abs=0.3)
+
+
+def test_lead_capacitor_puts_a_zero_in_beta():
+    # beta(s) = beta0 (1 + s Rf Cf) / (1 + s Rth Cf), which lifts the margin of an integrator loop above 90
+    beta, unity = 1 / 9, 2 * math.pi * 10e6
+    gm1, lead = 1e-3, 0.4e-12
+    rin, rf = model.tap_network(8, 45e3)
+    parallel = rin * rf / (rin + rf)
+    half = code_set(8, lead=lead, bridge=beta * gm1 / unity, gm1=gm1)
+
+    def magnitude(omega):
+        return unity / omega * abs(1 + 1j * omega * rf * lead) / abs(1 + 1j * omega * parallel * lead)
+
+    low, high = 1e6, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    omega = math.sqrt(low * high)
+    margin = 90 + math.degrees(math.atan(omega * rf * lead) - math.atan(omega * parallel * lead))
+    loop = model.differential_loop(half)
+    print(f"lead: crossover {loop.crossover_hz / 1e6:.3f} MHz, margin {loop.pm_deg:.2f} deg, "
+          f"{omega / 2 / math.pi / 1e6:.3f} MHz and {margin:.2f} deg expected")
+    assert loop.crossover_hz == pytest.approx(omega / (2 * math.pi), rel=5e-3)
+    assert loop.pm_deg == pytest.approx(margin, abs=0.3)
+    assert margin > 100
+
+
+def test_lead_capacitor_sets_the_closed_loop_time_constant():
+    # A fast loop leaves v(o)/v(s) = (Rf / Rin) / (1 + s Rf Cf): one pole of 20 ns at gain 8
+    tau = 20e-9
+    rin, rf = model.tap_network(8, 45e3)
+    half = code_set(8, lead=tau / rf, bridge=1e-14)
+    settle = model.settling(half, source_step=0.1, time_step=40e-12, gain=8)
+    edge = model.EDGE_TIME
+    expected = tau * math.log(1000 * tau / edge * math.expm1(edge / tau)) * 1e9
+    print(f"lead pole: {settle.rise_ns:.3f} ns rising, {settle.fall_ns:.3f} ns falling, {expected:.3f} ns expected")
+    assert settle.rise_ns == pytest.approx(expected, rel=5e-3)
+    assert settle.fall_ns == pytest.approx(expected, rel=5e-3)
+    assert settle.final_rise == pytest.approx(0.4, rel=1e-4)
+
+    # The band of gain 4 would be half as wide and end the settling tau ln 2 later
+    wrong = model.settling(half, source_step=0.1, time_step=40e-12, gain=4)
+    assert wrong.worst_ns - settle.worst_ns == pytest.approx(tau * math.log(2) * 1e9, rel=0.02)
+
+
+def test_tree_pole_settles_as_the_critically_damped_loop():
+    # The source also passes the tree pole, so v(o)/v(s) = G beta0 wu / (s (1 + s tau) + beta0 wu), critically
+    # damped at tau = 1 / (4 beta0 wu) with wn = 2 beta0 wu
+    beta, unity = 1 / 9, 2 * math.pi * 10e6
+    gm1 = 1e-3
+    tau = 1 / (4 * unity)
+    rin, rf = model.tap_network(8, 45e3)
+    tree = 1e3
+    half = code_set(8, tree=tree, bridge=beta * gm1 / unity, gm1=gm1,
+                    network_capacitance=tau / (rin * rf / (rin + rf) + tree) - 1e-16)
+    natural = 2 * unity
+
+    def step(time):
+        return 1 - (1 + natural * time) * np.exp(-natural * time)
+
+    expected = ramp_settling(step) * 1e9
+    settle = model.settling(half, source_step=0.1, time_step=20e-12, gain=8)
+    print(f"tree pole: {settle.worst_ns:.3f} ns, {expected:.3f} ns expected")
+    assert settle.rise_ns == pytest.approx(expected, rel=5e-3)
+    assert settle.fall_ns == pytest.approx(expected, rel=5e-3)
+
+
+@pytest.mark.parametrize("name", ["tree_resistance", "lead_capacitance"])
+@pytest.mark.parametrize("value", [-1.0, math.nan])
+def test_half_circuit_refuses_a_bad_network_part(name, value):
+    with pytest.raises(model.ModelError, match=name):
+        replace(code_set(8), **{name: value}).check()
+
+
+def test_version_parameters_survive_their_file(tmp_path):
+    built = replace(synthetic_model(), gain=8)
+    built = replace(built, half=replace(built.half, tree_resistance=970.0, lead_capacitance=57e-15))
+    path = tmp_path / "parameters.json"
+    path.write_text(__import__("json").dumps(built.to_dict()))
+    loaded = model.load_parameters(path)
+    assert loaded.gain == 8 and loaded.half == built.half
+    assert "gain" not in synthetic_model().to_dict()
+
+    data = built.to_dict()
+    data["gain"] = "eight"
+    path.write_text(__import__("json").dumps(data))
+    with pytest.raises(model.ModelError, match="gain code"):
+        model.load_parameters(path)
+
+
+# Programmable-gain version: decks
+
+def version_decks(tmp_path, gain=8):
+    return model_decks.VersionDecks(['.include "/h/header.spice"', '.include "/n/cells.spice"'], tmp_path,
+                                    ROOT / "spice" / "lory_split_pga.spice", gain,
+                                    (ROOT / "benches" / "inc" / "gain_pins.spice").read_text())
+
+
+def all_version_decks(tmp_path, gain=8):
+    built = version_decks(tmp_path, gain)
+    return {
+        "op": built.operating_point()[0], "core_ac": built.core_ac(OP)[0], "core_dc": built.core_dc(OP)[0],
+        "stage2_ac": built.stage2_ac(OP)[0], "cmfb2": built.cmfb2(OP)[0], "network_ac": built.network_ac(OP)[0],
+        "stage2_error": built.stage2_error()[0], "noise": built.noise(),
+        "step": built.step((ROOT / "benches" / "pga" / "step.sp").read_text()),
+    }
+
+
+@pytest.mark.parametrize("gain", model.GAINS)
+def test_every_version_deck_is_a_plain_single_thread_deck(tmp_path, gain):
+    for name, text in all_version_decks(tmp_path, gain).items():
+        lines = text.splitlines()
+        assert lines[0].startswith("* "), name
+        assert lines.index('.include "/h/header.spice"') < lines.index('.include "/n/cells.spice"'), name
+        assert "set num_threads=1" in lines, name
+        assert not any(line.lower().startswith(".option") for line in lines), name
+        assert lines[-1] == ".end", name
+        assert "gain2_network" not in text, name
+
+
+# Pins g1 g0 and the stage-2 Miller pins cc12 (g1b) and cc1 (gain1) of each code
+@pytest.mark.parametrize("gain, g1, g0, cc12, cc1", [
+    (1, "0", "0", "vdd", "vdd"), (2, "0", "{vdd}", "vdd", "0"), (4, "{vdd}", "0", "0", "0"),
+    (8, "{vdd}", "{vdd}", "0", "0"),
+])
+def test_version_decks_set_the_pins_and_miller_parts_of_their_code(tmp_path, gain, g1, g0, cc12, cc1):
+    decks = all_version_decks(tmp_path, gain)
+    for name in ("op", "network_ac", "stage2_error", "noise"):
+        lines = decks[name].splitlines()
+        assert f"vg1 g1 0 {g1}" in lines and f"vg0 g0 0 {g0}" in lines, name
+    stage2 = decks["stage2_ac"].splitlines()
+    for copy in "abc":
+        assert (f"x{copy} vdd 0 out1p{copy} out1n{copy} outp{copy} outn{copy} vcmfb2{copy} {cc12} {cc1} stage2"
+                in stage2)
+    assert "xstage2 vdd 0 out1p out1n outp outn vcmfb2 g1b gain1 stage2" in decks["stage2_error"].splitlines()
+    assert f".param gain={gain}" in decks["step"].splitlines()
+
+
+def test_amplifier_stage2_deck_keeps_the_gain_2_miller_setting(tmp_path):
+    lines = decks(tmp_path).stage2_ac(OP)[0].splitlines()
+    assert "xa vdd 0 out1pa out1na outpa outna vcmfb2a vdd 0 stage2" in lines
+
+
+def test_version_op_deck_reads_the_amplifier_inputs_inside_the_version(tmp_path):
+    lines = all_version_decks(tmp_path)["op"].splitlines()
+    assert "xdut vdd 0 sigp sign outp outn vref ibias trimhigh 0 0 0 0 g1 g0 lory_split_pga" in lines
+    assert "let op_inp = v(xdut.sump)" in lines and "let op_inn = v(xdut.sumn)" in lines
+    assert f'.include "{ROOT / "spice" / "lory_split_pga.spice"}"' in lines
+
+
+def test_version_network_deck_drives_each_pin_once(tmp_path):
+    lines = all_version_decks(tmp_path)["network_ac"].splitlines()
+    driven = [line for line in lines if line.endswith(" ac 1")]
+    assert driven == ["vsumpa sumpa 0 dc 0.799 ac 1", "vsigpb sigpb 0 dc 0.9 ac 1", "voutnc outnc 0 dc 0.597 ac 1"]
+    assert sum(line.endswith(" pga") for line in lines) == 3
+    assert any(line.startswith("wrdata ") and line.endswith("ysum yrin yrf ytree ytap ylead yout") for line in lines)
+
+
+def test_version_step_deck_is_the_version_step_bench_at_its_code(tmp_path):
+    bench = (ROOT / "benches" / "pga" / "step.sp").read_text().splitlines()
+    pins = (ROOT / "benches" / "inc" / "gain_pins.spice").read_text().splitlines()
+    deck = all_version_decks(tmp_path, 4)["step"].splitlines()
+    at = bench.index(".include benches/inc/gain_pins.spice")
+    expected = bench[:at] + [line if not line.startswith(".param gain=") else ".param gain=4" for line in pins] + \
+        bench[at + 1:]
+    core = expected.index(".include spice/core.spice")
+    expected[core:core + 1] = ['.include "/h/header.spice"', '.include "/n/cells.spice"']
+    assert deck == expected
+
+
+@pytest.mark.parametrize("bench, pins, message", [
+    ("* step\n.include spice/core.spice\n.end\n", None, "gain pins"),
+    (None, "* pins\nvg1 g1 0 0\n", "one line"),
+    (None, "* pins\n.param gain=2\n.param gain=2\n", "one line"),
+])
+def test_version_step_deck_fails_without_its_gain(tmp_path, bench, pins, message):
+    built = version_decks(tmp_path)
+    if pins is not None:
+        built.gain_pins = pins
+    with pytest.raises(model_decks.DeckError, match=message):
+        built.step(bench or (ROOT / "benches" / "pga" / "step.sp").read_text())
+
+
+def test_version_noise_deck_breaks_the_loop_at_the_amplifier_inputs(tmp_path):
+    lines = all_version_decks(tmp_path)["noise"].splitlines()
+    top = (ROOT / "spice" / "lory_split_pga.spice").read_text().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(".subckt lory_split_pga_open ")))
+    end = lines.index(".ends lory_split_pga_open")
+    body = lines[start + 1:end]
+    own = top[top.index(next(line for line in top if line.startswith(".subckt lory_split_pga "))) + 1:
+              top.index(".ends lory_split_pga")]
+    assert lines[start].endswith(" g1 g0 sump sumn inp inn")
+    changed = [(mine, theirs) for mine, theirs in zip(body, own) if mine != theirs]
+    assert len(body) == len(own) and len(changed) == 1
+    assert changed[0][0].startswith("xcore vdd vss inp inn ") and changed[0][1].startswith("xcore vdd vss sump sumn ")
+    assert "lbreakp sump inp 1g" in lines and "cacp inp acp 1" in lines
+
+
+def test_version_noise_deck_needs_the_core_on_the_summing_nodes(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt lory_split_pga vdd vss sigp\nxcore vdd vss inp inn core\n.ends lory_split_pga\n")
+    built = model_decks.VersionDecks([], tmp_path, top, 8, "")
+    with pytest.raises(model_decks.DeckError, match="sump and sumn"):
+        built.noise()
+    top.write_text("* nothing\n")
+    with pytest.raises(model_decks.DeckError, match="no subcircuit"):
+        built.noise()
+
+
+@pytest.mark.parametrize("name, group", [
+    ("n.xdut.xnet.xmp1n.nsg13_lv_nmos_idid", "network"), ("r.xdut.xnet.xrpa[9].r1_thermal", "network"),
+    ("r.xcloadp.r1_thermal", "network"), ("n.xdut.xcore.x3.nsg13_lv_nmos_idid", "core"),
+])
+def test_version_noise_generators_fall_into_their_groups(name, group):
+    assert model_decks.noise_group(name) == group
+
+
+# Programmable-gain version: bench on a simulator stand-in
+
+# The network of gain 8 on a string 0.4 % above 45 kohm: tap tree, summing-node and lead capacitance,
+# and the load on each output
+NETWORK = dict(string=45.18e3, tap=10 / 90, rt=970.0, cx=103e-15, cf=57e-15, cload=1.13e-12)
+
+
+def network_vector(network=None):
+    """Vectors of the pga deck from NETWORK: copy a drives the summing node, b the source pin and c the far
+    output, each with every other pin held; the lead capacitor joins the summing node and the far output."""
+    network = dict(NETWORK, **(network or {}))
+
+    def vectors(name, frequency):
+        n = network
+        s = 2j * np.pi * frequency
+        rin, rf, rt = n["string"] * n["tap"], n["string"] * (1 - n["tap"]), n["rt"]
+        total = 1 / rin + 1 / rf + 1 / rt
+        from_sum, from_source, from_output = 1 / rt / total, 1 / rin / total, 1 / rf / total
+        values = {
+            "ysum": -((1 - from_sum) / rt + s * (n["cx"] + n["cf"])), "yrin": from_sum / rin + 0 * s,
+            "yrf": from_sum / rf + s * n["cf"], "ytree": from_source / rf + 0 * s, "ytap": from_source / rt + 0 * s,
+            "ylead": from_output / rt + s * n["cf"], "yout": -((1 - from_output) / rf + s * (n["cload"] + n["cf"])),
+        }
+        return values[name] if name in values else vector(name, frequency)
+
+    return vectors
+
+
+@pytest.fixture
+def version_environ(environ):
+    return dict(environ, SIGNOFF_GAIN="8.0")
+
+
+def test_version_bench_builds_the_model_of_its_code(version_environ, capsys):
+    runner = fake_ngspice(vectors=network_vector())
+    assert model_decks.main(version_environ, ROOT, runner, ["pga"]) == 0
+    out, err = capsys.readouterr()
+    print(err)
+    assert "=" not in err
+    figures = printed_figures(out)
+    folder = Path(version_environ["SIGNOFF_DIR"])
+    assert sorted(runner.calls) == sorted(["step", "op", "core_ac", "core_dc", "stage2_ac", "cmfb2", "network_ac",
+                                           "stage2_error", "noise"])
+
+    # The network: the measured string split at the tap of gain 8, the tree and both capacitances
+    built = model.load_parameters(folder / model_decks.PARAMETER_FILE)
+    half, n, t = built.half, NETWORK, TRUTH
+    assert built.gain == 8
+    assert half.input_resistance == pytest.approx(n["string"] / 9, rel=1e-9)
+    assert half.feedback_resistance / half.input_resistance == pytest.approx(8, rel=1e-12)
+    assert half.tree_resistance == pytest.approx(n["rt"], rel=1e-6)
+    assert half.lead_capacitance == pytest.approx(n["cf"], rel=1e-3)
+    assert half.network_capacitance == pytest.approx(n["cx"], rel=1e-3)
+    assert half.output_capacitance == pytest.approx(t["co2"] + t["c2dm"] + n["cload"], rel=1e-3)
+    assert half.gm1 == pytest.approx(t["gm1"], rel=1e-3)
+
+    # Decks of gain 8: both Miller parts off, the version's step at its code
+    assert "vcmfb2a 0 0 stage2" in (folder / "model_stage2_ac.sp").read_text()
+    assert ".param gain=8" in (folder / "model_step.sp").read_text().splitlines()
+
+    # The model steps 100 mV at the source and settles into 0.8 mV
+    settle = model.settling(half, 0.1, gain=8).worst_ns
+    print(f"model settles in {settle:.3f} ns against {figures['transistor_settle_ns']} ns")
+    assert figures["settle_ns"] == pytest.approx(settle, rel=1e-5)
+    assert figures["settle_err_pct"] == pytest.approx(abs(settle - 35.57) / 35.57 * 100, rel=1e-4)
+    assert figures["trim_lsb_mv"] == pytest.approx(model.output_offset(half, t["lsb_current"], 9.0) * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("gain", ["4", "2", "1"])
+def test_version_bench_catches_a_network_of_another_code(version_environ, capsys, gain):
+    version_environ["SIGNOFF_GAIN"] = gain
+    assert model_decks.main(version_environ, ROOT, fake_ngspice(vectors=network_vector()), ["pga"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "tap sits at 0.1111" in err
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"rt": -970.0}, "not positive"), ({"string": 90e3, "tap": 5 / 90}, "tap sits"),
+    ({"string": 450e3}, "string resistance"), ({"cf": -57e-15}, "lead capacitance"),
+])
+def test_version_bench_fails_on_a_network_it_cannot_read(version_environ, capsys, change, message):
+    assert model_decks.main(version_environ, ROOT, fake_ngspice(vectors=network_vector(change)), ["pga"]) == 1
+    out, err = capsys.readouterr()
+    print(err)
+    assert out == "" and message in err
+
+
+@pytest.mark.parametrize("value", [None, "", "eight", "3", "16"])
+def test_version_bench_needs_a_gain_code(version_environ, capsys, value):
+    if value is None:
+        del version_environ["SIGNOFF_GAIN"]
+    else:
+        version_environ["SIGNOFF_GAIN"] = value
+    runner = fake_ngspice(vectors=network_vector())
+    assert model_decks.main(version_environ, ROOT, runner, ["pga"]) == 2
+    assert runner.calls == []
+    out, err = capsys.readouterr()
+    assert out == "" and "SIGNOFF_GAIN" in err
+
+
+@pytest.mark.parametrize("arguments", [["pgx"], ["pga", "8"], ["lory_split_pga"]])
+def test_model_bench_refuses_an_unknown_argument(version_environ, capsys, arguments):
+    runner = fake_ngspice()
+    assert model_decks.main(version_environ, ROOT, runner, arguments) == 2
+    assert runner.calls == []
+    assert capsys.readouterr().out == ""
+
+
+def test_version_bench_fails_without_its_step_bench(version_environ, tmp_path, capsys):
+    runner = fake_ngspice(vectors=network_vector())
+    assert model_decks.main(version_environ, tmp_path, runner, ["pga"]) == 1
+    assert runner.calls == []
+    assert "does not exist" in capsys.readouterr().err
+
+
+def test_version_command_without_a_gain_fails(version_environ):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update({name: value for name, value in version_environ.items() if name != "SIGNOFF_GAIN"})
+    done = subprocess.run([sys.executable, "-m", "lory_split.model_decks", "pga"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "SIGNOFF_GAIN" in done.stderr
+
+
+@pytest.mark.parametrize("frequency", [1e6, 1e7])
+def test_common_mode_network_takes_both_trees_and_lead_capacitors(frequency):
+    # A summing node held at AC ground by 1 uF leaves each tree in parallel with Rin and the source
+    # resistance, and puts each lead capacitor on its output, so the same network can be drawn without
+    # them; out1 is forced, so v(o) shows the load of the network on both outputs
+    rin, rf = model.tap_network(8, 45e3)
+    tree, lead = 1e3, 57e-15
+    built = synthetic_model()
+    version = replace(built, half=replace(built.half, input_resistance=rin, feedback_resistance=rf,
+                                          tree_resistance=tree, lead_capacitance=lead, network_capacitance=1e-6))
+    parallel = 1 / (1 / (rin + 50.0) + 1 / tree) - 50.0
+    drawn = replace(built, half=replace(built.half, input_resistance=parallel, feedback_resistance=rf,
+                                        network_capacitance=0.0, input_capacitance=0.0),
+                    common=replace(built.common, output_capacitance=built.common.output_capacitance + 2 * lead))
+    first, second = (model.common_mode_network(item, frequency, out1_drive=True)[0]["o"] for item in (version, drawn))
+    print(f"{frequency:g} Hz: v(o) {first:.6g} against {second:.6g}")
+    assert first == pytest.approx(second, rel=1e-4)
+    assert abs(first - second) * 30 < abs(second - model.common_mode_network(built, frequency, out1_drive=True)[0]["o"])

@@ -56,3 +56,30 @@ def test_rows_at_every_code_run_all_four():
         codes = row.get("at", {}).get("gain")
         if codes is not None and len(codes) > 1:
             assert sorted(codes) == CODES, row["name"]
+
+
+# Measures of the version's loop and step benches
+
+def test_version_loop_deck_measures_as_the_amplifier_deck():
+    from test_bench_measures import deck_parts
+    assert deck_parts("pga/loop_dm")[2] == deck_parts("loop_dm")[2]
+
+
+def test_version_step_deck_differs_only_in_its_time_step():
+    # The version's step runs at 0.1 ns, which reads the same settling to 0.01 ns at half the time
+    from test_bench_measures import deck_parts
+    version = deck_parts("pga/step")[2]
+    assert "tran 0.1n 700n" in version
+    assert version.replace("tran 0.1n 700n", "tran 0.05n 700n") == deck_parts("step")[2]
+
+
+def test_deck_comparison_sees_a_changed_measure(tmp_path, monkeypatch):
+    import test_bench_measures
+    (tmp_path / "pga").mkdir()
+    for name in ("step", "pga/step"):
+        text = (test_bench_measures.BENCHES / f"{name}.sp").read_text()
+        if name == "pga/step":
+            text = text.replace("err_rise=0.8m", "err_rise=1.6m")
+        (tmp_path / f"{name}.sp").write_text(text)
+    monkeypatch.setattr(test_bench_measures, "BENCHES", tmp_path)
+    assert test_bench_measures.deck_parts("pga/step")[2] != test_bench_measures.deck_parts("step")[2]

@@ -487,3 +487,162 @@ def test_command_without_environment_fails(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "SIGNOFF_HEADER" in done.stderr
+
+
+# Programmable-gain version
+
+# The pins g1 g0 of each gain code, as the version's top level decodes them, written out here so
+# that a swapped table in the search shows up as a wrong offset
+PINS = {(False, False): 1, (False, True): 2, (True, False): 4, (True, True): 8}
+VERSION_CASES = sorted(path.name for path in CASES.glob("version_*.log") if path.name != "version_good.log")
+
+
+def fake_version(offset2, lsb, offset8, drift=0.0):
+    """A runner that plays the version's deck: the input offset is offset2 + (code - 16) lsb at gain 2 and
+    offset8 + (code - 16) lsb at gain 8, referred to the amplifier's input, so v(outp, outn) is the offset
+    times the noise gain 1 + G. Gain and code are read from the pin levels at each op."""
+    runs = []
+
+    def runner(deck, root, environment):
+        runs.append(deck.read_text())
+        levels, pins, lines, vod = {}, {}, [], {}
+        for line in runs[-1].splitlines():
+            words = line.split()
+            name = words[1] if words[:1] == ["alter"] else (words[0] if words else "")
+            high = words[-1] in ("trim_high", "{vdd}") if words else False
+            if re.fullmatch(r"vtrim\d", name):
+                levels[int(name[-1])] = high
+            elif name in ("vg1", "vg0"):
+                pins[name] = high
+            elif words == ["op"]:
+                code = sum(1 << bit for bit, on in levels.items() if on)
+                gain = PINS[pins["vg1"], pins["vg0"]]
+                offset = {2: offset2, 8: offset8}[gain] + (code - 16) * lsb
+                offset += drift if len(runs) == 3 and gain == 2 else 0.0
+                value = (1 + gain) * offset
+            elif words[:1] == ["let"] and words[1].startswith("vout_"):
+                vod[words[1]] = value
+            elif words[:1] == ["print"]:
+                lines.append(f"{words[1]} = {vod[words[1]]:.10e}")
+        return trim.Completed(0, "\n".join(lines) + "\n", "")
+
+    runner.runs = runs
+    return runner
+
+
+def test_version_deck_builds_the_bench():
+    deck = trim.version_deck_text([(2, 16), (8, 12)], "/h/header.spice", "/n/cells.spice", "/r/top.spice")
+    lines = deck.splitlines()
+    print(deck)
+    assert lines[0].startswith("* ")
+    assert lines[1:4] == ['.include "/h/header.spice"', '.include "/n/cells.spice"', '.include "/r/top.spice"']
+    assert "xdut vdd 0 sigp sign outp outn vref ibias trim4 trim3 trim2 trim1 trim0 g1 g0 lory_split_pga" in lines
+    assert "vg1 g1 0 0" in lines and "vg0 g0 0 {vdd}" in lines
+    assert "set num_threads=1" in lines and "option gminsteps=0" in lines
+    assert lines.index("option gminsteps=0") < lines.index("op")
+    assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("gain, g1, g0", [(1, "0", "0"), (2, "0", "trim_high"), (4, "trim_high", "0"),
+                                          (8, "trim_high", "trim_high")])
+def test_version_deck_sets_the_gain_pins_before_each_op(gain, g1, g0):
+    lines = trim.version_deck_text([(2, 16), (gain, 7)], "h", "n", "t").splitlines()
+    at = lines.index(f"let vout_g{gain}_c7 = v(outp) - v(outn)")
+    assert lines[at - 8:at] == [f"alter vg1 dc = {g1}", f"alter vg0 dc = {g0}", "alter vtrim4 dc = 0",
+                                "alter vtrim3 dc = 0", "alter vtrim2 dc = trim_high", "alter vtrim1 dc = trim_high",
+                                "alter vtrim0 dc = trim_high", "op"]
+    assert lines.count("op") == 2
+
+
+@pytest.mark.parametrize("points", [[(3, 16)], [(8, 32)], [(2, -1)]])
+def test_version_deck_refuses_bad_points(points):
+    with pytest.raises(trim.TrimError):
+        trim.version_deck_text(points, "h", "n", "t")
+
+
+def test_version_deck_includes_the_core_only_when_asked():
+    lines = trim.version_deck_text([(2, 16)], "h", "n", "t", core="/r/core.spice").splitlines()
+    assert lines[3] == '.include "/r/core.spice"'
+    assert not any("core" in line for line in trim.version_deck_text([(2, 16)], "h", "n", "t").splitlines())
+
+
+def test_parse_version_good_case():
+    outputs = trim.parse_version_outputs([(2, 16), (8, 12)], (CASES / "version_good.log").read_text())
+    assert outputs == {(2, 16): pytest.approx(1.2797674621e-02, abs=1e-15),
+                       (8, 12): pytest.approx(-5.811909639e-03, abs=1e-15)}
+
+
+@pytest.mark.parametrize("name", VERSION_CASES)
+def test_parse_version_bad_cases_fail(name):
+    print(name)
+    with pytest.raises(trim.TrimError):
+        trim.parse_version_outputs([(2, 16), (8, 12)], (CASES / name).read_text())
+
+
+def test_parse_version_fails_on_exit_code_and_errors():
+    good = (CASES / "version_good.log").read_text()
+    with pytest.raises(trim.TrimError, match="exited"):
+        trim.parse_version_outputs([(2, 16)], good, returncode=1)
+    with pytest.raises(trim.TrimError, match="reported"):
+        trim.parse_version_outputs([(2, 16)], good, "Error: no such vector vout_g2_c16\n")
+
+
+def test_amplifier_values_do_not_stand_for_the_version():
+    with pytest.raises(trim.TrimError, match="no value"):
+        trim.parse_version_outputs([(2, 16)], "vout_c16 = 1.2797674621e-02\n")
+
+
+@pytest.mark.parametrize("offset8, residual", [(4.1e-3, 1.4), (5.1e-3, 0.4)])
+def test_version_main_prints_the_gain_8_residual(environ, capsys, offset8, residual):
+    # Gain 2: 5.3 mV at code 16 and -1.1 mV a code, so code 21 with 0.2 mV left; gain 8 moves the offset
+    # at code 16 by the network's mismatch, and reads it over the signal gain of 8 with a noise gain of 9
+    runner = fake_version(5.3e-3, -1.1e-3, offset8)
+    assert trim.main(environ, runner, ROOT, ["pga"]) == 0
+    out, err = capsys.readouterr()
+    print(err)
+    figures = printed_figures(out)
+    left = offset8 - 5 * 1.1e-3
+    assert figures["code"] == 21
+    assert figures["residual_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["gain8_offset_mv"] == pytest.approx(left * 9 / 8 * 1e3, abs=1e-6)
+    assert figures["gain8_residual_mv"] == pytest.approx(residual * 9 / 8, abs=1e-6)
+    assert len(runner.runs) == 3 and "=" not in err
+    assert "lory_split_pga" in runner.runs[2] and "print vout_g8_c21" in runner.runs[2]
+    assert all("gain2_network" not in deck for deck in runner.runs)
+
+
+def test_version_main_fails_when_the_gain_8_run_holds_another_sample(environ, capsys):
+    assert trim.main(environ, fake_version(5.3e-3, -1.1e-3, 4.1e-3, 20e-6), ROOT, ["pga"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "same sample" in err
+
+
+@pytest.mark.parametrize("name", VERSION_CASES)
+def test_version_main_fails_on_bad_cases(environ, capsys, name):
+    assert trim.main(environ, replay((CASES / name).read_text()), ROOT, ["pga"]) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "Error" in err
+
+
+def test_version_main_fails_without_its_top_level(environ, tmp_path, capsys):
+    runner = replay("")
+    assert trim.main(environ, runner, tmp_path, ["pga"]) == 1
+    assert runner.calls == 0
+    assert "lory_split_pga.spice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [["pgx"], ["pga", "pga"], ["8"]])
+def test_main_refuses_an_unknown_argument(environ, capsys, arguments):
+    runner = replay("")
+    assert trim.main(environ, runner, ROOT, arguments) == 2
+    assert runner.calls == 0
+    assert capsys.readouterr().out == ""
+
+
+def test_version_command_without_environment_fails():
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "lory_split.trim", "pga"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "SIGNOFF_HEADER" in done.stderr

@@ -52,8 +52,10 @@ for the cmfb1 tail, whose
 VSD is only VSG2 - VSG(split)} 2125 -360 0 0 0.2 0.2 {layer=8}
 T {Low-density reference for the cascoded
 stage-1 tail, 20 uA for matching. Rt
-(11.5 kohm) splits the tail node between
-the two tail devices at ss_hot.} 2560 -300 0 0 0.2 0.2 {layer=8}
+(10.3 kohm) splits the tail node between
+the two tail devices: the cascode at the
+0.75 V input of gain 1 (ss_cold) and the
+sink (ff_hot) keep about 8 mV each.} 2560 -300 0 0 0.2 0.2 {layer=8}
 N 0 -600 2410 -600 {lab=vdd}
 N 0 240 3450 240 {lab=vss}
 N 0 -180 140 -180 {lab=ibias}
@@ -237,7 +239,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2090 120 0 0 {name=MN3 model=sg13_lv_nmos spicepr
 C {sg13g2_pr/sg13_lv_pmos.sym} 2090 -500 0 0 {name=MPt model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2390 -500 0 0 {name=MPe0 model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=8 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2390 -380 0 0 {name=MPe model=sg13_lv_pmos spiceprefix=X w=32u l=1u ng=8 m=1}
-C {sg13g2_pr/rppd.sym} 2410 -260 0 0 {name=Rt model=rppd spiceprefix=X w=0.5u l=22.1u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 2410 -260 0 0 {name=Rt model=rppd spiceprefix=X w=0.5u l=19.8u m=1 b=0 body=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2390 0 0 0 {name=MTc model=sg13_lv_nmos spiceprefix=X w=22u l=0.5u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2430 120 0 1 {name=MT0 model=sg13_lv_nmos spiceprefix=X w=44u l=2u ng=8 m=1}
 C {sg13g2_pr/cap_cpara.sym} 2850 140 0 0 {name=Cvbn model=cparasitic spiceprefix=X C=20f}

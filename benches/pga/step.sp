@@ -19,7 +19,7 @@ xcloadn outn 0 cap_cmim w=25.77u l=25.77u
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.05n 700n
+tran 0.1n 700n
 let vod = v(outp) - v(outn)
 
 * Final values from the last 50 ns of each plateau

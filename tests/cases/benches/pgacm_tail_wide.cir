@@ -1,0 +1,7 @@
+* Stage-1 tail with a cascode twice as wide as the bench's copy
+.lib cornerMOSlv.lib mos_tt
+vtail xdut.xcore.xstage1_tail 0 {vtail}
+vbtc xdut.vbtc 0 {vbtc}
+vbt xdut.vbt 0 {vbt}
+xmtc xdut.xcore.xstage1_tail xdut.vbtc xdut.xcore.xstage1_tx 0 sg13_lv_nmos w=121u l=0.5u ng=22
+xmt xdut.xcore.xstage1_tx xdut.vbt 0 0 sg13_lv_nmos w=121u l=2u ng=22
