@@ -220,7 +220,8 @@ inside the amplifier (bias, stage2 and cmfb2 as schematics), five corners, and f
 
 The built specification was then reviewed as a whole, with runs outside CI between the corners,
 and the plan for the work beyond the specification was read once more (cases 21 to 26, in the
-third table). Cases 24 to 26 belong to the programmable-gain version, which is not built yet.
+third table). Cases 24 to 26 belong to the programmable-gain version, whose statuses are from
+``signoff run signoff/lory_split_pga.toml`` (extracted core, ``pga`` as a schematic).
 Figures in the third table are from ``signoff run signoff/lory_split.toml`` with the extracted
 core inside the amplifier (bias, stage2 and cmfb2 as schematics), unless a status names
 another run.
@@ -276,7 +277,9 @@ another run.
      - Settling budgeted per code from the measured gain-2 crossover; Cc switched with the
        code.
      - The version's step at gain 8, ss_hot
-     - Not built yet.
+     - Met. The Miller capacitance is 0.44 pF at gains 4 and 8 and 0.55 pF at gain 2 (a
+       switched 0.11 pF part), and ``pga_settling`` reads at most 106.0 ns (gain 8, ss_hot) in
+       ``signoff run signoff/lory_split_pga.toml``, against 133.1 ns with 0.55 pF.
    * - 25
      - The version's pm_dm at gains 1 and 2 falls below 60 degrees at ff_cold once the tap
        tree sits on the inputs, and gain 1 puts the stage-1 tail cascode into triode.
@@ -284,19 +287,26 @@ another run.
      - An input-pole budget per code; more Cc or a lead capacitor at gains 1 and 2; the tail
        cascode sized for a 0.75 V input at ss_hot.
      - The version's loop and closed-loop benches at every code and corner
-     - Not built yet.
+     - Met. The string's capacitance and the tap tree each cost about 11 degrees at gain 2,
+       and gain 1 crossed at 82 MHz with 24 degrees. 75 fF lead capacitors from each output
+       to its summing node and a 0.25 pF Miller part switched in at gain 1, straight from
+       out1 through its own switch, give ``pga_pm_dm`` at least 63.9 degrees (gain 1, ff_hot)
+       at every code and corner, and ``pga_function`` at most 2.15 mV. The tail cascode is
+       case 32.
    * - 26
      - Contact resistance of one rppd instance per string section fills the gain-error
        budget (gains 0.69 to 0.96 % low before the loop gain's share).
      - Blocks the version's gain-error row
      - Strings of equal 0.5 kohm units at w of at least 2 um.
      - The version's gain-error row at every corner and over mismatch samples
-     - Not built yet.
+     - Met. ``pga_gain_error`` reads at most 0.272 % (gain 8, ss_hot), and at most 0.426 %
+       over 10 mismatch samples at ss_hot (``pga_gain_error_mismatch``). The fault
+       ``pga_code_swap`` (the two tree levels take each other's pin) is caught by it.
 
 The common mode over the swing and the noise cut were then reviewed with runs outside CI that
 read the three loop benches over the whole band and kicked the output common mode, and the
 revised plan was read once more (cases 27 to 32, in the fourth table). Case 32 belongs to the
-programmable-gain version. Figures in the fourth table are from ``signoff run
+programmable-gain version, and its status is from ``signoff run signoff/lory_split_pga.toml``. Figures in the fourth table are from ``signoff run
 signoff/lory_split.toml`` with the extracted core inside the amplifier (bias, stage2 and cmfb2
 as schematics) and from ``make crossings`` on the same netlists, unless a status names another
 run. The design notes give the baseline and every lever that was tried.
@@ -376,4 +386,9 @@ run. The design notes give the baseline and every lever that was tried.
      - The version carries the common-mode rows at every code, and the tail cascode is held
        saturated at 0.75 V.
      - The version's loop and kick benches at every code
-     - Not built yet.
+     - Met. At every code, corner and DC point the crossover margins read at least 73.5
+       degrees (``cmfb1``) and 90.6 degrees (``cmfb2``), the modulus margins at least 0.807 and
+       0.923, and ``pga_cm_kick`` at most 12.9 % (gain 1, ff_hot). Rt in ``bias`` (11.5 to
+       10.3 kohm) holds the tail cascode 7.6 mV above saturation at gain 1 and ss_cold
+       (``pga_tail_margin``), where it was 13.4 mV into triode; the tail sink keeps 8.8 mV at
+       ff_hot.

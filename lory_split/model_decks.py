@@ -404,6 +404,26 @@ def odd_part(voltages, currents):
 
 # Decks
 
+def noise_control():
+    """Control lines of the noise decks: the densities at 1 MHz from v(outp,outn) and the source vsig."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"noise v(outp,outn) vsig lin 3 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
+        "setplot noise1",
+        "let onoise_1meg = onoise_spectrum[1]",
+        "let inoise_1meg = inoise_spectrum[1]",
+        "let frequency_1meg = frequency[1]",
+        "print onoise_1meg inoise_1meg frequency_1meg",
+        "setplot noise2",
+        "print all",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 class Decks:
     """Deck texts. includes are the lines that bring in the models and cells; op holds the operating point
     of the whole amplifier that the block decks hold their nodes at. miller gives the stage-2 pins cc12
@@ -656,20 +676,7 @@ class Decks:
             "vsig acp acn dc 0 ac 1",
             "xdut vdd 0 inp inn outp outn vref ibias trimhigh 0 0 0 0 lory_split",
             "",
-            ".control",
-            "set num_threads=1",
-            "op",
-            f"noise v(outp,outn) vsig lin 3 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
-            "setplot noise1",
-            "let onoise_1meg = onoise_spectrum[1]",
-            "let inoise_1meg = inoise_spectrum[1]",
-            "let frequency_1meg = frequency[1]",
-            "print onoise_1meg inoise_1meg frequency_1meg",
-            "setplot noise2",
-            "print all",
-            ".endc",
-            ".end",
-            "",
+            *noise_control(),
         ]
         return "\n".join(lines)
 
@@ -804,20 +811,7 @@ class VersionDecks(Decks):
             f"xcloadp outp 0 {LOAD_CAPACITOR}",
             f"xcloadn outn 0 {LOAD_CAPACITOR}",
             "",
-            ".control",
-            "set num_threads=1",
-            "op",
-            f"noise v(outp,outn) vsig lin 3 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1",
-            "setplot noise1",
-            "let onoise_1meg = onoise_spectrum[1]",
-            "let inoise_1meg = inoise_spectrum[1]",
-            "let frequency_1meg = frequency[1]",
-            "print onoise_1meg inoise_1meg frequency_1meg",
-            "setplot noise2",
-            "print all",
-            ".endc",
-            ".end",
-            "",
+            *noise_control(),
         ]
         return "\n".join(lines)
 

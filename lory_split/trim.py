@@ -149,8 +149,10 @@ def version_deck_text(points, header, netlist, top=VERSION_TOP, core=None):
 
 # Parsing
 
-def parse_outputs(codes, stdout, stderr="", returncode=0):
-    """The differential output at each code, in volts. Anything short of one clean value per code raises TrimError."""
+def parse_printed(keys, stdout, stderr, returncode, pattern, key_of, name_of):
+    """Values printed under the names that pattern matches, one per key; key_of turns a match into its
+    key and the printed text, and name_of names a key in a message. Anything short of one clean value
+    per key raises TrimError."""
     if returncode != 0:
         raise TrimError(f"ngspice exited with code {returncode}")
     errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR_LINE.search(line)]
@@ -159,52 +161,36 @@ def parse_outputs(codes, stdout, stderr="", returncode=0):
 
     found = {}
     for line in stdout.splitlines():
-        match = PRINTED_VALUE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
-        code, text = int(match[1]), match[2].strip()
-        if not SPICE_NUMBER.fullmatch(text):
+        key, text = key_of(match)
+        if not SPICE_NUMBER.fullmatch(text.strip()):
             raise TrimError(f"no number in the line '{line.strip()}'")
-        if code in found:
-            raise TrimError(f"code {code} was printed twice")
-        found[code] = float(text)
+        if key in found:
+            raise TrimError(f"{name_of(key)} was printed twice")
+        found[key] = float(text.strip())
 
-    missing = [code for code in codes if code not in found]
+    missing = [key for key in keys if key not in found]
     if missing:
-        raise TrimError("no value was printed for code " + ", ".join(map(str, missing)))
-    values = {code: found[code] for code in codes}
+        raise TrimError("no value was printed for " + ", ".join(name_of(key) for key in missing))
+    values = {key: found[key] for key in keys}
     if not all(map(math.isfinite, values.values())):
         raise TrimError("a printed value is not finite")
     return values
+
+
+def parse_outputs(codes, stdout, stderr="", returncode=0):
+    """The differential output at each code, in volts."""
+    return parse_printed(codes, stdout, stderr, returncode, PRINTED_VALUE,
+                         lambda match: (int(match[1]), match[2]), lambda code: f"code {code}")
 
 
 def parse_version_outputs(points, stdout, stderr="", returncode=0):
-    """The differential output at each (gain, code), in volts, read as parse_outputs reads the amplifier's."""
-    if returncode != 0:
-        raise TrimError(f"ngspice exited with code {returncode}")
-    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise TrimError(f"ngspice reported: {errors[0]}")
-
-    found = {}
-    for line in stdout.splitlines():
-        match = VERSION_VALUE.match(line)
-        if not match:
-            continue
-        point, text = (int(match[1]), int(match[2])), match[3].strip()
-        if not SPICE_NUMBER.fullmatch(text):
-            raise TrimError(f"no number in the line '{line.strip()}'")
-        if point in found:
-            raise TrimError(f"gain {point[0]} code {point[1]} was printed twice")
-        found[point] = float(text)
-
-    missing = [point for point in points if point not in found]
-    if missing:
-        raise TrimError("no value was printed for " + ", ".join(f"gain {gain} code {code}" for gain, code in missing))
-    values = {point: found[point] for point in points}
-    if not all(map(math.isfinite, values.values())):
-        raise TrimError("a printed value is not finite")
-    return values
+    """The differential output at each (gain, code), in volts."""
+    return parse_printed(points, stdout, stderr, returncode, VERSION_VALUE,
+                         lambda match: ((int(match[1]), int(match[2])), match[3]),
+                         lambda point: f"gain {point[0]} code {point[1]}")
 
 
 # Simulation

@@ -17,11 +17,15 @@ CASES = ROOT / "tests" / "cases" / "pga_datasheet"
 def test_where_splits_corner_and_parameters():
     assert pga_datasheet.split_where("ss_hot gain=8.0 swing=-0.2") == ("ss_hot", {"gain": "8.0", "swing": "-0.2"})
     assert pga_datasheet.split_where("tt") == ("tt", {})
+    assert pga_datasheet.split_where("ss_hot gain=8.0 sample 10") == ("ss_hot", {"gain": "8.0"})
+    assert pga_datasheet.split_where("tt sample 3") == ("tt", {})
+    assert pga_datasheet.split_where("ss_hot, sigma of 30 samples") == ("ss_hot", {})
 
 
-def test_where_refuses_garbage():
+@pytest.mark.parametrize("where", ["tt gain", "tt sample", "tt gain=1 sample x", ""])
+def test_where_refuses_garbage(where):
     with pytest.raises(DatasheetError):
-        pga_datasheet.split_where("tt gain")
+        pga_datasheet.split_where(where)
 
 
 def test_values_group_by_corner_and_code():
@@ -65,11 +69,34 @@ def test_table_takes_the_largest_of_a_max_row_in_either_order(order):
     assert text.splitlines()[0] == "| pga_settling (ns) | tt |"
 
 
+def closed_loop_logs(folder, errors):
+    for code, error in errors.items():
+        run = folder / "pga_closed_loop" / f"tt_gain_{code}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"out_err_mv = 1.0e+00\ngain_err_pct = {error:.6e}\n")
+    return folder
+
+
+def test_gain_table_turns_the_signed_error_into_the_gain(tmp_path):
+    runs = closed_loop_logs(tmp_path, {1: -0.05, 2: 0.1, 4: -0.5, 8: -2.0})
+    text = pga_datasheet.gain_table(["tt"], runs)
+    assert "| 1 | 0.99950 (-0.050 %) |" in text
+    assert "| 2 | 2.0020 (+0.100 %) |" in text
+    assert "| 8 | 7.8400 (-2.000 %) |" in text
+
+
+def test_gain_table_refuses_a_missing_log(tmp_path):
+    runs = closed_loop_logs(tmp_path, {1: -0.05, 2: 0.1, 4: -0.5})
+    with pytest.raises(DatasheetError):
+        pga_datasheet.gain_table(["tt"], runs)
+
+
 def test_rows_section_lists_a_row_that_did_not_run(tmp_path):
     config = tmp_path / "version.toml"
     config.write_text('[[corner]]\nname = "tt"\n[[spec]]\nname = "pga_pm_dm"\nfigure = "a.b"\nmin = 60\n'
                       'unit = "deg"\n[[spec]]\nname = "pga_absent"\nfigure = "a.c"\nmax = 1\n')
-    text = pga_datasheet.rows_section(config, CASES / "values.csv")
+    runs = closed_loop_logs(tmp_path / "runs", {1: -0.05, 2: -0.07, 4: -0.1, 8: -0.2})
+    text = pga_datasheet.rows_section(config, CASES / "values.csv", runs=runs)
     assert "`pga_pm_dm`, at least 60 deg:" in text
     assert "| gain 1 | 68.50 |" in text
     assert "Not in the run: `pga_absent`." in text

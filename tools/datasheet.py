@@ -126,9 +126,9 @@ def load_rows(config=SIGNOFF_CONFIG, limits=LIMITS):
 
 # Row table
 
-def read_values(path):
-    """Values of signoff's spec/values.csv, as {row: {corner: [values]}}."""
-    values = {}
+def value_lines(path):
+    """The lines of signoff's spec/values.csv as (row, where, value), each value a finite number."""
+    lines = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -140,10 +140,18 @@ def read_values(path):
                 raise DatasheetError(f"{path}: '{line['value']}' of row {line['row']} is not a number") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}: row {line['row']} holds {line['value']}")
-            corner = re.split(r"[ ,]", line["where"].strip())[0]
-            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
-    if not values:
+            lines.append((line["row"], line["where"], value))
+    if not lines:
         raise DatasheetError(f"{path} holds no value")
+    return lines
+
+
+def read_values(path):
+    """Values of signoff's spec/values.csv, as {row: {corner: [values]}}."""
+    values = {}
+    for row, where, value in value_lines(path):
+        corner = re.split(r"[ ,]", where.strip())[0]
+        values.setdefault(row, {}).setdefault(corner, []).append(value)
     return values
 
 

@@ -135,6 +135,20 @@ is meant) is caught by cm_swing, and `cmfb2_sign` (the gates of the two PMOS cop
 swapped) by function_typical, and `cmfb2_miller_third` (the cmfb2 Miller capacitors at a
 third of their size) by cm_kick.
 
+`signoff run signoff/lory_split_pga.toml` judges the programmable-gain version at the same
+five corners and at every gain code, with the same extracted core and `pga` as a schematic, and
+ends in SIGNOFF PASS. Its 20 rows are met: the gain error is at most 0.27 % (gain 8, ss_hot)
+and 0.43 % over 10 mismatch samples, the differential margin at least 63.9 degrees (gain 1,
+ff_hot), the common-mode margins at least 73.5 degrees (cmfb1) and 90.6 degrees (cmfb2) with
+modulus margins of at least 0.81, the common-mode kick at most 12.9 %, 0.1 % settling of an
+800 mV output step at most 106 ns (gain 8, ss_hot), the output within 0.011 % 200 ns after a
+code change, and the trim code found at gain 2 leaves at most 0.73 mV at gain 8. The stretch
+row `pga_noise` misses at 19 of 20 corners and codes (up to 64.9 nV/rtHz at gain 1, ss_hot)
+and is on the pending list; the network's own noise and the noise gain 1 + 1/G of the
+amplifier set it. The planted fault `pga_code_swap` (the two levels of the tap tree take each
+other's pin) is caught by `pga_gain_error`. The datasheet gives every row of the version at
+every corner and code, and its closed-loop response.
+
 `make crossings` runs the shortest bench of each block at the fifteen crossings of the
 ranges that the locked corners leave out (slow and cold at 1.32 V, fast and typical at hot,
 1.08 V, passives against transistors both ways, and sf and fs at both ends of supply and
@@ -286,6 +300,17 @@ the common-mode kick at every corner and DC point from the same run's bench logs
 ```
 make signoff
 make datasheet-rows datasheet-cm datasheet-balance datasheet-plots datasheet-noise JOBS=3
+```
+
+Judge the programmable-gain version and rebuild its datasheet section. `make datasheet-pga`
+writes the version's row tables by gain code and its gain table from the last `signoff run
+signoff/lory_split_pga.toml` in `build/signoff/lory_split_pga`, and `make datasheet-pga-plot`
+runs the closed-loop response deck `tools/pga_response.sp` at tt at the four codes and redraws
+`doc/pga_response.png`:
+
+```
+signoff run signoff/lory_split_pga.toml
+make datasheet-pga datasheet-pga-plot
 ```
 
 Plot both common-mode loop gains and the common-mode kick before and after a change of the
