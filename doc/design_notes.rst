@@ -1199,6 +1199,15 @@ schematics). Two causes share the loss at gain 2, each found by replacing one pa
 With both replaced the margin was 66.5 degrees, the bench network's figure. At gain 1 the ideal
 network still gave only 26.8 to 29.6 degrees, because the loop then crosses at 82 to 98 MHz.
 
+An Elmore estimate of the input pole per code gives the same picture. The tap's Thevenin
+resistance is Rin parallel Rf (11.25, 10, 7.2 and 4.4 kohm at gains 1, 2, 4 and 8), and the tree
+adds about 0.5 kohm per level (the model bench reads 965 ohm for both levels at tt). With the
+amplifier input's 85 fF budget and about 20 fF of gate junctions on each of the summing node, the
+tree's middle node and the tap (estimates, not extracted), the time constant is about 1.7, 1.5,
+1.1 and 0.74 ns, so the pole sits near 94, 105, 142 and 216 MHz. Against the crossovers at ff_cold
+(55, 61, 40 and 22 MHz in ``pga_loop_dm``) gains 4 and 8 keep three times their crossover or more,
+and gains 1 and 2 reach only 1.7 times.
+
 A capacitor from each output to its summing node puts a lead into the feedback factor that
 cancels both lags. At gain 1 and gain 2 it gave 47.9 and 68.1 degrees with 50 fF, 53.2 and 74.5
 degrees with 75 fF, and 54.1 and 76.4 degrees with 100 fF, where the crossover rises again. The
@@ -1329,3 +1338,46 @@ of the version sets the same option in its own decks. The outputs move by less t
 ``pga_loop_cm1`` at tt and gain 1 prints the same margins to five digits in 7.7 s instead of
 22.1 s. The amplifier's own benches converge by gmin stepping and keep the default. The cause
 in the version's circuit has not been traced.
+
+Differential margin at the cold slow crossings
+----------------------------------------------
+
+With the switched Miller parts in ``stage2`` (cc12 on, cc1 off, the amplifier's own setting)
+``make crossings`` read pm_dm at 55.98 degrees at ss_cold_hv (ss, 1.32 V, -40 C), 58.35 degrees
+at ff_wcs_cold and 58.13 degrees at sf_hv_cold, where the single 0.55 pF Miller capacitor had
+given 60.55 degrees at ss_cold_hv (``loop_dm``, extracted core). The crossover rose from 74.5 to
+78.8 MHz, and there the loop phase falls by about 1.2 degrees per MHz, because the gain-2 loop
+crosses on the plateau that Rz sets above the Miller zero. Each attempt below was one run of
+``signoff sim tools/crossings.toml loop_dm --corner ss_cold_hv`` on an edited ``stage2``
+netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - pm_dm at ss_cold_hv
+   * - As built, 10 um NMOS switch in the cc12 part
+     - 55.98 degrees
+   * - Switch replaced by a 1 ohm resistor
+     - 61.42 degrees
+   * - cc1 part removed
+     - 54.92 degrees
+   * - A 20 um PMOS beside the switch (a transmission gate)
+     - 51.13 degrees
+   * - Switch at 40 um, or at 1 um and 3 um
+     - 46.79, 47.87 and 51.45 degrees
+   * - cc12 part behind its own Rz, scaled to its share (26.5 kohm, main Rz 6.6 kohm), with the
+       NMOS switch, or with a PMOS beside it whose well is tied to its source
+     - 55.80, and 55.18 to 55.95 degrees
+   * - cc12 part at 0.16 pF and 0.20 pF
+     - 57.66 and 58.24 degrees
+   * - Rz at 4.5 kohm (17 um) in place of 5.3 kohm
+     - 67.36 degrees
+   * - Rz at 3.6 kohm (14 um)
+     - 69.01 degrees, but 62.14 degrees at ff_cold
+
+No switch of any size or kind gives the single capacitor's figure back, since each adds its own
+capacitance and resistance to the part that it switches. Lowering the plateau does: Rz is now
+4.5 kohm, which gives 68.24 degrees at ff_wcs_cold and 64.43 degrees at sf_hv_cold, 63.93
+degrees at ff_cold (the amplifier's row pm_dm), 62.19 degrees at gain 1 and ff_hot for the
+version, and 103.6 ns at gain 8 and ss_hot (``pga_step``).

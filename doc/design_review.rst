@@ -278,7 +278,7 @@ another run.
        code.
      - The version's step at gain 8, ss_hot
      - Met. The Miller capacitance is 0.44 pF at gains 4 and 8 and 0.55 pF at gain 2 (a
-       switched 0.11 pF part), and ``pga_settling`` reads at most 106.0 ns (gain 8, ss_hot) in
+       switched 0.11 pF part), and ``pga_settling`` reads at most 103.6 ns (gain 8, ss_hot) in
        ``signoff run signoff/lory_split_pga.toml``, against 133.1 ns with 0.55 pF.
    * - 25
      - The version's pm_dm at gains 1 and 2 falls below 60 degrees at ff_cold once the tap
@@ -290,7 +290,7 @@ another run.
      - Met. The string's capacitance and the tap tree each cost about 11 degrees at gain 2,
        and gain 1 crossed at 82 MHz with 24 degrees. 75 fF lead capacitors from each output
        to its summing node and a 0.25 pF Miller part switched in at gain 1, straight from
-       out1 through its own switch, give ``pga_pm_dm`` at least 63.9 degrees (gain 1, ff_hot)
+       out1 through its own switch, give ``pga_pm_dm`` at least 62.2 degrees (gain 1, ff_hot), with Rz at 4.5 kohm,
        at every code and corner, and ``pga_function`` at most 2.15 mV. The tail cascode is
        case 32.
    * - 26
@@ -386,9 +386,9 @@ run. The design notes give the baseline and every lever that was tried.
      - The version carries the common-mode rows at every code, and the tail cascode is held
        saturated at 0.75 V.
      - The version's loop and kick benches at every code
-     - Met. At every code, corner and DC point the crossover margins read at least 73.5
-       degrees (``cmfb1``) and 90.6 degrees (``cmfb2``), the modulus margins at least 0.807 and
-       0.923, and ``pga_cm_kick`` at most 12.9 % (gain 1, ff_hot). Rt in ``bias`` (11.5 to
+     - Met. At every code, corner and DC point the crossover margins read at least 72.5
+       degrees (``cmfb1``) and 89.6 degrees (``cmfb2``), the modulus margins at least 0.801 and
+       0.927, and ``pga_cm_kick`` at most 12.9 % (gain 1, ff_hot). Rt in ``bias`` (11.5 to
        10.3 kohm) holds the tail cascode 7.6 mV above saturation at gain 1 and ss_cold
        (``pga_tail_margin``), where it was 13.4 mV into triode; the tail sink keeps 8.8 mV at
        ff_hot.

@@ -417,8 +417,17 @@ within 6 % of the transistors' at tt, ss_cold and ff_hot. At ss_hot it is 20 % s
 mirror 40u/20u) these two read 14 % and 19 %, and the transistor step at ss_hot has since become
 2.1 ns faster while the model's has not moved. These figures are from one run of the model bench
 (``make records``), ``loop_dm``, ``loop_cm1`` and ``loop_cm2`` (``signoff run
-signoff/lory_split.toml``) and the swing sweep at each corner, on the extracted core with the final
-sizes.
+signoff/lory_split.toml``) and the swing sweep at each corner, on the extracted core with the sizes
+before the programmable-gain version.
+
+The programmable-gain version split the stage-2 Miller capacitance into a fixed 0.44 pF part and
+switched parts, of which the amplifier ties the 0.11 pF cc12 part on through its switch, and
+lowered Rz from 5.3 to 4.5 kohm. With them the model bench of ``make records`` reads the settling
+agreement at 6.8 % at tt (row model_agreement, met), 3.5 % at ss_cold, and 39.6 % at ss_hot
+(model slow), 19.9 % at ff_hot and 30.3 % at ff_cold (model fast) (:doc:`records`). The
+transistors settle faster at ss_hot (33.0 ns against 40.9 ns) while the model's settling moved
+little. The model fits one Miller branch, which does not describe a part in series with its
+switch; this has not been traced further, and only tt gates.
 
 Limits of the model
 -------------------
@@ -451,10 +460,11 @@ At gain 8 and tt the string reads 45.03 kohm (Rin 5.003 kohm, Rf 40.02 kohm) and
 965 ohm. The lead capacitance reads 57 fF, not the 75 fF drawn: from 1 kHz up the coupling from
 the output to the summing node is about 55 fF, and 76 fF at 1 GHz, most likely because the
 string's own capacitance to the substrate takes part of the lead's current. The model uses the
-measured value. The model settles in 80.70 ns and the transistors in 74.71 ns, 8.0 % apart
+measured value. With Rz at 5.3 kohm the model settled in 80.70 ns and the transistors in 74.71 ns, 8.0 % apart
 (row ``pga_model_agreement``, at most 15 %, ``signoff sim signoff/lory_split_pga.toml pga_model
---corner tt --at gain=8``, extracted core). The model's loop crosses at 16.84 MHz with 94.9
-degrees against 16.45 MHz and 94.2 degrees in ``pga_loop_dm``.
+--corner tt --at gain=8``, extracted core). The model's loop crossed at 16.84 MHz with 94.9
+degrees against 16.45 MHz and 94.2 degrees in ``pga_loop_dm``. With Rz at 4.5 kohm the row reads
+8.4 % in ``signoff run signoff/lory_split_pga.toml``.
 
 The other codes were run once and are judged by no row: the model and the transistors differ by
 2.5 % at gain 1, 27.3 % at gain 2 and 18.9 % at gain 4. At gain 2 the loops agree (48.0 against
@@ -478,26 +488,27 @@ plateaus, so both settling figures read the whole plateau (300 ns).
      - Without the fault
      - With the fault
    * - settle_ns (model)
-     - 37.27
+     - 36.37
      - 300
    * - transistor_settle_ns
-     - 36.15
+     - 34.07
      - 300
    * - ugf_mhz (model)
-     - 148.9
-     - 165.4
+     - 139.7
+     - 155.9
    * - fc_mhz (model)
-     - 47.1
-     - 5.82
+     - 44.0
+     - 6.28
    * - pm_deg (model)
-     - 73.0
-     - 127.5
+     - 71.3
+     - 118.7
 
 The row model_settling (the model's settling, at most 120 ns) catches the fault. The row model_ugf
-does not: ``loop_dm`` on the same copy reads 167.4 MHz (``signoff sim``, tt, extracted core), so the
-transistors agree with the model.
+does not. Before the Miller capacitance was split for the programmable-gain version, ``loop_dm`` on
+the same kind of copy read 167.4 MHz (``signoff sim``, tt, extracted core) against the model's
+165.4 MHz, so the transistors agreed with the model; that run was not repeated with the split.
 Above the Miller zero, which the fault moves down by a factor of ten, Cc is a short and the gain
-rests on the plateau that Rz sets, about gm1 Rz (1.9, or 4.3 dB), so the unity crossing stays near
-the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 47.1 MHz to
-5.82 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
+rests on the plateau that Rz sets, about gm1 Rz (1.6, or 4.1 dB), so the unity crossing stays near
+the second pole whatever Cc is. The loop crossover, which follows Cc, falls from 44.0 MHz to
+6.28 MHz. The fault entry cc_decade aimed at model_ugf stays as a listed miss in
 ``signoff/pending``, and cc_decade_settling aims the same patch at model_settling.

@@ -14,9 +14,11 @@ the cmfb2 NMOS cascode at least 0.09 V.} 420 185 0 0 0.2 0.2 {layer=8}
 T {Miller network. 0.44 pF always on, 0.55 pF with
 the cc12 part at gains 1 and 2 (lory_split ties cc12
 high and cc1 low), for pm_dm at ff_cold. Rz of about
-5.3 kohm puts the left-half-plane zero near 70 MHz,
-which wins back the phase that the drawn core's
-fold and out1 wiring costs.} -190 180 0 0 0.2 0.2 {layer=8}
+4.5 kohm sets the left-half-plane zero, which wins
+back the phase that the drawn core's fold and out1
+wiring costs, and the plateau above it, on which
+the gain-2 loop crosses at the cold slow crossings:
+5.3 kohm left 56 degrees at ss, 1.32 V and -40 C.} -190 180 0 0 0.2 0.2 {layer=8}
 T {Start-up, pulls out1 down only while both outputs are low} 1200 -250 0 0 0.2 0.2 {layer=8}
 T {Wire loads, estimated} 1780 120 0 0 0.2 0.2 {layer=8}
 N -200 -300 920 -300 {lab=vdd}
@@ -88,9 +90,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=MPp model=sg13_lv_pmos spicepr
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MPn model=sg13_lv_pmos spiceprefix=X w=60u l=0.4u ng=6 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MCp model=sg13_lv_nmos spiceprefix=X w=20u l=2u ng=4 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MCn model=sg13_lv_nmos spiceprefix=X w=20u l=2u ng=4 m=1}
-C {sg13g2_pr/rppd.sym} 100 -60 0 0 {name=Rzp model=rppd spiceprefix=X w=1u l=20u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 100 -60 0 0 {name=Rzp model=rppd spiceprefix=X w=1u l=17u m=1 b=0 body=vss}
 C {sg13g2_pr/cap_cmim.sym} 100 60 0 0 {name=Ccp model=cap_cmim spiceprefix=X w=17.17u l=17.17u m=1}
-C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=Rzn model=rppd spiceprefix=X w=1u l=20u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=Rzn model=rppd spiceprefix=X w=1u l=17u m=1 b=0 body=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 60 0 0 {name=Ccn model=cap_cmim spiceprefix=X w=17.17u l=17.17u m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -60 2 1 {name=MSp1 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 80 2 1 {name=MSp2 model=sg13_lv_pmos spiceprefix=X w=1u l=1u ng=1 m=1}
