@@ -404,6 +404,32 @@ def odd_part(voltages, currents):
 
 # Decks
 
+def operating_point_probes(lines, inp, inn):
+    """The operating-point deck's probes of the outputs, the amplifier inputs (inp, inn), out1, vrep and
+    both common-mode nodes, after its netlist and the op line."""
+    probes = {"op_outp": "v(outp)", "op_outn": "v(outn)", "op_inp": inp, "op_inn": inn,
+              "op_out1p": "v(xdut.out1p)", "op_out1n": "v(xdut.out1n)", "op_vrep": "v(xdut.vrep)",
+              "op_vcmfb1": "v(xdut.vcmfb1)", "op_vcmfb2": "v(xdut.vcmfb2)"}
+    lines = lines + [f"let {name} = {probe}" for name, probe in probes.items()]
+    lines += ["print " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines), tuple(probes)
+
+
+def stage2_error_control():
+    """Control lines of the stage-2 error decks: the output common-mode error and vrep."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let stage2_cm_error = (v(outp) + v(outn))/2 - {REFERENCE}",
+        "let stage2_vrep = v(vrep)",
+        "print stage2_cm_error stage2_vrep",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
 def noise_control():
     """Control lines of the noise decks: the densities at 1 MHz from v(outp,outn) and the source vsig."""
     return [
@@ -460,12 +486,7 @@ class Decks:
             "set num_threads=1",
             "op",
         ]
-        probes = {"op_outp": "v(outp)", "op_outn": "v(outn)", "op_inp": "v(inp)", "op_inn": "v(inn)",
-                  "op_out1p": "v(xdut.out1p)", "op_out1n": "v(xdut.out1n)", "op_vrep": "v(xdut.vrep)",
-                  "op_vcmfb1": "v(xdut.vcmfb1)", "op_vcmfb2": "v(xdut.vcmfb2)"}
-        lines += [f"let {name} = {probe}" for name, probe in probes.items()]
-        lines += ["print " + " ".join(probes), ".endc", ".end", ""]
-        return "\n".join(lines), tuple(probes)
+        return operating_point_probes(lines, "v(inp)", "v(inn)")
 
     @staticmethod
     def core_copy(copy, vcmfb1, vload1):
@@ -644,15 +665,7 @@ class Decks:
             f"rsourcen source sign {SOURCE_RESISTANCE:g}",
             "xnet sigp sign sump sumn outp outn 0 gain2_network",
             "",
-            ".control",
-            "set num_threads=1",
-            "op",
-            f"let stage2_cm_error = (v(outp) + v(outn))/2 - {REFERENCE}",
-            "let stage2_vrep = v(vrep)",
-            "print stage2_cm_error stage2_vrep",
-            ".endc",
-            ".end",
-            "",
+            *stage2_error_control(),
         ]
         return "\n".join(lines), ("stage2_cm_error", "stage2_vrep")
 
@@ -717,12 +730,7 @@ class VersionDecks(Decks):
             "set num_threads=1",
             "op",
         ]
-        probes = {"op_outp": "v(outp)", "op_outn": "v(outn)", "op_inp": "v(xdut.sump)", "op_inn": "v(xdut.sumn)",
-                  "op_out1p": "v(xdut.out1p)", "op_out1n": "v(xdut.out1n)", "op_vrep": "v(xdut.vrep)",
-                  "op_vcmfb1": "v(xdut.vcmfb1)", "op_vcmfb2": "v(xdut.vcmfb2)"}
-        lines += [f"let {name} = {probe}" for name, probe in probes.items()]
-        lines += ["print " + " ".join(probes), ".endc", ".end", ""]
-        return "\n".join(lines), tuple(probes)
+        return operating_point_probes(lines, "v(xdut.sump)", "v(xdut.sumn)")
 
     def network_ac(self, op):
         """The pga leaf with its pins held: the summing node, the source pin or the far output driven."""
@@ -760,15 +768,7 @@ class VersionDecks(Decks):
             f"xcloadp outp 0 {LOAD_CAPACITOR}",
             f"xcloadn outn 0 {LOAD_CAPACITOR}",
             "",
-            ".control",
-            "set num_threads=1",
-            "op",
-            f"let stage2_cm_error = (v(outp) + v(outn))/2 - {REFERENCE}",
-            "let stage2_vrep = v(vrep)",
-            "print stage2_cm_error stage2_vrep",
-            ".endc",
-            ".end",
-            "",
+            *stage2_error_control(),
         ]
         return "\n".join(lines), ("stage2_cm_error", "stage2_vrep")
 

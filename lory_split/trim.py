@@ -58,16 +58,9 @@ def trim_levels(code):
     return [bool(code >> bit & 1) for bit in reversed(range(BITS))]
 
 
-def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK, core=None):
-    """One operating point for each code, in the order given. The netlist part is the same for every list of codes.
-    core is the core's schematic, included only when the netlist brings no core of its own."""
-    lines = ["* Lory-split trim search", f'.include "{header}"', f'.include "{netlist}"']
-    if core is not None:
-        lines.append(f'.include "{core}"')
-    lines += [
-        f'.include "{top}"',
-        f'.include "{network}"',
-        "",
+def drive_lines():
+    """Supply, reference, source and trim pins at code 16, shared by the amplifier's and the version's decks."""
+    lines = [
         "vdd vdd 0 {vdd}",
         "ibias vdd ibias 10u",
         "vref vref 0 0.6",
@@ -78,6 +71,21 @@ def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK, core=None)
     for bit, high in zip(reversed(range(BITS)), trim_levels(ZERO_CODE)):
         lines.append(f"vtrim{bit} trim{bit}_drive 0 " + ("{vdd}" if high else "0"))
         lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
+    return lines
+
+
+def deck_text(codes, header, netlist, top=TOP_LEVEL, network=NETWORK, core=None):
+    """One operating point for each code, in the order given. The netlist part is the same for every list of codes.
+    core is the core's schematic, included only when the netlist brings no core of its own."""
+    lines = ["* Lory-split trim search", f'.include "{header}"', f'.include "{netlist}"']
+    if core is not None:
+        lines.append(f'.include "{core}"')
+    lines += [
+        f'.include "{top}"',
+        f'.include "{network}"',
+        "",
+        *drive_lines(),
+    ]
     lines += [
         "",
         "xdut vdd 0 inp inn outp outn vref ibias trim4 trim3 trim2 trim1 trim0 lory_split",
@@ -112,16 +120,8 @@ def version_deck_text(points, header, netlist, top=VERSION_TOP, core=None):
     lines += [
         f'.include "{top}"',
         "",
-        "vdd vdd 0 {vdd}",
-        "ibias vdd ibias 10u",
-        "vref vref 0 0.6",
-        "vsource source 0 0.9",
-        "rsourcep source sigp 50",
-        "rsourcen source sign 50",
+        *drive_lines(),
     ]
-    for bit, high in zip(reversed(range(BITS)), trim_levels(ZERO_CODE)):
-        lines.append(f"vtrim{bit} trim{bit}_drive 0 " + ("{vdd}" if high else "0"))
-        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
     for pin, high in zip(("g1", "g0"), gain_levels(points[0][0])):
         lines.append(f"v{pin} {pin} 0 " + ("{vdd}" if high else "0"))
     lines += [
