@@ -125,14 +125,16 @@ C {lab_pin.sym} 1900 170 0 1 {name=l20 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2000 170 0 1 {name=l21 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 2100 170 0 1 {name=l22 sig_type=std_logic lab=zn}
 T {Switched Miller parts of lory_split_pga. cc12 part: 0.11 pF through
-Rz and a 10 um switch at gains 1 and 2; without it gain 8
-settles in 0.8 of the time (finding 24). cc1 part: 0.25 pF
+Rz and a 10 um switch at gains 1 and 2; with it off, gain 8
+settles in 0.8 of the time (design review, case 24). cc1 part: 0.25 pF
 straight from out1 through a 4 um switch, whose resistance
 is its own zero, at gain 1 only: it lowers the gain-1
 crossover from about 90 to 55 MHz at ff_cold, where a
 part behind Rz would not, because Rz sets the plateau.
-Each switch is an NMOS: out1 and the z nodes sit at
-0.46 to 0.87 V, so VGS is at least 0.2 V above threshold.
+Each switch is an NMOS alone. A PMOS beside the cc12
+switch, or a wider or narrower switch, cost pm_dm at
+ss, 1.32 V and -40 C (design notes), where the switch
+sits near its threshold at the 0.67 V z node.
 A weak PMOS (0.15u/2u) holds each plate at vdd while its
 part is off; a strong one would load the output with the
 plate and cost pm_dm 3 degrees at gain 2 and ff_cold.} 2280 -300 0 0 0.2 0.2 {layer=8}
