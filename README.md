@@ -81,9 +81,9 @@ parts (cc12 and cc1).
 
 `signoff run signoff/lory_split.toml` judges every row at the five locked corners (tt;
 ss_cold and ss_hot at 1.08 V with wcs passives; ff_hot and ff_cold at 1.32 V with bcs
-passives; -40 C and 105 C). Every figure is for the gain-2 network of the datasheet's
-operating conditions (rppd units 1 um wide); wider units lower the differential margin. The
-table gives each row's worst figure and where it lies, from that run, with the
+passives; -40 C and 105 C). Every figure of that run is for the gain-2 network of the datasheet's
+operating conditions (rppd units 1 um wide); wider units lower the differential
+margin. The table gives each row's worst figure and where it lies, from that run, with the
 extracted core inside the amplifier and bias, stage2 and cmfb2 as
 schematics. signoff labels these rows "on the schematic" because three of the four blocks are
 schematics. The specification holds power and input noise on the schematic. Runs of those two
